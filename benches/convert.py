@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 """convert bench: five static pixels through the whole converter on transistors.
 
-A pre-run of the time digitizer finds the control voltage that puts the ring at
-408 MHz, and a second one the time of the first divided edge, so the reference is
-started on it. The main run then closes the loop from that state with every
-analog block on transistors and the logic, prescaler, counters and acquisition as
-Icarus models behind d_cosim.
+The main run starts locked, eight ring periods before the last state of a frame, with
+the first pixel on the tracking path. Three short pre-runs set that state up: the time
+digitizer alone finds the control voltage for 408 MHz, the phase detector and pump alone
+find the reference timing at which a comparison leaves no net charge, and the main deck
+itself, run up to its first divided edge, gives that edge's time. Every analog block is
+on transistors, and the logic, prescaler, counters and acquisition are Icarus models
+behind d_cosim.
 """
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -16,6 +19,7 @@ import time
 sys.path.insert(0, os.getcwd())
 from yelsa.convert_post import figures as five_point_figures  # noqa: E402
 from yelsa.linearity import MeasurementError  # noqa: E402
+from yelsa.loop_phase import phase_figures  # noqa: E402
 from yelsa.waveform import crossings, read_columns, widest_pulse  # noqa: E402
 
 ROOT = os.getcwd()
@@ -25,21 +29,41 @@ NETLIST = os.environ.get("SIGNOFF_NETLIST")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 VDDH = float(os.environ.get("SIGNOFF_VDDH", "3.3"))
 
-PIXELS = [-0.8, -0.4, 0.0, 0.4, 0.8]
+# a pixel near the top is followed by one near the bottom, so the bench shows whether a
+# bank that fires late moves the ring
+PIXELS = [0.0, 0.8, -0.8, 0.4, -0.4]
 VCM = 1.1
 T_REF = 1.0 / 3e6
 T_RING = T_REF / 136
-T_RESET = 5e-9
+# the run starts in sequencer state 15 with the prescaler at 4, so the first whole frame
+# starts about 12 ring periods in
+LEAD_PERIODS = 12
+# logic outputs in that preset state; the bridges give 0 V at the operating point, so
+# these levels are set on the driven nets for it
+PRESET = {"div": 0, "arm_a": 1, "arm_b": 0, "clr_a": 0, "clr_b": 0, "ramp_rst": 0,
+          "cmp_reset": 0, "track_a": 0, "track_b": 1, "conn_a": 1, "conn_b": 0,
+          "sel10": 0, "sel90": 0, "acq": 0, "trim0": 0, "trim1": 0, "trim2": 0,
+          "trim3": 0, "trim4": 0, "trim5": 1}
+# the ramp's levels at ring period 128, where the run starts (7.81 mV a period a side)
+RAMP_128 = (0.5766 + 128 * 7.81e-3, 1.6234 - 128 * 7.81e-3)
+REF_EDGE = 200e-12
 ASSEMBLIES = ["th", "ramp_gen", "comp", "tdc", "pll", "yelsa"]
 RTL = ["rtl/yelsa_pkg.sv", "rtl/yelsa_ctrl.sv", "rtl/yelsa_acq.sv",
        "rtl/yelsa_counter.sv", "rtl/yelsa_prescaler.sv", "benches/convert_digital.v"]
 
 DIGITAL_IN = ["rst_n", "ph0", "ref", "up", "dn", "blank",
-              "fa0", "fa1", "fa2", "fa3", "fb0", "fb1", "fb2", "fb3",
+              "fa0", "fa1", "fa2", "fa3", "fb0", "fb1", "fb2", "fb3", "hold_a", "hold_b",
               "cclk_a0", "cclk_a1", "cclk_b0", "cclk_b1", "cclr_a", "cclr_b"]
+# what each bridge input stands for in the logic: kit flip-flop pins, in farads from the
+# typical Liberty (clock 2.8 fF, data 1.4 fF, reset 5.1 fF)
+PIN_LOAD = {"ph0": 4 * 2.8e-15, "ref": 1.4e-15, "up": 1.4e-15, "dn": 1.4e-15,
+            "cclk_a0": 2.8e-15, "cclk_a1": 2.8e-15, "cclk_b0": 2.8e-15, "cclk_b1": 2.8e-15,
+            "cclr_a": 2 * 8 * 5.1e-15, "cclr_b": 2 * 8 * 5.1e-15}
 DIGITAL_OUT = ["div", "arm_a", "arm_b", "clr_a", "clr_b", "ramp_rst", "cmp_reset",
                "track_a", "track_b", "conn_a", "conn_b", "sel10", "sel90", "acq",
                "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
+COSIM_FAILURE = re.compile(r"mismatched XSPICE/co-simulator[^\n]*|[^\n]*(?:Unable to open|"
+                           r"can't open|cannot open|No such file)[^\n]*", re.I)
 RING_IC = ".ic v(xcore.xtdc.t0p)=1.15 v(xcore.xtdc.t0n)=0.5 v(xcore.xtdc.t1p)=1.15 v(xcore.xtdc.t1n)=0.5"
 
 
@@ -69,8 +93,11 @@ def supplies():
     ]
 
 
-def digital(vvp):
-    """Bridges around the logic model; each output drives through a gate's resistance."""
+def digital():
+    """Bridges around the logic model; each output drives through a gate's resistance.
+
+    The co-simulation file is named relative to the run folder, because ngspice lowercases
+    the deck and a path with capitals would no longer open."""
     half = VDD / 2
     outs = " ".join(f"d_{name}" for name in DIGITAL_OUT)
     ins = " ".join(f"d_{name}" for name in DIGITAL_IN)
@@ -78,16 +105,18 @@ def digital(vvp):
         f"aadc [{' '.join(DIGITAL_IN)}] [{ins}] a2d",
         f".model a2d adc_bridge in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12",
         f"adig [{ins}] [{outs}] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+        '.model logic d_cosim simulation="ivlng" sim_args=["digital.vvp"] delay=1e-12',
         f"adac [{outs}] [{' '.join('o_' + n for n in DIGITAL_OUT)}] d2a",
         f".model d2a dac_bridge out_low=0 out_high={VDD} t_rise=60p t_fall=60p",
     ]
     for name in DIGITAL_OUT:
         lines.append(f"Rdrv_{name} o_{name} {name} 500")
         lines.append(f"Cw_{name} {name} 0 5f")
+    for name, farads in PIN_LOAD.items():
+        lines.append(f"Cpin_{name} {name} 0 {farads:.3g}")
     lines += [
-        # power-on reset: a falling edge first, then release
-        f"Vrst rst_n 0 pwl(0 {VDD} 0.5n {VDD} 0.6n 0 {T_RESET} 0 {T_RESET + 100e-12} {VDD})",
+        # the logic starts from its preset locked state, so reset stays released
+        f"Vrst rst_n 0 {VDD}",
         "Vblank blank 0 0",
     ]
     return lines
@@ -123,17 +152,24 @@ def run_ngspice(name, lines):
         handle.write("\n".join(lines) + "\n.end\n")
     # ngspice falls back to a transient operating point when gmin and source stepping
     # fail; with the ring running that fallback simulates 10 us at picosecond steps, so
-    # the run is stopped and reported as a failed operating point
+    # the run is stopped and reported as a failed operating point. A co-simulator that
+    # cannot open its file or comes up with other ports leaves ngspice waiting forever,
+    # so that is stopped too.
     with open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", deck], cwd=RUN, stdout=handle,
                                    stderr=subprocess.STDOUT)
         while process.poll() is None:
             time.sleep(1)
-            if "Transient op started" in open(log, errors="replace").read():
+            text = open(log, errors="replace").read()
+            why = None
+            if "Transient op started" in text:
+                why = "operating point did not converge (gmin and source stepping failed)"
+            elif COSIM_FAILURE.search(text):
+                why = f"co-simulator failed: {COSIM_FAILURE.search(text).group(0)}"
+            if why:
                 process.kill()
                 process.wait()
-                raise MeasurementError(f"operating point of {name} did not converge "
-                                       f"(gmin and source stepping failed); see {log}")
+                raise MeasurementError(f"{name}: {why}; see {log}")
     text = open(log, errors="replace").read()
     if process.returncode != 0 or "simulation interrupted" in text.lower() \
             or "timestep too small" in text.lower():
@@ -156,59 +192,125 @@ def tdc_only(vctrl):
 def ring_period(vctrl):
     lines = header() + supplies() + tdc_only(vctrl) + [
         "Varm_a arm_a 0 0", "Varm_b arm_b 0 0", "Vclr_a clr_a 0 0", "Vclr_b clr_b 0 0",
-        ".control", "set num_threads=1", "save v(ph0)", "tran 5p 40n",
+        ".control", "set num_threads=1", "save v(ph0)", "tran 5p 28n",
         f"wrdata {RUN}/ring_{vctrl:.4f}.txt v(ph0)", ".endc",
     ]
     run_ngspice(f"ring_{vctrl:.4f}", lines)
     rows = read_columns(f"{RUN}/ring_{vctrl:.4f}.txt", 1)
     rising, _ = crossings([row[0] for row in rows], [row[1] for row in rows], VDD / 2)
-    rising = [moment for moment in rising if moment > 15e-9]
+    rising = [moment for moment in rising if moment > 10e-9]
     if len(rising) < 4:
         raise MeasurementError(f"ring does not oscillate at vctrl = {vctrl} V")
     return (rising[-1] - rising[0]) / (len(rising) - 1)
 
 
 def find_vctrl():
-    """Secant search on the ring period; the ring is fast at high vctrl."""
-    low, high = 0.45, 0.75
-    period_low, period_high = ring_period(low), ring_period(high)
-    for _ in range(6):
+    """Secant search on the ring period, from 0.6 V and a step of the nominal tuning gain."""
+    low = 0.6
+    period_low = ring_period(low)
+    high = low + (1 / T_RING - 1 / period_low) / 350e6
+    period_high = ring_period(high)
+    for _ in range(5):
+        if abs(period_high - T_RING) < 1e-4 * T_RING:
+            return high, period_high
         if period_high == period_low:
             raise MeasurementError(f"ring period does not move between {low} and {high} V")
         guess = high + (T_RING - period_high) * (high - low) / (period_high - period_low)
         guess = min(max(guess, 0.15), VDD)
-        period = ring_period(guess)
-        if abs(period - T_RING) < 2e-4 * T_RING:
-            return guess, period
-        low, period_low, high, period_high = high, period_high, guess, period
-    raise MeasurementError(f"no control voltage gives 408 MHz; last {guess:.3f} V gave {period * 1e12:.1f} ps")
+        low, period_low, high, period_high = high, period_high, guess, ring_period(guess)
+    if abs(period_high - T_RING) < 1e-4 * T_RING:
+        return high, period_high
+    raise MeasurementError(f"no control voltage gives 408 MHz; last {high:.4f} V gave {period_high * 1e12:.2f} ps")
 
 
-def first_divided_edge(vvp, vctrl, period):
-    """Time of the divided clock's frame-1 edge with the loop held open."""
-    stop = T_RESET + 140 * period
-    lines = header() + supplies() + tdc_only(vctrl) + digital(vvp) + [
-        "Vref ref 0 0", "Vup up 0 0", "Vdn dn 0 0",
-        ".control", "set num_threads=1", "save v(div)", f"tran 5p {stop}",
-        f"wrdata {RUN}/phase.txt v(div)", ".endc",
+def pump_charge(vctrl, lead):
+    """One comparison with the phase detector and pump on transistors, the reference
+    source's edge `lead` seconds after the divided one: the net charge it puts on the loop
+    filter, the lead between the two nodes' crossings, and the reference node's delay
+    behind its source."""
+    divided = 2e-9
+    tag = f"pump_{lead * 1e12:+.1f}"
+    lines = header() + supplies() + [
+        "Xbias iref ib1 ib2 ib3 ib4 ib5 vbn vddh vddl 0 bias",
+        # the divided clock as the logic's bridge and output resistance drive it
+        f"Vdiv divs 0 pwl(0 0 {divided - 30e-12} 0 {divided + 30e-12} {VDD})",
+        "Rdiv divs div 500", "Cwdiv div 0 5f",
+        f"Vref refs 0 pulse(0 {VDD} {divided + lead - REF_EDGE / 2} {REF_EDGE} {REF_EDGE} 1u 2u)",
+        "Rref refs ref 50",
+        f"Cpin_ref ref 0 {PIN_LOAD['ref']:.3g}",
+        f"Cpin_up up 0 {PIN_LOAD['up']:.3g}", f"Cpin_dn dn 0 {PIN_LOAD['dn']:.3g}",
+        "Vacq acq 0 0",
+        "Xpfd ref div up upb dn dnb vddl 0 pfd",
+        "Xcp up upb dn dnb acq pout pc1 vbn vddl 0 cp",
+        "Vsense pout vctrl 0", "Vsense1 pc1 c1 0",
+        "Xlf vctrl c1 0 loop_filter", "Cwvctrl vctrl 0 20f",
+        f".ic v(vctrl)={vctrl} v(c1)={vctrl} v(upb)={VDD} v(dnb)={VDD}",
+        ".control", "set num_threads=1", "save i(Vsense) i(Vsense1) v(ref) v(div)", "tran 2p 8n",
+        "meas tran q0 integ i(Vsense) from=0 to=8n",
+        "meas tran q1 integ i(Vsense1) from=0 to=8n",
+        f"meas tran tdiv when v(div)={VDD / 2} rise=1",
+        f"meas tran tref when v(ref)={VDD / 2} rise=1",
+        "let charge = q0 + q1",
+        "let node_lead = tref - tdiv",
+        f"let ref_delay = tref - {divided + lead:.6e}",
+        'echo "charge = $&charge"',
+        'echo "node_lead = $&node_lead"',
+        'echo "ref_delay = $&ref_delay"',
+        ".endc",
     ]
-    # outputs the pre-run has no block for are left on their drivers' resistors
-    run_ngspice("phase", lines)
-    rows = read_columns(f"{RUN}/phase.txt", 1)
-    rising, _ = crossings([row[0] for row in rows], [row[1] for row in rows], VDD / 2)
-    rising = [moment for moment in rising if moment > T_RESET + 10 * T_RING]
-    if not rising:
-        raise MeasurementError("no divided edge in the phase pre-run")
-    return rising[0]
+    text = run_ngspice(tag, lines)
+    found = dict(re.findall(r"^(charge|node_lead|ref_delay) = (\S+)$", text, re.M))
+    if len(found) != 3:
+        raise MeasurementError(f"{tag} printed {sorted(found)} of charge, node_lead and ref_delay")
+    return float(found["charge"]), float(found["node_lead"]), float(found["ref_delay"])
 
 
-def pixel_sources(first_edge):
-    """Differential pixel steps: pixel k is tracked in frame k + 1, so the partial frame
-    after reset converts nothing that is judged, and each step comes just after the
-    previous pixel's sample is taken."""
+def balanced_lead(vctrl):
+    """Secant search for the reference lead at which a comparison leaves no net charge:
+    the locked loop's static phase offset. Returns the lead between the detector's input
+    crossings and the reference node's delay behind its source."""
+    low, high = -0.3e-9, 0.3e-9
+    charge_low, lead_low, _ = pump_charge(vctrl, low)
+    charge_high, lead_high, delay = pump_charge(vctrl, high)
+    for _ in range(5):
+        if charge_high == charge_low:
+            raise MeasurementError("the pump's charge does not move with the reference lead")
+        guess = high - charge_high * (high - low) / (charge_high - charge_low)
+        low, charge_low, lead_low = high, charge_high, lead_high
+        high = guess
+        charge_high, lead_high, delay = pump_charge(vctrl, high)
+        # 0.1 fC is 10 ps of the 10 uA pump
+        if abs(charge_high) < 0.1e-15:
+            return lead_high, delay
+    raise MeasurementError(f"no reference lead balances the pump; last {high * 1e12:.1f} ps left "
+                           f"{charge_high * 1e15:.2f} fC")
+
+
+def main_deck(vctrl, ref_at, stop, control):
+    """The whole converter from its locked state, the reference crossing its threshold at ref_at."""
+    frame = LEAD_PERIODS * T_RING
+    return header() + supplies() + references() + digital() + pixel_sources(frame) + [
+        f"Vref refs 0 pulse(0 {VDD} {ref_at - REF_EDGE / 2} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE} {T_REF})",
+        "Rref refs ref 50",
+    ] + core_instance() + [
+        RING_IC,
+        f".ic v(vctrl)={vctrl} v(xcore.xpll.c1)={vctrl}",
+        # the ramp where ring period 128 leaves it, and the frame's held value on path a
+        f".ic v(xcore.rampp)={RAMP_128[0]:.4f} v(xcore.rampn)={RAMP_128[1]:.4f}",
+        f".ic v(xcore.xth.holdap)={VCM} v(xcore.xth.holdan)={VCM}",
+        # a locked loop starts with the phase detector idle
+        f".ic v(xcore.xpll.upb)={VDD} v(xcore.xpll.dnb)={VDD}",
+    ] + [f".ic v({name})={level * VDD}" for name, level in PRESET.items()] + [
+        ".control", "set num_threads=1",
+    ] + control + [".endc"]
+
+
+def pixel_sources(frame):
+    """Differential pixel steps. Pixel 0 is tracked from the start; pixel k follows 3 ns
+    after frame k starts, once pixel k - 1 has been sampled at ring period 133."""
     points_p, points_n = [f"0 {VCM + PIXELS[0] / 2}"], [f"0 {VCM - PIXELS[0] / 2}"]
     for index in range(1, len(PIXELS)):
-        moment = first_edge + index * T_REF - 5e-9
+        moment = frame + (index - 1) * T_REF + 3e-9
         points_p += [f"{moment} {VCM + PIXELS[index - 1] / 2}", f"{moment + 1e-9} {VCM + PIXELS[index] / 2}"]
         points_n += [f"{moment} {VCM - PIXELS[index - 1] / 2}", f"{moment + 1e-9} {VCM - PIXELS[index] / 2}"]
     return [
@@ -217,23 +319,24 @@ def pixel_sources(first_edge):
     ]
 
 
-def main_run(vvp, vctrl, first_edge):
-    stop = first_edge + 6 * T_REF + 4 * 8 * T_RING
-    power_from = first_edge + T_REF
-    power_to = first_edge + 5 * T_REF
-    edge = 200e-12
-    lines = header() + supplies() + references() + digital(vvp) + pixel_sources(first_edge) + [
-        f"Vref refs 0 pulse(0 {VDD} {first_edge - edge / 2} {edge} {edge} {T_REF / 2 - edge} {T_REF})",
-        "Rref refs ref 50",
-    ] + core_instance() + [
-        RING_IC,
-        f".ic v(vctrl)={vctrl} v(xcore.xpll.c1)={vctrl}",
-        # the ramp starts at its reset levels, as it does in every frame after the first
-        ".ic v(xcore.rampp)=0.5766 v(xcore.rampn)=1.6234",
-        # a locked loop starts with the phase detector idle
-        f".ic v(xcore.xpll.upb)={VDD} v(xcore.xpll.dnb)={VDD}",
-        ".control", "set num_threads=1",
-        "save v(up) v(dn) v(vddh) i(Vddh) i(Vddl)",
+def first_divided_edge(vctrl):
+    """Time of the main deck's first divided edge, with the reference held off."""
+    stop = (LEAD_PERIODS + 4) * T_RING
+    run_ngspice("edge", main_deck(vctrl, 1e-6, stop, [
+        "save v(div)", f"tran 10p {stop}", f"wrdata {RUN}/edge.txt v(div)"]))
+    rows = read_columns(f"{RUN}/edge.txt", 1)
+    rising, _ = crossings([row[0] for row in rows], [row[1] for row in rows], VDD / 2)
+    if len(rising) != 1:
+        raise MeasurementError(f"{len(rising)} divided edges in the edge pre-run, one expected")
+    return rising[0]
+
+
+def main_run(vctrl, first_edge, ref_at):
+    # five conversions in frames 1 to 5, the last read out at state 2 of frame 6
+    stop = first_edge + 5 * T_REF + 25 * T_RING
+    power_from, power_to = first_edge, first_edge + 5 * T_REF
+    return run_ngspice("main", main_deck(vctrl, ref_at, stop, [
+        "save v(up) v(dn) v(ref) v(div) v(vddh) i(Vddh) i(Vddl)",
         f"tran 10p {stop}",
         f"meas tran ih avg i(Vddh) from={power_from} to={power_to}",
         f"meas tran il avg i(Vddl) from={power_from} to={power_to}",
@@ -241,32 +344,33 @@ def main_run(vvp, vctrl, first_edge):
         f"let power_mw = -1000 * (ih * {VDDH} + il * {VDD})",
         'echo "power_mw = $&power_mw"',
         'echo "hv_gate_v = $&vhmax"',
-        f"wrdata {RUN}/pfd.txt v(up) v(dn)",
-        ".endc",
-    ]
-    return run_ngspice("main", lines)
+        f"wrdata {RUN}/pfd.txt v(up) v(dn) v(ref) v(div)",
+    ]))
 
 
 def main():
     os.makedirs(RUN, exist_ok=True)
     started = time.time()
-    vvp = os.path.join(RUN, "digital.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", vvp] + RTL, check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", os.path.join(RUN, "digital.vvp")] + RTL, check=True)
 
     vctrl, period = find_vctrl()
-    first_edge = first_divided_edge(vvp, vctrl, period)
-    log = main_run(vvp, vctrl, first_edge)
+    lead, ref_delay = balanced_lead(vctrl)
+    first_edge = first_divided_edge(vctrl)
+    log = main_run(vctrl, first_edge, first_edge + lead - ref_delay)
 
     report = "".join(f"pixel {index}: {volts} V\n" for index, volts in enumerate(PIXELS)) + log
     deck = open(NETLIST).read() + "".join(open(f"{ROOT}/spice/{name}.sp").read() for name in ASSEMBLIES)
     deck += "\n" + "\n".join(core_instance()) + "\n"
     result = five_point_figures(report, deck)
 
-    rows = read_columns(f"{RUN}/pfd.txt", 2)
+    rows = read_columns(f"{RUN}/pfd.txt", 4)
     times = [row[0] for row in rows]
-    settle = first_edge + 0.5 * T_REF
-    pulse = max(widest_pulse(times, [row[1] for row in rows], VDD / 2, settle),
-                widest_pulse(times, [row[2] for row in rows], VDD / 2, settle))
+    start = first_edge - 2e-9
+    pulse = max(widest_pulse(times, [row[1] for row in rows], VDD / 2, start),
+                widest_pulse(times, [row[2] for row in rows], VDD / 2, start))
+    reference, _ = crossings(times, [row[3] for row in rows], VDD / 2)
+    divided, _ = crossings(times, [row[4] for row in rows], VDD / 2)
+    phases, step, error = phase_figures(reference, divided, start, 20e-9, -lead)
 
     for line in log.splitlines():
         if line.startswith("conversion of pixel"):
@@ -274,13 +378,19 @@ def main():
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"ring_period_ps = {period * 1e12:.2f}")
     print(f"first_edge_ns = {first_edge * 1e9:.3f}")
+    print(f"balanced_lead_ps = {lead * 1e12:.1f}")
+    print("phases_ps: " + " ".join(f"{phase * 1e12:.1f}" for phase in phases))
+    print(f"phase_step_ps = {step * 1e12:.1f}")
+    print(f"phase_error_ps = {error * 1e12:.1f}")
+    print(f"pfd_pulse_ps = {pulse * 1e12:.1f}")
     print(f"inl5_lsb = {result['inl5_lsb']:.3f}")
     print(f"monotonic = {result['monotonic']}")
     print(f"transistors = {result['transistors']}")
-    print(f"pfd_pulse_ps = {pulse * 1e12:.1f}")
     for line in log.splitlines():
         if line.startswith("power_mw =") or line.startswith("hv_gate_v ="):
             print(line)
+    print("power_mw covers the analog blocks, the time digitizer and the loop; the counters, "
+          "prescaler and logic run as digital models and are not in it")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")

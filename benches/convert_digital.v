@@ -3,14 +3,14 @@
 `timescale 1ps/1ps
 module convert_digital (
     rst_n, ring, ref_clk, up, dn, blank,
-    fa0, fa1, fa2, fa3, fb0, fb1, fb2, fb3,
+    fa0, fa1, fa2, fa3, fb0, fb1, fb2, fb3, hold_a, hold_b,
     cclk_a0, cclk_a1, cclk_b0, cclk_b1, cclr_a, cclr_b,
     div, arm_a, arm_b, clr_a, clr_b, ramp_rst, cmp_reset,
     track_a, track_b, conn_a, conn_b, sel10, sel90, acq,
     trim0, trim1, trim2, trim3, trim4, trim5
 );
     input  wire rst_n, ring, ref_clk, up, dn, blank;
-    input  wire fa0, fa1, fa2, fa3, fb0, fb1, fb2, fb3;
+    input  wire fa0, fa1, fa2, fa3, fb0, fb1, fb2, fb3, hold_a, hold_b;
     input  wire cclk_a0, cclk_a1, cclk_b0, cclk_b1, cclr_a, cclr_b;
     output wire div, arm_a, arm_b, clr_a, clr_b, ramp_rst, cmp_reset;
     output wire track_a, track_b, conn_a, conn_b, sel10, sel90, acq;
@@ -33,14 +33,16 @@ module convert_digital (
     // the loop starts locked, so the acquisition state is preset instead of reset
     yelsa_acq acquisition (.ring(ring), .rst_n(1'b1), .ref_clk(ref_clk), .up(up), .dn(dn),
                            .restart(restart), .acq(acq), .locked(locked));
-    // models without a reset of their own start from a known state; the divider's
-    // phase is part of the locked state that the pre-run finds
+    // The run starts locked, in sequencer state 15 with the prescaler at 4, so the first
+    // whole frame starts about 12 ring periods in. Bank a and path a hold the conversion of
+    // that partial frame, path b tracks the first pixel, and bank b is cleared in state 16.
+    // The prescaler starts at 4 so that clk51 comes out of its unknown state low rather
+    // than with a rising edge. The first ring edge at time 0 may or may not count, so the
+    // bench measures the first divided edge instead of assuming it.
     initial begin
-        prescaler.p          = 3'd0;
+        prescaler.p          = 3'd4;
         prescaler.ramp_rst   = 1'b0;
-    end
 
-    initial begin
         acquisition.acq        = 1'b0;
         acquisition.good       = 2'd0;
         acquisition.restart    = 1'b0;
@@ -48,12 +50,39 @@ module convert_digital (
         acquisition.pulse_sync = 2'b00;
         acquisition.run        = 2'd0;
         acquisition.widest     = 2'd0;
+
+        control.blank_sync = 2'b00;
+        control.state      = 5'd15;
+        control.bank       = 1'b0;
+        control.arm_bank   = 1'b0;
+        control.framed     = 1'b1;
+        control.path       = 1'b0;
+        control.div        = 1'b0;
+        control.last_state = 1'b0;
+        control.clr_a      = 1'b0;
+        control.clr_b      = 1'b0;
+        control.code       = 10'd0;
+        control.valid      = 1'b0;
     end
+
+    // counters start at zero; the partial frame's bank a is never judged
+    genvar bit_index;
+    generate
+        for (bit_index = 0; bit_index < 8; bit_index++) begin : preset
+            initial begin
+                counter_a0.stage[bit_index].bit_q = 1'b0;
+                counter_a1.stage[bit_index].bit_q = 1'b0;
+                counter_b0.stage[bit_index].bit_q = 1'b0;
+                counter_b1.stage[bit_index].bit_q = 1'b0;
+            end
+        end
+    endgenerate
 
     yelsa_ctrl control (
         .clk(clk51), .rst_n(rst_n), .restart(restart), .blank(blank), .locked(locked),
         .ramp_rst(ramp_rst),
         .fine_a({fa3, fa2, fa1, fa0}), .fine_b({fb3, fb2, fb1, fb0}),
+        .hold_a(hold_a), .hold_b(hold_b),
         .count_a0(count_a0), .count_a1(count_a1), .count_b0(count_b0), .count_b1(count_b1),
         .code(code), .valid(valid), .div(div), .parity(parity), .last_state(last_state),
         .track_a(track_a), .track_b(track_b), .conn_a(conn_a), .conn_b(conn_b),
@@ -62,15 +91,15 @@ module convert_digital (
 
     assign {trim5, trim4, trim3, trim2, trim1, trim0} = trim;
 
-    // report: the code read in frame f belongs to the pixel tracked in frame f - 2,
-    // and pixel k is tracked in frame k + 1 (frame 0 starts at reset)
+    // report: the code read in frame f belongs to the pixel tracked in frame f - 2, and
+    // pixel k is tracked in frame k (frame 0 is the partial frame the run starts in)
     integer frame = 0;
     always @(posedge div) if (rst_n) frame = frame + 1;
     always @(posedge clk51) begin
         #1;
         if (valid && control.state == 5'd3)
             $display("conversion of pixel %0d: code %0d (frame %0d, raw %0d, fine %b, counts %0d %0d, parity %0d)",
-                     frame - 3, code, frame, control.raw, control.fine,
+                     frame - 2, code, frame, control.raw, control.fine,
                      control.count0, control.count1, !parity);
     end
 endmodule

@@ -7,9 +7,18 @@ mkdir -p "$out"
 iverilog -g2012 -o "$out/logic_tb.vvp" rtl/yelsa_pkg.sv rtl/yelsa_ctrl.sv rtl/yelsa_prescaler.sv benches/logic_tb.sv
 vvp -n "$out/logic_tb.vvp" > "$out/logic_tb.log"
 grep "^FAIL" "$out/logic_tb.log" || true
-rtl_unknowns=$(sed -n 's/^reset_unknowns = //p' "$out/logic_tb.log")
-rtl_failures=$(sed -n 's/^rtl_failures = //p' "$out/logic_tb.log")
-[ -n "$rtl_unknowns" ] && [ -n "$rtl_failures" ]
+
+# a figure that is missing or not a whole number stops the bench
+figure() {
+    value=$(sed -n "s/^$1 = //p" "$2")
+    case "$value" in
+        ''|*[!0-9]*) echo "logic: no '$1' figure in $2" >&2; exit 1 ;;
+    esac
+    echo "$value"
+}
+
+rtl_unknowns=$(figure reset_unknowns "$out/logic_tb.log")
+rtl_failures=$(figure rtl_failures "$out/logic_tb.log")
 
 # acquisition netlist: after reset it must acquire, with every output at a rail
 cat > "$out/acq_reset.sp" <<DECK
@@ -51,10 +60,16 @@ echo "netlist_unknowns = \$&bad"
 .end
 DECK
 ngspice -b "$out/acq_reset.sp" > "$out/acq_reset.log" 2>&1
-netlist_unknowns=$(sed -n 's/^netlist_unknowns = //p' "$out/acq_reset.log")
-[ -n "$netlist_unknowns" ] || { echo "acq reset run gave no figure" >&2; exit 1; }
+netlist_unknowns=$(figure netlist_unknowns "$out/acq_reset.log")
 
 echo "rtl_failures = $rtl_failures"
 echo "rtl_reset_unknowns = $rtl_unknowns"
 echo "netlist_reset_unknowns = $netlist_unknowns"
 echo "reset_unknowns = $((rtl_unknowns + netlist_unknowns))"
+
+# CPU time of the simulators this bench ran
+times > "$out/times.txt"
+awk 'NR == 2 {
+    split($1, user, /[ms]/); split($2, kernel, /[ms]/)
+    printf "cpu_s = %.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]
+}' "$out/times.txt"

@@ -5,6 +5,7 @@ module logic_tb;
 
     logic ring = 0, rst_n = 1, restart = 0, blank = 0, locked = 1;
     logic [3:0] fine_a = 0, fine_b = 0;
+    logic hold_a = 1, hold_b = 1;
     logic [7:0] count_a0 = 0, count_a1 = 0, count_b0 = 0, count_b1 = 0;
     logic [2:0] p;
     logic clk51, ramp_rst;
@@ -13,11 +14,12 @@ module logic_tb;
     logic arm_a, arm_b, clr_a, clr_b, sel10, sel90;
     logic [5:0] trim;
 
-    yelsa_prescaler prescaler (.ring(ring), .last_state(last_state), .restart(restart),
+    // the prescaler is held in its restart while the logic is in reset
+    yelsa_prescaler prescaler (.ring(ring), .last_state(last_state), .restart(restart || !rst_n),
                                .clk51(clk51), .p(p), .ramp_rst(ramp_rst));
     yelsa_ctrl #(.OFFSET_A(40), .OFFSET_B(44)) dut (
         .clk(clk51), .rst_n(rst_n), .restart(restart), .blank(blank), .locked(locked),
-        .ramp_rst(ramp_rst), .fine_a(fine_a), .fine_b(fine_b),
+        .ramp_rst(ramp_rst), .fine_a(fine_a), .fine_b(fine_b), .hold_a(hold_a), .hold_b(hold_b),
         .count_a0(count_a0), .count_a1(count_a1), .count_b0(count_b0), .count_b1(count_b1),
         .code(code), .valid(valid), .div(div), .parity(parity), .last_state(last_state),
         .track_a(track_a), .track_b(track_b), .conn_a(conn_a), .conn_b(conn_b),
@@ -74,12 +76,12 @@ module logic_tb;
     endtask
 
     integer frame, divs, raw, expected;
-    integer raws[0:5] = '{100, 500, 37, 1060, 1023, 203};
+    integer raws[0:7] = '{100, 500, 37, 1060, 1023, 203, 3, 200};
+    // a bank that closed without a strobe: its hold flag stays low and it reads 1023
+    logic   holds[0:7] = '{1, 1, 1, 1, 1, 1, 0, 0};
     realtime last_div;
 
     initial begin
-        prescaler.p = 3'd0;
-        prescaler.ramp_rst = 1'b0;
         check_decode();
 
         // power-on reset: every output known while reset is held and after it
@@ -93,11 +95,14 @@ module logic_tb;
         // frame: one divided edge every 136 ring periods, banks alternate
         divs = 0;
         @(posedge div) last_div = $realtime;
-        for (frame = 0; frame < 6; frame++) begin
+        #1;
+        for (frame = 0; frame < 8; frame++) begin
             // the bank armed this frame converts raws[frame]; load it for read-out next frame
             check(arm_a !== arm_b, "exactly one bank armed");
             check(!(conn_a && conn_b), "both paths connected");
             load_bank(arm_b, raws[frame]);
+            if (arm_b) hold_b = holds[frame];
+            else       hold_a = holds[frame];
             @(posedge div);
             check(($realtime - last_div) > 136 * RING - 1 && ($realtime - last_div) < 136 * RING + 1,
                   "frame is 136 ring periods");
@@ -109,6 +114,7 @@ module logic_tb;
             expected = raw - (dut.bank ? 40 : 44);
             if (expected < 0) expected = 0;
             if (expected > 1023) expected = 1023;
+            if (!holds[frame]) expected = 1023;
             check(valid, "code valid while locked");
             check(code == expected, $sformatf("frame %0d: code %0d, expected %0d", frame, code, expected));
         end
@@ -118,6 +124,10 @@ module logic_tb;
         #1;
         check(last_state && p == 3'd5, "ramp reset starts at period 133");
         check(!conn_a && !conn_b && !track_a && !track_b && cmp_reset, "paths open in the reset state");
+        check(!arm_a && !arm_b, "both banks disarmed in the reset state");
+        @(negedge ramp_rst);
+        #1;
+        check(p == 3'd0 && (arm_a !== arm_b), "one bank armed as the frame starts");
 
         $display("reset_unknowns = %0d", unknowns);
         $display("rtl_failures = %0d", failures);

@@ -114,7 +114,7 @@ def deck(frames):
         ".option rshunt=1e12",
         ".control", "set num_threads=1",
         "save v(rampp) v(rampn) v(inp) v(inn) v(hold_a) v(hold_b)",
-        f"tran 10p {stop}",
+        f"tran 10p {stop} 0 50p",
         f"wrdata {RUN}/range.txt v(rampp) v(rampn) v(inp) v(inn) v(hold_a) v(hold_b)",
         ".endc", ".end",
     ]

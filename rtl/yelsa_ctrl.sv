@@ -3,7 +3,8 @@
 // divided clock for the phase detector. The two banks alternate frame by frame: the
 // active bank is armed at the frame start, and during the next frame the logic reads
 // the idle bank, picks the settled counter from its latched fine state, subtracts the
-// offset of that conversion's parity and clamps the result to 0..1023.
+// offset of that conversion's parity and clamps the result to 0..1023. A bank whose hold
+// flag was never set by a strobe reads 1023, whatever its count and the offset.
 
 module yelsa_ctrl #(
     parameter int OFFSET_A = 40,
@@ -17,6 +18,8 @@ module yelsa_ctrl #(
     input  logic       ramp_rst,
     input  logic [3:0] fine_a,
     input  logic [3:0] fine_b,
+    input  logic       hold_a,
+    input  logic       hold_b,
     input  logic [7:0] count_a0,
     input  logic [7:0] count_a1,
     input  logic [7:0] count_b0,
@@ -80,24 +83,31 @@ module yelsa_ctrl #(
         if (!rst_n) begin
             div        <= 1'b0;
             last_state <= 1'b0;
-            arm_a      <= 1'b0;
-            arm_b      <= 1'b0;
             clr_a      <= 1'b1;
             clr_b      <= 1'b1;
         end else begin
             // decoded from the next state, so each output lines up with its state
             div        <= next_framed && (next_state <= 5'd8);
             last_state <= (next_state == LAST_STATE);
-            // a bank stays armed through the overrun; one that never strobes
-            // counts on to the frame end and clamps to 1023
-            arm_a      <= !next_bank;
-            arm_b      <=  next_bank;
             // the idle bank is cleared in the reset state, after it has been read
             clr_a      <=  next_bank && (next_state == LAST_STATE);
             clr_b      <= !next_bank && (next_state == LAST_STATE);
         end
 
     assign parity = bank;
+
+    // bank arming
+    // The active bank is disarmed at ring period 133 by the ramp reset, which the
+    // prescaler places to one ring period. The arming bank toggles on that same edge, so
+    // the new bank's arm rises only as the ramp reset falls at the frame start and
+    // neither output can glitch.
+    logic arm_bank;
+    always_ff @(posedge ramp_rst or negedge rst_n)
+        if (!rst_n) arm_bank <= 1'b1;
+        else        arm_bank <= ~arm_bank;
+
+    assign arm_a = framed && !arm_bank && !ramp_rst;
+    assign arm_b = framed &&  arm_bank && !ramp_rst;
 
     // track-and-hold paths
     // The holding path swaps on the rising edge of the ramp reset (ring period 133),
@@ -117,7 +127,9 @@ module yelsa_ctrl #(
     // read-out of the idle bank
     logic [3:0] fine;
     logic [7:0] count0, count1;
+    logic       hold;
     assign fine   = bank ? fine_a   : fine_b;
+    assign hold   = bank ? hold_a   : hold_b;
     assign count0 = bank ? count_a0 : count_b0;
     assign count1 = bank ? count_a1 : count_b1;
 
@@ -134,7 +146,8 @@ module yelsa_ctrl #(
             code  <= '0;
             valid <= 1'b0;
         end else if (state == READ_STATE) begin
-            if (corrected < 0)          code <= '0;
+            if (!hold)                  code <= 10'd1023;
+            else if (corrected < 0)     code <= '0;
             else if (corrected > 1023)  code <= 10'd1023;
             else                        code <= corrected[9:0];
             valid <= locked && !blank_sync[1];
