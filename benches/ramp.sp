@@ -1,7 +1,8 @@
-* ramp bench: slope, trim range, output resistance, reset and power of ramp_gen
+* ramp bench: slope, trim reach, supply shift, output resistance, reset and power of ramp_gen on the bias block
 .include spice/ramp_gen.sp
+.include spice/comp.sp
 
-* supplies
+* supplies, the ramp on its own meters
 Vh vddhs 0 {vddh}
 Rh vddhs vddh 1
 Vl vddls 0 {vdd}
@@ -9,19 +10,17 @@ Rl vddls vddl 1
 Vmh vddh vddhr 0
 Vml vddl vddlr 0
 
-* bias block output stage, one hv sink per ibias pin
-Iref 0 iref 10u
-Rref iref 0 10meg
-Xbref iref iref 0 0 sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-Xbramp ibramp iref 0 0 sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-Xbpre ibpre iref 0 0 sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-Xbrout ibrout iref 0 0 sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* reference current from the bench's own 3.3 V instrument supply, which the supply step leaves alone
+Visup isup 0 3.3
+Iref isup iref 10u
+Rirefp isup iref 10meg
+Xbias iref ib_otap ib_otan ib_ramp ib_pre ib_hyst vbn vddh vddl 0 bias
 
 * start levels
 Vrl vrls 0 0.5766
-Rrl vrls vrl 1k
+Rrl vrls vrl 50
 Vrh vrhs 0 1.6234
-Rrh vrhs vrh 1k
+Rrh vrhs vrh 50
 
 * reset, high for 3 ring periods at the start of each 333.33 ns frame
 Vrst rsts 0 PULSE({vdd} 0 7.35n 0.15n 0.15n 325.83n 333.33n)
@@ -41,21 +40,27 @@ Rt3 t3s t3 1k
 Rt4 t4s t4 1k
 Rt5 t5s t5 1k
 
-Xgen rampp rampn vrl vrh rst t0 t1 t2 t3 t4 t5 ibramp vddhr vddlr 0 ramp_gen
+Xgen rampp rampn vrl vrh rst t0 t1 t2 t3 t4 t5 ib_ramp vddhr vddlr 0 ramp_gen
+Cwrampp rampp 0 20f
+Cwrampn rampn 0 20f
 
-* comparator preamp as the ramp's load, inputs held at vcm
-Vcm vcms 0 1.1
-Rcmp vcms cinp 200
-Rcmn vcms cinn 200
-Xload rampp rampn cinp cinn lop lon ibpre vddh 0 comp_pre
-Clop lop 0 20f
-Clon lon 0 20f
+* comparator as the load, pixel at +full scale so it fires only after the slope window
+Vinp inps 0 1.6
+Vinn inns 0 0.6
+Rinp inps cinp 1k
+Rinn inns cinn 1k
+Xcomp rampp rampn cinp cinn cmp cmpb ib_pre ib_hyst vddh vddl 0 comp
+Cwcmp cmp 0 20f
 
-* output resistance copy, outputs forced, reset open
+* output copy for the DC sweeps, outputs forced and reset open, on its own bias block
+Visup2 isup2 0 3.3
+Iref2 isup2 iref2 10u
+Rirefp2 isup2 iref2 10meg
+Xbias2 iref2 ib2_otap ib2_otan ib2_ramp ib2_pre ib2_hyst vbn_copy vddh vddl 0 bias
 Vfp fp 0 1.1
 Vfn fn 0 1.1
 Vroff roff 0 0
-Xrout fp fn vrl vrh roff vddh t0 t1 t2 t3 t4 t5 ibrout vddh 0 ramp
+Xrout fp fn vrl vrh roff vddh t0 t1 t2 t3 t4 t5 ib2_ramp vddh 0 ramp
 
 .csparam vddc = {vddh}
 .csparam vdc = {vdd}
@@ -65,26 +70,35 @@ set num_threads=1
 
 * output resistance and current of each side
 dc Vfp 0.57 1.63 0.01
+let ip0 = i(Vfp)
 let rp = 1/abs(deriv(i(Vfp)))
 meas dc rpmin min rp
 meas dc ip find i(Vfp) at=1.1
-set rpmin = "$&rpmin"
-set ip = "$&ip"
 dc Vfn 0.57 1.63 0.01
+let in0 = i(Vfn)
 let rn = 1/abs(deriv(i(Vfn)))
 meas dc rnmin min rn
 meas dc in find i(Vfn) at=1.1
-let rout_mohm = rnmin/1e6
-if $rpmin < rnmin
-  let rout_mohm = $rpmin/1e6
-end
-let current_ua = (abs($ip) + abs(in))/2*1e6
+let rout_mohm = min(dc1.rpmin, rnmin)/1e6
+let current_ua = (abs(dc1.ip) + abs(in))/2*1e6
 set rout_mohm = "$&rout_mohm"
 set current_ua = "$&current_ua"
 
+* both sweeps again with 100 mV more on vddh
+* the worst point of either side's swing is the current shift
+let vstep = vddc + 0.1
+alter Vh dc = $&vstep
+dc Vfp 0.57 1.63 0.01
+let ship = abs(i(Vfp)/dc1.ip0 - 1)*100
+dc Vfn 0.57 1.63 0.01
+let shin = abs(i(Vfn)/dc2.in0 - 1)*100
+let i_shift_pct = max(vecmax(dc3.ship), vecmax(shin))
+set i_shift_pct = "$&i_shift_pct"
+alter Vh dc = $&vddc
+
 * mid trim, one full frame and the next reset
 save v(rampp) v(rampn) v(vrl) v(vrh) v(rst) i(Vmh) i(Vml)
-tran 20p 345n
+tran 100p 345n
 meas tran p1 find v(rampp) at=100n
 meas tran p2 find v(rampp) at=300n
 meas tran n1 find v(rampn) at=100n
@@ -118,7 +132,7 @@ set reset_ns = "$&reset_ns"
 
 * trim 0
 alter Vt5 dc = 0
-tran 20p 310n
+tran 100p 310n
 meas tran p1 find v(rampp) at=100n
 meas tran p2 find v(rampp) at=300n
 meas tran n1 find v(rampn) at=100n
@@ -133,7 +147,7 @@ alter Vt2 dc = $&vdc
 alter Vt3 dc = $&vdc
 alter Vt4 dc = $&vdc
 alter Vt5 dc = $&vdc
-tran 20p 310n
+tran 100p 310n
 meas tran p1 find v(rampp) at=100n
 meas tran p2 find v(rampp) at=300n
 meas tran n1 find v(rampn) at=100n
@@ -141,10 +155,17 @@ meas tran n2 find v(rampn) at=300n
 let trim_high_pct = (((p2-p1) + (n1-n2))/2/0.2/$slope_mid - 1)*100
 set trim_high_pct = "$&trim_high_pct"
 
+* trim reach left past the change that gives 7.8125 mV a side per 2.451 ns ring period
+let trim_need_pct = (3.1875/$slope_mid - 1)*100
+let trim_margin_pct = min($trim_high_pct - trim_need_pct, trim_need_pct - $trim_low_pct)
+
 echo "slope_mv_per_ns = $slope_mid"
 echo "current_ua = $current_ua"
+echo "i_shift_pct = $i_shift_pct"
 echo "trim_low_pct = $trim_low_pct"
 echo "trim_high_pct = $trim_high_pct"
+echo "trim_need_pct = $&trim_need_pct"
+echo "trim_margin_pct = $&trim_margin_pct"
 echo "rout_mohm = $rout_mohm"
 echo "reset_ns = $reset_ns"
 echo "power_mw = $power_mw"
