@@ -1,4 +1,4 @@
-* comp bench: delay, delay spread, recovery and power of the comparator on a real ramp
+* comp bench: delay, delay spread, recovery, kickback and power of the comparator on a real ramp and hold node
 .include spice/ramp_gen.sp
 .include spice/comp.sp
 
@@ -10,19 +10,17 @@ Rl vddls vddl 1
 Vmh vddh vddhc 0
 Vml vddl vddlc 0
 
-* bias block output stage, one hv sink per ibias pin
-Iref 0 iref 10u
-Rref iref 0 10meg
-Xbref iref iref 0 0 sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-Xbramp ibramp iref 0 0 sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-Xbpre ibpre iref 0 0 sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-Xbhyst ibhyst iref 0 0 sg13_hv_nmos w=4u l=2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* reference current from the bench's own 3.3 V instrument supply
+Visup isup 0 3.3
+Iref isup iref 10u
+Rirefp isup iref 10meg
+Xbias iref ib_otap ib_otan ib_ramp ib_pre ib_hyst vbn vddh vddl 0 bias
 
 * ramp with its start levels, reset and trim
 Vrl vrls 0 0.5766
-Rrl vrls vrl 1k
+Rrl vrls vrl 50
 Vrh vrhs 0 1.6234
-Rrh vrhs vrh 1k
+Rrh vrhs vrh 50
 Vrst rsts 0 PULSE({vdd} 0 7.35n 0.15n 0.15n 325.83n 333.33n)
 Rrst rsts rst 200
 Vt0 t0s 0 0
@@ -37,40 +35,67 @@ Rt2 t2s t2 1k
 Rt3 t3s t3 1k
 Rt4 t4s t4 1k
 Rt5 t5s t5 1k
-Xgen rampp rampn vrl vrh rst t0 t1 t2 t3 t4 t5 ibramp vddh vddl 0 ramp_gen
+Xgen rampp rampn vrl vrh rst t0 t1 t2 t3 t4 t5 ib_ramp vddh vddl 0 ramp_gen
 
-* held pixel behind the track-and-hold output resistance
+* hold path controls from 1.2 V logic: track until 1 ns, input reset until 1.5 ns, connect at 2 ns
+Vtr trs 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
+Rtr trs tr 200
+Vcr crs 0 PWL(0 {vdd} 1.5n {vdd} 1.6n 0)
+Rcr crs cr 200
+Vcn cns 0 PWL(0 0 2n 0 2.1n {vdd})
+Rcn cns cn 200
+Xltr tr track trackb vddh vddl 0 lvl_up
+Xlcr cr cmprst cmprst_b vddh vddl 0 lvl_up
+Xlcn cn conn conn_b vddh vddl 0 lvl_up
+Vcm vcms 0 1.1
+Rcm vcms vcm 1k
+
+* pixel held on one track-and-hold path a side
+* a source through 1 kOhm stands for the OTA output that the path tracks, and fb sees the OTA input gate
 Vip ips 0 1.5
 Vin ins 0 0.7
-Rip ips inp 200
-Rin ins inn 200
+Rip ips pin 1k
+Rin ins nin 1k
+Xpathp pin pfb inp holdp track trackb conn cmprst vcm vddh 0 th_path
+Xpathn nin nfb inn holdn track trackb conn cmprst vcm vddh 0 th_path
+Cfbp pfb 0 100f
+Cfbn nfb 0 100f
 
-Xcomp rampp rampn inp inn cmp cmpb ibpre ibhyst vddhc vddlc 0 comp
+Xcomp rampp rampn inp inn cmp cmpb ib_pre ib_hyst vddhc vddlc 0 comp
 
-* strobe input as the load
-XLp1 l1 cmp vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XLn1 l1 cmp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XLp2 l2 cmpb vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XLn2 l2 cmpb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* long nets across the core
+Cwinp inp 0 20f
+Cwinn inn 0 20f
+Cwrampp rampp 0 20f
+Cwrampn rampn 0 20f
 Cwcmp cmp 0 20f
-Cwcmpb cmpb 0 20f
+
+* strobe input gates of both banks, as the strobe block has them
+XLn1 0 cmp 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u
+XLp1 vddl cmp vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XLn2 0 cmp 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u
+XLp2 vddl cmp vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Cwstrobe cmp 0 10f
 
 .csparam vddc = {vddh}
 .csparam vdc = {vdd}
+
+* The hold nodes float once the track switches open, and gmin stepping fails on them.
+.option rshunt=1e12
 
 .control
 set num_threads=1
 save v(rampp) v(rampn) v(inp) v(inn) v(cmp) v(rst) v(xcomp.prep) v(xcomp.pren) i(Vmh) i(Vml)
 let half = vdc/2
 
-* trim for 3.187 mV/ns a side, as the calibration would set it
-tran 20p 60n
+* trim for 3.1875 mV/ns a side, as the calibration would set it
+tran 100p 60n
 meas tran p1 find v(rampp) at=20n
 meas tran p2 find v(rampp) at=50n
 meas tran n1 find v(rampn) at=20n
 meas tran n2 find v(rampn) at=50n
 let slope = ((p2-p1) + (n1-n2))/2/30n
-let code = floor(32 + (3.187e6/slope - 1)*64/0.3 + 0.5)
+let code = floor(32 + (3.1875e6/slope - 1)*64/0.3 + 0.5)
 if code > 63
   let code = 63
 end
@@ -119,6 +144,18 @@ foreach vp 0.7 1.1 1.5
     set dmin = "$&d"
   end
 
+  * kickback: the held input as the ramp crosses it, against its level just after the ramp starts
+  let vheld = v(inp) - v(inn)
+  meas tran held0 find vheld at=10n
+  meas tran heldx find vheld at=$&tx
+  let kick = (heldx - held0)*1e3
+  if $vp < 0.9
+    set kick_lo = "$&kick"
+  end
+  if $vp > 1.3
+    set kick_hi = "$&kick"
+  end
+
   meas tran trst when v(rst)=$&half rise=1
   meas tran tf when v(cmp)=$&half fall=1 from=$&trst
   let tready = trst + 7.35n
@@ -143,13 +180,15 @@ foreach vp 0.7 1.1 1.5
   if p > $pw
     set pw = "$&p"
   end
-  echo "input $vp delay $&d ns recovery $&rec ns"
+  echo "input $vp delay $&d ns recovery $&rec ns kickback $&kick mV"
 end
 
 let spread = ($dmax - $dmin)*1e3
 echo "delay_ns = $dmax"
 echo "delay_spread_ps = $&spread"
 echo "recovery_ns = $rmax"
+echo "kick_mv_lo = $kick_lo"
+echo "kick_mv_hi = $kick_hi"
 echo "power_mw = $pw"
 .endc
 .end

@@ -65,11 +65,22 @@ Xlcb cnb connb connb_b vddh vddl 0 lvl_up
 Xlcr crst cmprst cmprst_b vddh vddl 0 lvl_up
 
 * sample path, ramp at mid trim, comparator
-Xbias iref ib_otap ib_otan ib_ramp ib_pre ib_hyst vbn vddh vddl 0 bias
+Xbias iref ib_otap_s ib_otan_s ib_ramp_s ib_pre_s ib_hyst_s vbn vddh vddl 0 bias
 Xth vinp vinn vra vrb thp thn sel10h sel10bh sel90h sel90bh
 + tracka tracka_b conna trackb trackb_b connb cmprst vcm ib_otap ib_otan vddh 0 th
 Xramp rampp rampn vrl vrh rst 0 0 0 0 0 trim_hi ib_ramp vddh vddl 0 ramp_gen
 Xcomp rampp rampn thp thn cmp cmpb ib_pre ib_hyst vddh vddl 0 comp
+
+* bias currents on their way into each block
+Vmotap ib_otap ib_otap_s 0
+Vmotan ib_otan ib_otan_s 0
+Vmramp ib_ramp ib_ramp_s 0
+Vmpre ib_pre ib_pre_s 0
+Vmhyst ib_hyst ib_hyst_s 0
+* one unit of the lv line, as the lv blocks mirror it
+Vmvbn vddl vbn_unit 0
+Xvbn vbn_unit vbn 0 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+
 Cwthp thp 0 20f
 Cwthn thn 0 20f
 Cwrampp rampp 0 20f
@@ -81,7 +92,7 @@ Xload cmp_load cmp vddl vddl 0 sg13g2_nand2_1
 .option rshunt=1e12
 .control
 set num_threads=1
-save v(cmp) v(rst)
+save v(cmp) v(rst) i(Vmotap) i(Vmotan) i(Vmramp) i(Vmpre) i(Vmhyst) i(Vmvbn)
 let spans = vector(2)
 let k = 0
 while k < 2
@@ -89,11 +100,31 @@ while k < 2
     alterparam dvh = 0.1
     reset
   end
-  tran 10p $&tstop
+  tran 50p $&tstop
   meas tran start1 when v(rst)=$&vsupply/2 fall=1
   meas tran start2 when v(rst)=$&vsupply/2 fall=2
   meas tran hit1 when v(cmp)=$&vsupply/2 rise=1 from=$&tr1
   meas tran hit2 when v(cmp)=$&vsupply/2 rise=1 from=$&tr2
+  if k = 0
+    meas tran ib_otap find i(Vmotap) at=100n
+    meas tran ib_otan find i(Vmotan) at=100n
+    meas tran ib_ramp find i(Vmramp) at=100n
+    meas tran ib_pre find i(Vmpre) at=100n
+    meas tran ib_hyst find i(Vmhyst) at=100n
+    meas tran vbn_unit find i(Vmvbn) at=100n
+    let ib_otap_ua = ib_otap*1e6
+    let ib_otan_ua = ib_otan*1e6
+    let ib_ramp_ua = ib_ramp*1e6
+    let ib_pre_ua = ib_pre*1e6
+    let ib_hyst_ua = ib_hyst*1e6
+    let vbn_unit_ua = vbn_unit*1e6
+    echo "ib_otap_ua = $&ib_otap_ua"
+    echo "ib_otan_ua = $&ib_otan_ua"
+    echo "ib_ramp_ua = $&ib_ramp_ua"
+    echo "ib_pre_ua = $&ib_pre_ua"
+    echo "ib_hyst_ua = $&ib_hyst_ua"
+    echo "vbn_unit_ua = $&vbn_unit_ua"
+  end
   let span = ((hit2 - start2) - (hit1 - start1)) / lsb
   let spans[k] = span
   echo "span_lsb_$&k = $&span"
