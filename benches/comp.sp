@@ -37,12 +37,13 @@ Rt4 t4s t4 1k
 Rt5 t5s t5 1k
 Xgen rampp rampn vrl vrh rst t0 t1 t2 t3 t4 t5 ib_ramp vddh vddl 0 ramp_gen
 
-* hold path controls from 1.2 V logic: track until 1 ns, input reset until 1.5 ns, connect at 2 ns
-Vtr trs 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
+* hold path controls from 1.2 V logic: track and input reset until 0.5 ns, connect at 3 ns
+* the level shifter takes about 1 ns to release the input reset, which must be off before the path connects
+Vtr trs 0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0)
 Rtr trs tr 200
-Vcr crs 0 PWL(0 {vdd} 1.5n {vdd} 1.6n 0)
+Vcr crs 0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0)
 Rcr crs cr 200
-Vcn cns 0 PWL(0 0 2n 0 2.1n {vdd})
+Vcn cns 0 PWL(0 0 3n 0 3.1n {vdd})
 Rcn cns cn 200
 Xltr tr track trackb vddh vddl 0 lvl_up
 Xlcr cr cmprst cmprst_b vddh vddl 0 lvl_up

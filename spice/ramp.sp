@@ -2,13 +2,13 @@
 .subckt ramp rampp rampn vrl vrh rst rstb trim0 trim1 trim2 trim3 trim4 trim5 ibias vddh vss
 
 * ibias input, one diode under its cascode
-* a second stacked diode left ibias at 0.62 V at vddh = 3.0 V and put the bias sink's cascode in triode
+* Keep ibias one Vsg below vddh. Two stacked diodes left it at 0.62 V at vddh = 3.0 V, where the bias sink's cascode sat in triode.
 XPib nib ibias vddh vddh sg13_hv_pmos w=20u l=2u ng=2 ad=3p as=6p pd=21.2u ps=42.4u
 XPibc ibias vpc nib vddh sg13_hv_pmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 Cwibias ibias vss 5f
 
-* PMOS cascode gate from its own branch
-* the long diode holds vpc about 0.3 V below the cascodes' need at every corner
+* PMOS cascode gate from its own branch, about 5 uA like XP5
+* the 1u/2u diode keeps every PMOS cascode and the device under it at least 0.1 V into saturation at every corner
 XNpc vpc vbn2 vss vss sg13_hv_nmos w=0.8u l=2u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
 XPpc vpc vpc vddh vddh sg13_hv_pmos w=1u l=2u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Cwvpc vpc vss 10f
@@ -49,7 +49,7 @@ XS5 dac trim5 nb5 vss sg13_hv_nmos w=2.4u l=0.45u ng=1 ad=0.72p as=0.72p pd=5.4u
 Cwdac dac vss 10f
 
 * DAC output cascode on ibias
-* the DAC drains would sit 2.6 V below sum at vddh = 3.6 V, where impact ionization moves the ramp current 0.05% per 100 mV
+* Without it XNfc has 2.6 V across it at vddh = 3.6 V, and its impact ionization current moved the ramp current 0.05% per 100 mV.
 XNfh sum ibias dac vss sg13_hv_nmos w=10u l=1u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 Cwsum sum vss 10f
 
