@@ -47,6 +47,20 @@ PRESET = {"div": 0, "arm_a": 1, "arm_b": 0, "clr_a": 0, "clr_b": 0, "ramp_rst": 
 # the ramp's levels at ring period 128, where the run starts (7.81 mV a period a side)
 RAMP_128 = (0.5766 + 128 * 7.81e-3, 1.6234 - 128 * 7.81e-3)
 REF_EDGE = 200e-12
+# hv devices whose gate voltage is printed: gate net and the nets on its source and drain
+# (a level shifter's output drivers, and the switches that level shifters drive)
+HV_GATES = [
+    ("xcore.xlta.na", ["vddh", "0", "xcore.tracka"]),
+    ("xcore.tracka", ["vddh", "0", "xcore.tracka_b", "xcore.xth.otap", "xcore.xth.holdap", "xcore.xth.fbp"]),
+    ("xcore.tracka_b", ["xcore.xth.otap", "xcore.xth.holdap", "xcore.xth.fbp"]),
+    ("xcore.conna", ["xcore.xth.holdap", "xcore.thp"]),
+    ("xcore.cmprst", ["xcore.thp", "vcm"]),
+    ("xcore.sel10bh", ["vinp", "xcore.xth.xmux.pmidp"]),
+    ("xcore.sel10h", ["vra", "xcore.xth.inp"]),
+    ("xcore.xramp.rsth", ["xcore.rampp", "vrl"]),
+    ("xcore.xramp.rstbh", ["xcore.rampn", "vrh"]),
+]
+MAIN_RELTOL = "1e-3"
 ASSEMBLIES = ["th", "ramp_gen", "comp", "tdc", "pll", "yelsa"]
 RTL = ["rtl/yelsa_pkg.sv", "rtl/yelsa_ctrl.sv", "rtl/yelsa_acq.sv",
        "rtl/yelsa_counter.sv", "rtl/yelsa_prescaler.sv", "benches/convert_digital.v"]
@@ -289,7 +303,8 @@ def balanced_lead(vctrl):
 def main_deck(vctrl, ref_at, stop, control):
     """The whole converter from its locked state, the reference crossing its threshold at ref_at."""
     frame = LEAD_PERIODS * T_RING
-    return header() + supplies() + references() + digital() + pixel_sources(frame) + [
+    # reltol 1e-3 in the whole-converter runs only; see the note on CPU time in the failures
+    return header() + [f".option reltol={MAIN_RELTOL}"] + supplies() + references() + digital() + pixel_sources(frame) + [
         f"Vref refs 0 pulse(0 {VDD} {ref_at - REF_EDGE / 2} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE} {T_REF})",
         "Rref refs ref 50",
     ] + core_instance() + [
@@ -336,14 +351,18 @@ def main_run(vctrl, first_edge, ref_at):
     stop = first_edge + 5 * T_REF + 25 * T_RING
     power_from, power_to = first_edge, first_edge + 5 * T_REF
     return run_ngspice("main", main_deck(vctrl, ref_at, stop, [
-        "save v(up) v(dn) v(ref) v(div) v(vddh) i(Vddh) i(Vddl)",
+        "save v(up) v(dn) v(ref) v(div) i(Vddh) i(Vddl) "
+        + " ".join(sorted({f"v({net})" for gate, others in HV_GATES for net in [gate] + others if net != "0"})),
         f"tran 10p {stop}",
         f"meas tran ih avg i(Vddh) from={power_from} to={power_to}",
         f"meas tran il avg i(Vddl) from={power_from} to={power_to}",
-        "meas tran vhmax max v(vddh)",
+        "let hv_gate_v = 0",
+    ] + [line for gate, others in HV_GATES for other in others for line in (
+        f"let across = vecmax(abs(v({gate}) - {'0' if other == '0' else f'v({other})'}))",
+        "if across > hv_gate_v", "let hv_gate_v = across", "end")] + [
         f"let power_mw = -1000 * (ih * {VDDH} + il * {VDD})",
         'echo "power_mw = $&power_mw"',
-        'echo "hv_gate_v = $&vhmax"',
+        'echo "hv_gate_v = $&hv_gate_v"',
         f"wrdata {RUN}/pfd.txt v(up) v(dn) v(ref) v(div)",
     ]))
 

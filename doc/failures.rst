@@ -202,6 +202,30 @@ Operating point at fast (open)
    finished after 25 minutes of one core. The bench now stops at that point and reports
    a failed operating point, so the fast corner of the five-point rows has no figure.
 
+Operating point from logic outputs at 0 V
+   The bridges from the logic models give 0 V at the operating point, whatever state
+   the models are preset to, so the run started with no path tracking or connected, the
+   OTA open-loop at a rail and the trim at 0. The first pixel then had about 30 ns to
+   slew 0.7 V, and at fast the operating point did not converge. The driven nets now get
+   the preset state's levels as initial conditions, so the operating point matches the
+   logic, and the fast run converges by gmin stepping.
+
+First divided edge eight ring periods early
+   With the sequencer preset in state 15 and the prescaler at 0, clk51 came out of its
+   unknown state with a rising edge at time 0, which advanced the sequencer by a state.
+   The prescaler now starts at 4, so clk51 starts low, and the bench measures the first
+   divided edge in a short pre-run of the main deck instead of assuming it.
+
+Static phase offset of the loop
+   A comparison with the reference and divided edges together puts about 6.8 fC of the
+   pump's own on the loop filter at typical and about 14 fC at fast, so the locked loop
+   settles with the divided edge 0.6 ns (typical) to 1.4 ns (fast) ahead of the
+   reference. The first cut started the reference on the divided edge, and the loop spent
+   the judged frames pulling in. The bench now finds the lead at which a comparison
+   leaves no net charge, from the phase detector and pump alone, and starts there. The
+   offset is constant, so it costs no code, but it follows from the pump's switch charge
+   and mismatch, which are over their budget.
+
 Counters two counts apart at slow
    At slow the rising- and falling-edge counters of a bank ended 2 counts apart (75 and
    73, 130 and 128), which no ring can give, so some codes carried an extra 8 LSB and the
