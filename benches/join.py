@@ -2,11 +2,11 @@
 """join: time digitizer and kit-cell counters strobed across every phase-0 edge."""
 import os
 import re
+import resource
 import subprocess
 import sys
 from array import array
 from bisect import bisect_left
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -17,45 +17,56 @@ HEADER = os.environ.get("SIGNOFF_HEADER", "")
 NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
 WORK = Path(os.environ.get("SIGNOFF_DIR", "."))
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+VDDH = float(os.environ.get("SIGNOFF_VDDH", "3.3"))
 
 SPAN_PS = 20
 STEP_PS = 1
 SEARCH_STEPS = 9
 MISSING = -999
 
-# the ring runs from its kick for 2.6 ns before bank a is cleared and armed
-CLEAR_NS = 2.6
-ARM_NS = 2.8
-PREFIX_NS = 14.0
+# the ring runs from its kick with bank a cleared for two periods, so every enable latch has seen both phases
+CLEAR_NS = 5.0
+ARM_NS = 5.2
+PREFIX_NS = 19.0
+
+# ring period at lock, for measure windows only
+RING_PERIOD = 1 / 408e6
 
 # 10 ps steps move ring edges by under 0.5 ps against 5 ps and halve the run time
 GRID = 10e-12
-LEAD = 0.2e-9
+LEAD = 0.1e-9
 SETTLE = 1.0e-9
-SEARCH_TAIL = 1.8e-9
+SEARCH_TAIL = 1.4e-9
 
 # back-to-back fine states, and where bank a is armed again, in ring periods from a rising tap-0 crossing
 PAIRS = ((5, 1), (1, 5))
 OPENINGS = (0.25, -0.25, -0.08, -0.04)
 
 TAPS = [f"t{k}{side}" for k in range(4) for side in "pn"]
-KICK = " ".join(f"v(xtdc.{tap})={1.15 if tap.endswith('p') else 0.85}" for tap in TAPS)
+KICK = " ".join(f"v({tap})={1.15 if tap.endswith('p') else 0.85}" for tap in TAPS)
+
+# bank a's enable nodes and the phase 0 edges that use them
+EN0, PH0B = "xst.xa.en0b", "xst.xa.ph0b"
+EN1 = "xst.xa.en1b"
 
 CIRCUIT = """join {name}
 .include {header}
 .include {netlist}
-.include {tdc}
+.include {strobe}
 .csparam vsupply = {{vdd}}
 .param clr0={clr0} tclr1={tclr1} arm0={arm0} tarm1={tarm1}
 .param tcmp=100n tcmpoff=200n tclr2=210n tarm2=220n tcmp2=230n
 
 Vdd vdd_src 0 {{vdd}}
 Rdd vdd_src vddl 0.5
+Vddh vddh_src 0 {vddh}
+Rddh vddh_src vddh 0.5
 
-* bias block output stage, 10 uA into the lv NMOS line
-Iref vddl vbn 10u
-Rref vbn 0 10meg
-Xbias vbn vbn 0 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* bias block from its 10 uA reference; the hv sinks are left open
+Visup isup_src 0 3.3
+Iref isup_src iref 10u
+Rirefp isup_src iref 10meg
+Xbias iref ib1 ib2 ib_ramp ib_pre ib_hyst vbn vddh vddl 0 bias
 
 Vctrl vc_src 0 0.6
 Rctrl vc_src vctrl 85k
@@ -73,15 +84,71 @@ Rarmb armb_src arm_b 200
 Vclrb clrb_src 0 0
 Rclrb clrb_src clr_b 200
 
-Xtdc vctrl cmp arm_a arm_b clr_a clr_b ph0 ca0 ca1 cb0 cb1 cra crb ha hb
-+ fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3 vbn vddl 0 tdc
+* ring, the fourth stage crossed
+Xvi vctrl bias pbias vddl 0 ring_vi
+Xr0 t3n t3p t0p t0n bias pbias vddl 0 ring_stage
+Xr1 t0p t0n t1p t1n bias pbias vddl 0 ring_stage
+Xr2 t1p t1n t2p t2n bias pbias vddl 0 ring_stage
+Xr3 t2p t2n t3p t3n bias pbias vddl 0 ring_stage
 
-* bank a counters on transistors, bank b clock inputs as loads
+* tap converters
+Xs0 t0p t0n ph0 vbn vddl 0 d2s
+Xs1 t1p t1n ph1 vbn vddl 0 d2s
+Xs2 t2p t2n ph2 vbn vddl 0 d2s
+Xs3 t3p t3n ph3 vbn vddl 0 d2s
+
+* both banks' latches, bank a's output converters
+Xla0 t0p t0n qa0p qa0n lclk_a lclkb_a vbn vddl 0 latch
+Xla1 t1p t1n qa1p qa1n lclk_a lclkb_a vbn vddl 0 latch
+Xla2 t2p t2n qa2p qa2n lclk_a lclkb_a vbn vddl 0 latch
+Xla3 t3p t3n qa3p qa3n lclk_a lclkb_a vbn vddl 0 latch
+Xlb0 t0p t0n qb0p qb0n lclk_b lclkb_b vbn vddl 0 latch
+Xlb1 t1p t1n qb1p qb1n lclk_b lclkb_b vbn vddl 0 latch
+Xlb2 t2p t2n qb2p qb2n lclk_b lclkb_b vbn vddl 0 latch
+Xlb3 t3p t3n qb3p qb3n lclk_b lclkb_b vbn vddl 0 latch
+Xfa0 qa0p qa0n fa0 vbn vddl 0 d2s
+Xfa1 qa1p qa1n fa1 vbn vddl 0 d2s
+Xfa2 qa2p qa2n fa2 vbn vddl 0 d2s
+Xfa3 qa3p qa3n fa3 vbn vddl 0 d2s
+
+* Bank b is never armed, so its latches hold and their outputs see only the input gate
+* of a converter, 1.5u x 0.13u with its overlap and wire, about 3 fF.
+Cfb0p qb0p 0 3f
+Cfb0n qb0n 0 3f
+Cfb1p qb1p 0 3f
+Cfb1n qb1n 0 3f
+Cfb2p qb2p 0 3f
+Cfb2n qb2n 0 3f
+Cfb3p qb3p 0 3f
+Cfb3n qb3n 0 3f
+
+Xst cmp ph0 arm_a arm_b clr_a clr_b lclk_a lclkb_a lclk_b lclkb_b
++ ca0 ca1 cb0 cb1 cra crb ha hb vddl 0 strobe
+
+* bank a counters; bank b and prescaler clock inputs as loads
 Xc0 ca0 cra r0 r1 r2 r3 r4 r5 r6 r7 vddl 0 counter
 Xc1 ca1 cra s0 s1 s2 s3 s4 s5 s6 s7 vddl 0 counter
 Xlb0 nb0 cb0 vddl 0 sg13g2_inv_1
 Xlb1 nb1 cb1 vddl 0 sg13g2_inv_1
 Xlrb nrb crb vddl 0 sg13g2_inv_1
+Xlp0 np0 ph0 vddl 0 sg13g2_inv_1
+Xlp1 np1 ph0 vddl 0 sg13g2_inv_1
+Xlp2 np2 ph0 vddl 0 sg13g2_inv_1
+Xlp3 np3 ph0 vddl 0 sg13g2_inv_1
+
+* wire loads
+Cwt0p t0p 0 3f
+Cwt0n t0n 0 3f
+Cwt1p t1p 0 3f
+Cwt1n t1n 0 3f
+Cwt2p t2p 0 3f
+Cwt2n t2n 0 3f
+Cwt3p t3p 0 3f
+Cwt3n t3n 0 3f
+Cwph0 ph0 0 10f
+Cwph1 ph1 0 10f
+Cwph2 ph2 0 10f
+Cwph3 ph3 0 10f
 
 {ic}
 
@@ -93,25 +160,12 @@ set num_threads=1
 """
 
 # probes of one bank a conversion
-PROBES = (["xtdc.t0p", "xtdc.t0n", "ca0", "xtdc.lclk_a", "xtdc.lclkb_a", "fa0", "fa1", "fa2", "fa3"]
+PROBES = (["t0p", "t0n", "ca0", "lclk_a", "lclkb_a", "fa0", "fa1", "fa2", "fa3"]
           + [f"{prefix}{bit}" for prefix in "rs" for bit in range(8)])
-SAVE = "save " + " ".join(f"v({node})" for node in PROBES)
+SAVE = "save " + " ".join(f"v({node})" for node in PROBES + ["cmp", "ha"])
+OPEN_SAVE = SAVE + f" v(ph0) v({PH0B}) v({EN0}) v({EN1})"
+SETUP_NAMES = [f"{name}{k}" for k in range(2) for name in ("ten", "level", "tnext", "tprev")]
 READ_NAMES = ["tfirst", "tnext", "tlatch", "f0", "f1", "f2", "f3"] + [f"{prefix}{bit}v" for prefix in "rs" for bit in range(8)]
-
-
-def tdc_netlist():
-    """The time digitizer with bank b's output converters replaced by their input capacitance.
-
-    Bank b is never armed here, so its latches hold and their outputs drive nothing but those converters."""
-    text = (ROOT / "spice" / "tdc.sp").read_text()
-    pattern = re.compile(r"^Xfb(\d) (qb\dp) (qb\dn) fb\d ibias vddl vss d2s$", re.M)
-    if len(pattern.findall(text)) != 4:
-        sys.exit("spice/tdc.sp no longer has the four bank b output converters this bench replaces")
-    # one d2s input gate, 1.5u x 0.13u with its overlap and wire, about 3 fF
-    text = pattern.sub(r"Cfb\1p \2 vss 3f\nCfb\1n \3 vss 3f", text)
-    path = WORK / "join_tdc.sp"
-    path.write_text(text)
-    return path
 
 
 def deck_text(name, runs, ic, opening=None):
@@ -122,8 +176,8 @@ def deck_text(name, runs, ic, opening=None):
         levels = dict(clr0="{vdd}", tclr1=f"{CLEAR_NS}n", arm0="0", tarm1=f"{ARM_NS}n")
     else:
         levels = dict(clr0="0", tclr1="10p", arm0="0", tarm1=f"{opening:.6e}")
-    return CIRCUIT.format(name=name, header=HEADER, netlist=NETLIST, tdc=WORK / "join_tdc.sp",
-                          ic=ic, runs=runs, **levels)
+    return CIRCUIT.format(name=name, header=HEADER, netlist=NETLIST, strobe=ROOT / "spice" / "strobe.sp",
+                          vddh=VDDH, ic=ic, runs=runs, **levels)
 
 
 def run_deck(name, runs, ic, opening=None):
@@ -188,12 +242,13 @@ def on_grid(time):
 
 def prefix():
     """Ring from its kick, bank a cleared then armed, every node stored for the snapshots."""
-    runs = "\n".join(["option interp", f"tran {GRID:.0e} {PREFIX_NS}n {CLEAR_NS}n", "write join_prefix.raw"])
-    run_deck("join_prefix", runs, f".ic {KICK}", "prefix")
+    runs = "\n".join(["option interp", f"tran {GRID:.0e} {PREFIX_NS}n {CLEAR_NS}n", "write join_prefix.raw",
+                      setup_block("prefix", ARM_NS * 1e-9, RING_PERIOD)])
+    out = run_deck("join_prefix", runs, f".ic {KICK}", "prefix")
     names, columns = read_raw(WORK / "join_prefix.raw")
     column = dict(zip(names, columns))
     times = columns[0]
-    tap = [p - n for p, n in zip(column["v(xtdc.t0p)"], column["v(xtdc.t0n)"])]
+    tap = [p - n for p, n in zip(column["v(t0p)"], column["v(t0n)"])]
     rises = crossings(times, tap, 0.0, True)
     falls = crossings(times, tap, 0.0, False)
     counted = [t for t in crossings(times, column["v(ca0)"], VDD / 2, True) if t > ARM_NS * 1e-9]
@@ -201,7 +256,7 @@ def prefix():
         sys.exit("the prefix run shows no counted edge or no running ring")
     first = max(r for r in rises if r < counted[0])
     later = [r for r in rises if r > first]
-    return names, columns, first, later[0], min(f for f in falls if f > first), later[1] - later[0]
+    return out, names, columns, first, later[0], min(f for f in falls if f > first), later[1] - later[0]
 
 
 def read_block(tag, first, lsb, after=None):
@@ -213,15 +268,69 @@ def read_block(tag, first, lsb, after=None):
         # the counted edge comes a tap-to-clock delay after the tap crossing, well inside 0.9 ns
         lines += [f"meas tran tcc when v(ca0)={VDD / 2} rise=1 td={after:.6e}",
                   "let tw = tcc - 0.9n",
-                  "let vd = v(xtdc.t0p)-v(xtdc.t0n)",
+                  "let vd = v(t0p)-v(t0n)",
                   "meas tran tfirst when vd=0 rise=1 td=tw",
                   "meas tran tnext when vd=0 rise=2 td=tw"]
-    lines += [f"meas tran tlatch when v(xtdc.lclk_a)=v(xtdc.lclkb_a) rise=1",
+    lines += [f"meas tran tlatch when v(lclk_a)=v(lclkb_a) rise=1",
               f"let tr = tlatch + {SETTLE:.2e}"]
     lines += [f"meas tran f{k} find v(fa{k}) at=tr" for k in range(4)]
     lines += [f"meas tran {prefix}{bit}v find v({prefix}{bit}) at=tr" for prefix in "rs" for bit in range(8)]
     lines.append(f"echo \"CONV {tag} " + " ".join(f"$&{name}" for name in READ_NAMES) + "\"")
+    lines += [f"let tstrobe = {MISSING}", f"let thold = {MISSING}",
+              f"meas tran tstrobe when v(cmp)={VDD / 2} rise=1",
+              f"meas tran thold when v(ha)={VDD / 2} rise=1",
+              f"echo \"GATE {tag} $&tstrobe $&tlatch $&thold\""]
     return "\n".join(lines)
+
+
+def setup_block(tag, after, period):
+    """Measures of bank a's two gate enables after an arm edge, and the phase 0 edges around them."""
+    lines = [f"let {name} = {MISSING}" for name in SETUP_NAMES]
+    # en0b sets up the rising-edge gate against ph0b falling, en1b the falling-edge gate against ph0 falling
+    for k, (enable, clock) in enumerate(((EN0, PH0B), (EN1, "ph0"))):
+        lines += [f"meas tran ten{k} when v({enable})={0.1 * VDD} fall=1 td={after:.6e}",
+                  f"meas tran level{k} find v({clock}) at=ten{k}",
+                  f"meas tran tnext{k} when v({clock})={VDD / 2} fall=1 td=ten{k}",
+                  f"let back{k} = ten{k} - {0.6 * period:.6e}",
+                  f"meas tran tprev{k} when v({clock})={VDD / 2} fall=1 td=back{k}"]
+    lines.append(f"echo \"SETUP {tag} " + " ".join(f"$&{name}" for name in SETUP_NAMES) + "\"")
+    return "\n".join(lines)
+
+
+def setup_margin(line, vdd=VDD):
+    """Set-up of the two gate enables in one SETUP line: from the enable's settled level to the phase 0 edge
+    that first passes through its gate, negative where the enable settled with that edge already gone."""
+    fields = line.split()
+    if len(fields) != 2 + len(SETUP_NAMES) or fields[0] != "SETUP":
+        raise ValueError(f"garbled set-up line: {line!r}")
+    values = [float(v) for v in fields[2:]]
+    margins = []
+    for k in range(2):
+        settled, level, following, previous = values[4 * k:4 * k + 4]
+        if MISSING in (settled, level):
+            raise ValueError(f"gate enable {k} of {fields[1]} never moved: {line!r}")
+        edge = following if level > vdd / 2 else previous
+        if edge == MISSING:
+            raise ValueError(f"no phase 0 edge found around gate enable {k} of {fields[1]}: {line!r}")
+        margins.append(edge - settled)
+    return min(margins)
+
+
+def gate_timing(lines):
+    """Longest delays from the strobe's crossing to the latch clock and to the hold flag that closes the gates."""
+    latch, hold = [], []
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 5 or fields[0] != "GATE":
+            raise ValueError(f"garbled gate line: {line!r}")
+        strobe, clock, flag = (float(v) for v in fields[2:])
+        if MISSING in (strobe, clock, flag):
+            raise ValueError(f"a strobe timing measure failed in {fields[1]}: {line!r}")
+        latch.append(clock - strobe)
+        hold.append(flag - strobe)
+    if not latch:
+        raise ValueError("no strobe timing read")
+    return max(latch), max(hold)
 
 
 def pwl(rise, vdd=VDD):
@@ -233,14 +342,14 @@ def search_runs(edge, low, high):
     """Bisection on the strobe time where tap 0's fine bit flips, in the deck's own time.
 
     The bounds live in shell variables because every tran starts a plot of its own."""
-    lines = ["save v(xtdc.lclk_a) v(xtdc.lclkb_a) v(fa0)", f"set low = {low:.6e}", f"set high = {high:.6e}"]
+    lines = ["save v(lclk_a) v(lclkb_a) v(fa0)", f"set low = {low:.6e}", f"set high = {high:.6e}"]
 
     def probe(time):
         return [f"let rise = ${time} + 100p", f"let stop = ${time} + {SEARCH_TAIL:.2e}",
                 f"alter @vcmp[pwl] = [ 0 0 ${time} 0 $&rise {VDD} 200n {VDD} 200.1n 0 230n 0 230.1n {VDD} ]",
                 f"tran {GRID:.0e} $&stop",
                 f"let tlatch = {MISSING}", f"let q = {MISSING}",
-                "meas tran tlatch when v(xtdc.lclk_a)=v(xtdc.lclkb_a) rise=1",
+                "meas tran tlatch when v(lclk_a)=v(lclkb_a) rise=1",
                 f"let tr = tlatch + {SETTLE:.2e}",
                 f"let bit = v(fa0) - {VDD / 2}",
                 "meas tran q find bit at=tr",
@@ -257,7 +366,7 @@ def search_runs(edge, low, high):
 def search(edge, time, names, columns):
     """Strobe time where the fine state flips at one ring edge, and the strobe-to-latch-clock delay."""
     # at fast the fine bit flips for strobes that come after the ring edge
-    start = on_grid(time - 1.0e-9)
+    start = on_grid(time - 0.8e-9)
     out = run_deck(f"join_search_{edge}", search_runs(edge, time - 0.7e-9 - start, time + 0.3e-9 - start),
                    snapshot_ic(names, columns, start))
     flip = re.search(rf"^FLIP {edge} (\S+) (\S+) (\S+) (\S+)$", out, re.M)
@@ -302,17 +411,21 @@ def openings(order, fine, center, edge, start, stop, period, lsb, delay):
     """Bank a armed again at phases across one ring period, then strobed in a given fine state."""
     names, columns = read_raw(WORK / f"join_b2b{order}.raw")
     column = dict(zip(names, columns))
-    tap = [p - n for p, n in zip(column["v(xtdc.t0p)"], column["v(xtdc.t0n)"])]
+    tap = [p - n for p, n in zip(column["v(t0p)"], column["v(t0n)"])]
     last = crossings(columns[0], tap, 0.0, True)[-1] + start
     rise = last + period * (1 + int((stop + 0.6 * period - last) / period))
-    runs = [SAVE]
+    runs = [OPEN_SAVE]
     for step, offset in enumerate(OPENINGS):
         opening = rise + offset * period
-        counted = rise + period * (1 if offset < 0 else 2)
+        # Arm is taken on the next rise of phase 0 and the gates open at the fall after it, so the
+        # first counted edge is the second phase 0 rise after the opening. The strobe comes one period
+        # later still, whichever rise took an opening close to it.
+        counted = rise + period * (2 if offset < 0 else 3)
         tcmp = counted + (center - edge) + (fine + 0.5) * lsb
         runs += [f"alter @varm[pwl] = {pwl(opening - stop)}", f"alter @vcmp[pwl] = {pwl(tcmp - stop)}",
                  f"tran {GRID:.0e} {tcmp - stop + delay + SETTLE + 50e-12:.6e}",
-                 read_block(f"b2b{order}{step}b", 0, lsb, after=opening - stop)]
+                 read_block(f"b2b{order}{step}b", 0, lsb, after=opening - stop),
+                 setup_block(f"b2b{order}{step}b", opening - stop, period)]
     ic = snapshot_ic(names, [[t + start for t in columns[0]]] + columns[1:], stop)
     return run_deck(f"join_open{order}", "\n".join(runs), ic, opening=1e-9)
 
@@ -371,41 +484,43 @@ def transition(lines, edge, vdd=VDD):
 def main():
     if not HEADER or not NETLIST:
         sys.exit("join runs under signoff, which sets SIGNOFF_HEADER and SIGNOFF_NETLIST")
-    tdc_netlist()
-    names, columns, first, second, fall, period = prefix()
+    outputs = []
+    prefix_out, names, columns, first, second, fall, period = prefix()
+    outputs.append(prefix_out)
     lsb = period / 8
     if second + period > PREFIX_NS * 1e-9:
         sys.exit(f"the prefix run ends before the ring's second counted period ({second:.3e} s)")
 
     # decision points from the circuit
     edges = {"rise": second, "fall": fall}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        found = dict(zip(edges, pool.map(lambda edge: search(edge, edges[edge], names, columns), edges)))
+    found = {edge: search(edge, edges[edge], names, columns) for edge in edges}
     delay = max(d for _, d in found.values())
 
-    # sweeps, and the first of each back-to-back pair
+    # sweeps
     center = found["rise"][0]
-    tasks = [lambda edge=edge: sweep(edge, found[edge][0], delay, first, lsb, names, columns) for edge in edges]
-    tasks += [lambda order=order, fine=fine: first_conversion(order, fine, center, second, first, lsb, period, names, columns)
-              for order, (fine, _) in enumerate(PAIRS)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda task: task(), tasks))
-    outputs = results[:2] + [out for out, _, _ in results[2:]]
-    frames = [(start, stop) for _, start, stop in results[2:]]
+    outputs += [sweep(edge, found[edge][0], delay, first, lsb, names, columns) for edge in edges]
 
-    # the second of each pair, armed at several phases
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        outputs += list(pool.map(lambda order: openings(order, PAIRS[order][1], center, second, *frames[order], period, lsb, delay),
-                                 range(len(PAIRS))))
+    # back-to-back pairs, the second armed at several phases
+    for order, (fine, again) in enumerate(PAIRS):
+        out, start, stop = first_conversion(order, fine, center, second, first, lsb, period, names, columns)
+        outputs += [out, openings(order, again, center, second, start, stop, period, lsb, delay)]
 
     lines = [l for out in outputs for l in out.splitlines() if l.startswith("CONV ")]
     expected = len(edges) * (2 * SPAN_PS // STEP_PS + 1) + len(PAIRS) * (1 + len(OPENINGS))
     if len(lines) != expected:
         sys.exit(f"{len(lines)} conversions read, {expected} expected")
+    setups = [l for out in outputs for l in out.splitlines() if l.startswith("SETUP ")]
+    if len(setups) != 1 + len(PAIRS) * len(OPENINGS):
+        sys.exit(f"{len(setups)} gate enable set-ups read, {1 + len(PAIRS) * len(OPENINGS)} expected")
+    gates = [l for out in outputs for l in out.splitlines() if l.startswith("GATE ")]
+    if len(gates) != len(lines):
+        sys.exit(f"{len(gates)} strobe timings read for {len(lines)} conversions")
     # the latch decides on the tap state this long before its clock, found where tap 0 flips
     aperture = sum(found[edge][0] + delay - edges[edge] for edge in edges) / len(edges)
     try:
         errors = check(lines, VDD, aperture)
+        margin = min(setup_margin(line) for line in setups)
+        latch_delay, hold_delay = gate_timing(gates)
     except ValueError as error:
         sys.exit(str(error))
     offsets = {}
@@ -414,12 +529,17 @@ def main():
         if step is None:
             sys.exit(f"the {edge} sweep holds no code transition")
         offsets[edge] = step - 0.5
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"lsb_ps = {lsb * 1e12:.2f}")
     print(f"aperture_ps = {aperture * 1e12:.1f}")
     for edge in edges:
         print(f"{edge}_transition_ps = {offsets[edge]:.1f}")
+    print(f"strobe_to_latch_ps = {latch_delay * 1e12:.1f}")
+    print(f"strobe_to_hold_ps = {hold_delay * 1e12:.1f}")
+    print(f"setup_margin_ps = {margin * 1e12:.1f}")
     print(f"conversions = {len(lines)}")
     print(f"errors = {errors}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 
 
 if __name__ == "__main__":

@@ -129,11 +129,67 @@ def test_cut_raw_file_fails(tmp_path):
         join.read_raw(tmp_path / "b.raw")
 
 
-def test_bank_b_converters_become_loads(tmp_path, monkeypatch):
-    monkeypatch.setattr(join, "WORK", tmp_path)
-    text = join.tdc_netlist().read_text()
-    assert "Xfb" not in text and "Xfa0 qa0p qa0n fa0 ibias vddl vss d2s" in text
-    assert text.count("Cfb") == 8 and "Cfb2n qb2n vss 3f" in text
+def test_deck_is_built_from_leaf_cells(monkeypatch):
+    monkeypatch.setattr(join, "HEADER", "header.spice")
+    monkeypatch.setattr(join, "NETLIST", "cells.spice")
+    text = join.deck_text("join_test", "tran 10p 1n", "")
+    assert "xtdc" not in text and "tdc" not in text.split("\n", 1)[1]
+    assert f".include {join.ROOT / 'spice' / 'strobe.sp'}" in text
+    assert "Xla3 t3p t3n qa3p qa3n lclk_a lclkb_a vbn vddl 0 latch" in text
+    assert "Xfa0 qa0p qa0n fa0 vbn vddl 0 d2s" in text and "Xfb" not in text
+    assert text.count(" counter\n") == 2 and text.count(" latch\n") == 8 and text.count(" d2s\n") == 8
+    assert "Xbias iref" in text and " bias\n" in text
+
+
+def setup_line(tag, first, second):
+    """A SETUP line from (settled, clock level, next fall, previous fall) of each enable."""
+    return " ".join(["SETUP", tag] + [f"{value:e}" for value in first + second])
+
+
+def test_setup_margin_known_answer():
+    # en0b settles 600 ps before ph0b falls, en1b 450 ps before ph0 falls
+    line = setup_line("a", (1.0e-9, 1.2, 1.6e-9, 0.4e-9), (2.0e-9, 1.19, 2.45e-9, 2.45e-9))
+    assert join.setup_margin(line, 1.2) == pytest.approx(450e-12)
+    swapped = setup_line("a", (2.0e-9, 1.19, 2.45e-9, 2.45e-9), (1.0e-9, 1.2, 1.6e-9, 0.4e-9))
+    assert join.setup_margin(swapped, 1.2) == pytest.approx(450e-12)
+
+
+def test_enable_settling_after_its_edge_is_negative():
+    # the clock had already fallen 100 ps before en0b settled, so that pulse was cut
+    line = setup_line("a", (1.0e-9, 0.01, 3.35e-9, 0.9e-9), (2.0e-9, 1.2, 2.5e-9, 0.1e-9))
+    assert join.setup_margin(line, 1.2) == pytest.approx(-100e-12)
+
+
+def test_setup_without_enable_or_edge_fails():
+    missing = float(join.MISSING)
+    with pytest.raises(ValueError):
+        join.setup_margin(setup_line("a", (missing, missing, missing, missing), (2.0e-9, 1.2, 2.5e-9, 0.1e-9)), 1.2)
+    with pytest.raises(ValueError):
+        join.setup_margin(setup_line("a", (1.0e-9, 0.0, 3.3e-9, missing), (2.0e-9, 1.2, 2.5e-9, 0.1e-9)), 1.2)
+    with pytest.raises(ValueError):
+        join.setup_margin("SETUP a 1e-9 1.2 1.6e-9", 1.2)
+
+
+def test_gate_timing_worst_of_both_orders():
+    early = "GATE a 1.00e-9 1.15e-9 1.30e-9"
+    late = "GATE b 2.00e-9 2.18e-9 2.25e-9"
+    assert join.gate_timing([early, late]) == pytest.approx((180e-12, 300e-12))
+    assert join.gate_timing([late, early]) == pytest.approx((180e-12, 300e-12))
+
+
+def test_gate_timing_garbled_or_missing_fails():
+    with pytest.raises(ValueError):
+        join.gate_timing(["GATE a 1e-9 -999 1.3e-9"])
+    with pytest.raises(ValueError):
+        join.gate_timing(["GATE a 1e-9"])
+    with pytest.raises(ValueError):
+        join.gate_timing([])
+
+
+def test_setup_measures_reach_both_enables():
+    block = join.setup_block("b2b0", 3e-9, 2.45e-9)
+    assert f"v({join.EN0})" in block and f"v({join.EN1})" in block and f"v({join.PH0B})" in block
+    assert block.count("meas tran") == 8 and block.rstrip().endswith('"')
 
 
 def test_search_and_strobe_sources():
