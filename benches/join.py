@@ -365,9 +365,10 @@ def search_runs(edge, low, high):
 
 def search(edge, time, names, columns):
     """Strobe time where the fine state flips at one ring edge, and the strobe-to-latch-clock delay."""
-    # at fast the fine bit flips for strobes that come after the ring edge
+    # The fine bit can flip for strobes up to 0.4 ns after the ring edge (at fast, or at slow with a
+    # latch offset), and the bounds must still leave out the flip of the other edge half a period away.
     start = on_grid(time - 0.8e-9)
-    out = run_deck(f"join_search_{edge}", search_runs(edge, time - 0.7e-9 - start, time + 0.3e-9 - start),
+    out = run_deck(f"join_search_{edge}", search_runs(edge, time - 0.7e-9 - start, time + 0.55e-9 - start),
                    snapshot_ic(names, columns, start))
     flip = re.search(rf"^FLIP {edge} (\S+) (\S+) (\S+) (\S+)$", out, re.M)
     probes = re.findall(rf"^SEARCH {edge} (\S+) (\S+) (\S+)$", out, re.M)
