@@ -45,6 +45,7 @@ Cwlclkb lclkb vss 15f
 * The sequencer's arm edge can land on any phase of the ring, so the first latch has a clocked
 * feedback inverter of full strength. It regenerates a marginal sample within the half period
 * before the next latch closes.
+* 0.5u/0.3u clocked inverters, each drives only the next latch's gates
 Xa1 arm_p1 arm vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 Xa2 armn ph0d arm_p1 vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 Xa3 armn ph0e arm_n1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
