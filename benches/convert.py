@@ -61,7 +61,7 @@ HV_GATES = [
     ("xcore.xramp.rstbh", ["xcore.rampn", "vrh"]),
 ]
 MAIN_RELTOL = "1e-3"
-ASSEMBLIES = ["th", "ramp_gen", "comp", "tdc", "pll", "yelsa"]
+ASSEMBLIES = ["th", "ramp_gen", "comp", "strobe", "tdc", "pfd", "pll", "yelsa"]
 RTL = ["rtl/yelsa_pkg.sv", "rtl/yelsa_ctrl.sv", "rtl/yelsa_acq.sv",
        "rtl/yelsa_counter.sv", "rtl/yelsa_prescaler.sv", "benches/convert_digital.v"]
 

@@ -1,6 +1,7 @@
 finebins: fine-bin widths from the latches' own thresholds
 .csparam vsupply = {vdd}
 .include spice/tdc.sp
+.include spice/strobe.sp
 
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vddl 0.5

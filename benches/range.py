@@ -94,6 +94,7 @@ def deck(frames):
         f".include {NETLIST}",
         f".include {ROOT}/spice/ramp_gen.sp",
         f".include {ROOT}/spice/comp.sp",
+        f".include {ROOT}/spice/strobe.sp",
         f"Vddh vddh_src 0 {VDDH}", "Rddh vddh_src vddh 0.5",
         f"Vddl vddl_src 0 {VDD}", "Rddl vddl_src vddl 0.5",
         "Visup isup 0 3.3", "Iref isup iref 10u", "Rirefp isup iref 10meg",
