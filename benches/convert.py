@@ -29,9 +29,10 @@ NETLIST = os.environ.get("SIGNOFF_NETLIST")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 VDDH = float(os.environ.get("SIGNOFF_VDDH", "3.3"))
 
-# a pixel near the top is followed by one near the bottom, so the bench shows whether a
-# bank that fires late moves the ring
-PIXELS = [0.0, 0.8, -0.8, 0.4, -0.4]
+# A pixel near the top is followed by one near the bottom, so the bench shows whether a
+# bank that fires late moves the ring. The last is the lowest, so its conversion settles
+# early in frame 5 and the run ends there.
+PIXELS = [-0.4, 0.4, 0.0, 0.8, -0.8]
 VCM = 1.1
 T_REF = 1.0 / 3e6
 T_RING = T_REF / 136
@@ -347,9 +348,9 @@ def first_divided_edge(vctrl):
 
 
 def main_run(vctrl, first_edge, ref_at):
-    # five conversions in frames 1 to 5, the last read out at state 2 of frame 6
-    stop = first_edge + 5 * T_REF + 25 * T_RING
-    power_from, power_to = first_edge, first_edge + 5 * T_REF
+    # five conversions in frames 1 to 5, the last read early at state 4 of frame 5
+    stop = first_edge + 4 * T_REF + 34 * T_RING
+    power_from, power_to = first_edge, first_edge + 4 * T_REF
     return run_ngspice("main", main_deck(vctrl, ref_at, stop, [
         "save v(up) v(dn) v(ref) v(div) i(Vddh) i(Vddl) "
         + " ".join(sorted({f"v({net})" for gate, others in HV_GATES for net in [gate] + others if net != "0"})),
@@ -392,7 +393,7 @@ def main():
     phases, step, error = phase_figures(reference, divided, start, 20e-9, -lead)
 
     for line in log.splitlines():
-        if line.startswith("conversion of pixel"):
+        if line.startswith("conversion of pixel") or line.startswith("early read of pixel"):
             print(line)
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"ring_period_ps = {period * 1e12:.2f}")

@@ -91,9 +91,33 @@ module convert_digital (
 
     assign {trim5, trim4, trim3, trim2, trim1, trim0} = trim;
 
+    // early read: at state 4 the active bank of a pixel that strobed in the first 32 ring
+    // periods has settled, so the run can end there instead of waiting for the read-out in
+    // the next frame. The decode and offset are the logic's own.
+    integer frame = 0;
+    logic [3:0] early_fine;
+    logic [7:0] early_count0, early_count1;
+    logic early_hold;
+    integer early_raw, early_code;
+    always @(posedge clk51) begin
+        #1;
+        if (control.state == 5'd4) begin
+            early_fine   = control.bank ? {fb3, fb2, fb1, fb0} : {fa3, fa2, fa1, fa0};
+            early_count0 = control.bank ? count_b0 : count_a0;
+            early_count1 = control.bank ? count_b1 : count_a1;
+            early_hold   = control.bank ? hold_b : hold_a;
+            early_raw    = yelsa_pkg::raw_code(early_fine, early_count0, early_count1);
+            early_code   = early_raw - (control.bank ? control.OFFSET_B : control.OFFSET_A);
+            if (early_code < 0)    early_code = 0;
+            if (early_code > 1023) early_code = 1023;
+            if (early_hold === 1'b1)
+                $display("early read of pixel %0d: code %0d (frame %0d, raw %0d)",
+                         frame - 1, early_code, frame, early_raw);
+        end
+    end
+
     // report: the code read in frame f belongs to the pixel tracked in frame f - 2, and
     // pixel k is tracked in frame k (frame 0 is the partial frame the run starts in)
-    integer frame = 0;
     always @(posedge div) if (rst_n) frame = frame + 1;
     always @(posedge clk51) begin
         #1;

@@ -53,3 +53,19 @@ def test_start_up_conversions_and_trailing_detail_are_ignored():
            + "conversion of pixel 5: code 0 (frame 8)\n")
     volts, codes = read_conversions(log)
     assert codes == [102, 307, 517, 717, 922]
+
+
+def test_early_read_stands_for_a_missing_read_out():
+    log = LOG.replace("conversion of pixel 4: code 922\n", "early read of pixel 4: code 922 (frame 5)\n")
+    assert read_conversions(log)[1] == [102, 307, 517, 717, 922]
+
+
+def test_early_read_must_agree_with_the_read_out():
+    assert read_conversions(LOG + "early read of pixel 2: code 517\n")[1][2] == 517
+    with pytest.raises(MeasurementError):
+        read_conversions(LOG + "early read of pixel 2: code 525\n")
+
+
+def test_early_read_twice_fails():
+    with pytest.raises(MeasurementError):
+        read_conversions(LOG + "early read of pixel 1: code 307\nearly read of pixel 1: code 307\n")

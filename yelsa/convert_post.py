@@ -8,24 +8,34 @@ from yelsa.netlist import count_transistors
 
 PIXEL = re.compile(r"^\s*pixel (\d+): (-?[0-9.eE+-]+) V\s*$")
 CONVERSION = re.compile(r"^\s*conversion of pixel (-?\d+): code (\d+)\b")
+EARLY = re.compile(r"^\s*early read of pixel (-?\d+): code (\d+)\b")
 
 
 def read_conversions(text):
-    """Pixel voltages and their codes, in pixel order."""
-    pixels, codes = {}, {}
+    """Pixel voltages and their codes, in pixel order.
+
+    A code comes from the logic's read-out, or, for a pixel the run ends before reading
+    out, from the early read of its bank once the conversion has settled. A pixel with
+    both must read the same in both."""
+    pixels, codes, early = {}, {}, {}
     for line in text.splitlines():
         if match := PIXEL.match(line):
             pixels[int(match.group(1))] = float(match.group(2))
-        elif match := CONVERSION.match(line):
-            index = int(match.group(1))
-            if index < 0:
-                continue
-            if index in codes:
-                raise MeasurementError(f"pixel {index} was converted twice")
-            codes[index] = int(match.group(2))
+            continue
+        for pattern, found in ((CONVERSION, codes), (EARLY, early)):
+            if match := pattern.match(line):
+                index = int(match.group(1))
+                if index < 0:
+                    break
+                if index in found:
+                    raise MeasurementError(f"pixel {index} was read twice")
+                found[index] = int(match.group(2))
     if not pixels:
         raise MeasurementError("the log names no pixel")
-    codes = {index: code for index, code in codes.items() if index in pixels}
+    for index in sorted(set(codes) & set(early)):
+        if codes[index] != early[index]:
+            raise MeasurementError(f"pixel {index}: early read {early[index]}, read-out {codes[index]}")
+    codes = {index: codes.get(index, early.get(index)) for index in pixels if index in codes or index in early}
     missing = sorted(set(pixels) - set(codes))
     if missing:
         raise MeasurementError(f"no code for pixel {missing}")
