@@ -98,3 +98,111 @@ and its row stays on ``signoff/pending``.
      - None that keeps the specification's supply range. The stress is stated in the
        datasheet.
      - ``convert`` bench, which prints the largest hv gate voltage at each corner.
+
+Review of the first cut
+-----------------------
+
+The first cut was then read block by block, as a designer reads it, by reviewers with no
+part in it. They reran psr and finebins at slow and modelled the loop and the
+acquisition logic as built. The changes to the plan that followed were reviewed once
+more, through a behavioural model of the loop and an ngspice run of a sense amplifier's
+gate capacitance. The rows below are the serious findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Every restarting reference edge set UP and the restarted divider's edge came 136
+       ring periods later, so from either rail and from the lock point the control
+       voltage ran to the top rail and acquisition never ended.
+     - critical
+     - The period is measured between restarts of both dividers on alternate
+       synchronised reference edges with the detector held clear, as in findings 16 to
+       18.
+     - Not built yet (``acquisition`` on ``signoff/pending``). The transistor loop run
+       from both rails and the model's lock rows come with it.
+   * - 12
+     - The counter clear was NOR(enable, hold), so a bank that never strobed cleared its
+       counts when it was disarmed, and a pixel above full scale read 0.
+     - serious
+     - The counters are cleared by the bank clear alone, the logic reads each bank's
+       hold flag and gives 1023 for a bank that closed without a strobe, and the active
+       bank is disarmed at ring period 133 by the ramp reset.
+     - ``logic`` bench (two frames with the hold flag low read 1023, with raw codes of 3
+       and 200, and both banks disarmed in the reset state). The range bench's codes
+       through the counters and read-out are not built yet.
+   * - 13
+     - The latch's 20 kOhm tracking output, loaded unequally, acted as 28 to 97 mV of
+       offset and gave fine bins of 86 to 654 ps at slow.
+     - serious
+     - A preamp on each tap that stays biased in every phase, with Miller
+       neutralization, into a clocked sense amplifier and a set-reset hold.
+     - ``finebins`` bench with 10 samples at every corner (row ``fine_dnl``).
+   * - 14
+     - The fine-bin bench held the control voltage at 0.6 V, so slow samples ran at 296
+       to 324 MHz, and edges out of order gave no figure.
+     - serious
+     - Each sample runs at its own locked control voltage, and a bin edge out of order
+       gives a failing figure.
+     - ``finebins`` bench and its tests.
+   * - 15
+     - Two stacked PMOS diodes on the ramp's bias input put the bias sink's cascode in
+       triode at slow, and the ramp current rose 0.53% for 0.1 V of vddh (supply span
+       shift 4.87 LSB).
+     - serious
+     - One diode under a cascode whose gate has its own branch, and a second NMOS
+       cascode under the trim DAC against impact ionization at fast.
+     - ``psr`` at every corner (row ``supply_span``) and the ``ramp`` bench's own row
+       ``ramp_supply_shift`` through the real bias block.
+   * - 16
+     - Acquisition that measures in whole ring periods, with a pump that moves the ring
+       by more than one step, alternated between -2.44 and +2.46 ns and never handed
+       over.
+     - serious
+     - Hand-over after two measurements of at most one ring period; the pump may step
+       down as the measurement shrinks.
+     - Not built yet, with finding 11.
+   * - 17
+     - With the synchronised reference the phase loop was bang-bang, with the raw one
+       in both modes the synchroniser delay trained the ring to 138 periods.
+     - serious
+     - Synchronised reference for the measurement, raw reference for the phase loop, the
+       divide-by-17 preset for exactly 136 periods, and the lock detector blind for
+       three comparisons after the hand-over.
+     - Not built yet, with finding 11.
+   * - 18
+     - A ring that does not run at 0 V leaves nothing clocked to pump, so the loop stays
+       at 0 V.
+     - serious
+     - A start path clocked by the reference pumps C1 until ring edges appear.
+     - Not built yet, with finding 11.
+   * - 19
+     - A sense amplifier straight on the tap changes its gate load by about 20 fF when it
+       fires and slows the ring until the next clear, so the LSB follows the code.
+     - serious
+     - A biased preamp between tap and sense amplifier.
+     - ``convert`` bench, own row ``loop_phase_step``: pixels ordered so that a code
+       near the top is followed by one near the bottom.
+   * - 20
+     - The sign-off needed about 320 CPU-minutes, against 120 minutes on a two-core
+       CI machine.
+     - moderate
+     - 180 CPU-minutes for the whole sign-off. The convert run starts locked at a frame
+       boundary and ends once its fifth conversion has settled, at reltol 1e-3.
+     - CI's own CPU time, by bench and corner.
+   * - 21
+     - The five-point run converted while the loop pulled in: the first divided edge came
+       0.47 ns before the reference, and the phase moved by up to 0.59 ns within one
+       judged frame.
+     - serious
+     - The run starts from a state locked for the whole converter: the reference at the
+       lead where one comparison leaves no net pump charge, after the divided edge that
+       a short run of the main deck gives.
+     - ``convert`` bench, own row ``loop_phase_step`` (at most 80 ps between consecutive
+       comparisons) at every corner.
