@@ -1,4 +1,4 @@
-* tdc: ring time digitizer, instances only
+* tdc: ring time digitizer, instances and dummy loads
 .subckt tdc vctrl cmp arm_a arm_b clr_a clr_b ph0 cclk_a0 cclk_a1 cclk_b0 cclk_b1 cclr_a cclr_b
 + hold_a hold_b fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3 ibias vddl vss
 
@@ -27,6 +27,17 @@ Xlb1 t1p t1n qb1p qb1n lclk_b lclkb_b ibias vddl vss latch
 Xlb2 t2p t2n qb2p qb2n lclk_b lclkb_b ibias vddl vss latch
 Xlb3 t3p t3n qb3p qb3n lclk_b lclkb_b ibias vddl vss latch
 
+* converter loads on phases 1 to 3, equal to phase 0's
+* Phase 0 drives 6u of PMOS and 3.96u of NMOS gate in the strobe and four flip-flop clock inputs
+* (1.12u and 0.74u each) in the prescaler, with 10 fF of wire there. Each other phase gets the same gate
+* as one dummy inverter, because unequal converter loads made the bins beside tap 0 9 % and 6 % wide.
+Xd1p nd1 ph1 vddl vddl sg13_lv_pmos w=10.48u l=0.13u ng=1 ad=3.144p as=3.144p pd=21.56u ps=21.56u
+Xd1n nd1 ph1 vss vss sg13_lv_nmos w=6.92u l=0.13u ng=1 ad=2.076p as=2.076p pd=14.44u ps=14.44u
+Xd2p nd2 ph2 vddl vddl sg13_lv_pmos w=10.48u l=0.13u ng=1 ad=3.144p as=3.144p pd=21.56u ps=21.56u
+Xd2n nd2 ph2 vss vss sg13_lv_nmos w=6.92u l=0.13u ng=1 ad=2.076p as=2.076p pd=14.44u ps=14.44u
+Xd3p nd3 ph3 vddl vddl sg13_lv_pmos w=10.48u l=0.13u ng=1 ad=3.144p as=3.144p pd=21.56u ps=21.56u
+Xd3n nd3 ph3 vss vss sg13_lv_nmos w=6.92u l=0.13u ng=1 ad=2.076p as=2.076p pd=14.44u ps=14.44u
+
 * latch output converters
 Xfa0 qa0p qa0n fa0 ibias vddl vss d2s
 Xfa1 qa1p qa1n fa1 ibias vddl vss d2s
@@ -51,7 +62,7 @@ Cwt2n t2n vss 3f
 Cwt3p t3p vss 3f
 Cwt3n t3n vss 3f
 Cwph0 ph0 vss 10f
-Cwph1 ph1 vss 10f
-Cwph2 ph2 vss 10f
-Cwph3 ph3 vss 10f
+Cwph1 ph1 vss 20f
+Cwph2 ph2 vss 20f
+Cwph3 ph3 vss 20f
 .ends tdc
