@@ -13,7 +13,7 @@ Xbias vbn vbn 0 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 * control voltage, set by the search below
 * It comes through 100 Ohm rather than the filter's 85 kOhm so that a search step settles in 0.6 ns.
 * C2 still sets the node's impedance at the ring frequency.
-Vctrl vc_src 0 0.6
+Vctrl vc_src 0 0.7
 Rctrl vc_src vctrl 100
 Cctrl vctrl 0 1.8p
 
@@ -67,23 +67,25 @@ save v(xtdc.t0p) v(xtdc.t0n) v(xtdc.t1p) v(xtdc.t1n) v(xtdc.t2p) v(xtdc.t2n) v(x
 + v(xtdc.qb0p) v(xtdc.qb0n) v(xtdc.qb1p) v(xtdc.qb1n) v(xtdc.qb2p) v(xtdc.qb2n) v(xtdc.qb3p) v(xtdc.qb3n)
 
 * lock search
-* One transient runs on while the control voltage moves. Each segment settles (the first one for 2 ns from
+* One transient runs on while the control voltage moves. It starts at 0.7 V, because at 0.6 V some slow
+* samples do not start within 5 ns. Each segment settles (the first one for 3 ns from
 * the kick, the others 0.6 ns and 40 ns for each volt of step) and then holds one whole ring period from
 * the first tap crossing after that. The period sets the next voltage, and the crossings of the segment
-* within 0.2 % of 408.16 MHz are the bins' reference.
+* within 0.5 % of 408.16 MHz are the bins' reference. The bins are taken relative to their own mean, so
+* the residual frequency error does not enter the DNL.
 * States 0 to 3 start where taps 0 to 3 rise, and states 4 to 7 where they fall.
-stop when time > 5.6n
+stop when time > 6.6n
 tran 10p 100n 0 10p
 set ringplot = "$curplot"
-let vc = 0.6
+let vc = 0.7
 let kvco = 450
 let vlast = -1
 let flast = 0
-let tw = 2n
+let tw = 3n
 let locked = 0
 let pass = 0
 let zero = vector(9)
-while pass < 8
+while pass < 10
   let vd0 = v(xtdc.t0p)-v(xtdc.t0n)
   let vd1 = v(xtdc.t1p)-v(xtdc.t1n)
   let vd2 = v(xtdc.t2p)-v(xtdc.t2n)
@@ -150,14 +152,20 @@ while pass < 8
   let period = zero[8] - zero[0]
   let fnow = 1e-6/period
   echo "lock pass $&pass: vctrl $&vc V, $&fnow MHz"
-  if abs(fnow/408.16 - 1) < 2e-3
+  if abs(fnow/408.16 - 1) < 5e-3
     let locked = 1
     break
   end
 
-  * step by a fixed gain
-  * For a few ns after a step the ring overshoots by about a third of its frequency change, so a slope
-  * measured between passes is too noisy to use. 450 MHz/V, above the tuning gain, keeps the steps short.
+  * step by a damped gain
+  * For a few ns after a step the ring overshoots by a third or more of its frequency change, so a slope
+  * measured between passes is too noisy to use. The gain starts at 450 MHz/V, above the tuning gain, and
+  * grows by 1.4 whenever a pass overshoots the target, which at slow it otherwise does every time.
+  if pass > 0
+    if (fnow - 408.16)*(flast - 408.16) < 0
+      let kvco = kvco*1.4
+    end
+  end
   let vlast = vc
   let flast = fnow
   let vc = vc + (408.16 - fnow)/kvco
@@ -174,7 +182,7 @@ while pass < 8
   let pass = pass + 1
 end
 if locked = 0
-  echo "ring not locked to 408.16 MHz after eight passes"
+  echo "ring not locked to 408.16 MHz after ten passes"
   quit 1
 end
 set vclock = "$&vc"
