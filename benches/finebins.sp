@@ -175,7 +175,11 @@ while pass < 10
   end
   alter vctrl dc = $&vc
   let tw = tend + 0.6n + 40n*abs(vc - vlast)
-  let tstop = tw + period*1.25 + 0.3n
+  let tnext = period
+  if tnext < 2.6n
+    let tnext = 2.6n
+  end
+  let tstop = tw + tnext*1.25 + 0.3n
   delete all
   stop when time > $&tstop
   resume
@@ -286,13 +290,22 @@ while probe < 16
   let q = v(xtdc.qb3p) - v(xtdc.qb3n)
   let decided[7] = q[last]
 
-  * the first two probes check that every latch flips between the bounds
-  * Later a latch driven within microvolts of its offset may still be undecided; its bracket then stays.
-  if probe < 2
-    if vecmin(abs(decided)) < vsupply/2
-      echo "a latch had not resolved in probe $&probe"
-      quit 1
+  * every latch must have decided by the read; the first two probes also check that each flips between
+  * the bounds
+  * A latch still undecided 0.9 ns after its strobe stops the run: its bracket would stay put and give a
+  * plausible offset that was never measured.
+  let bisected = 4*(probe - 1 - 2*floor((probe - 1)/2))
+  let j = 0
+  while j < 8
+    let jb = 4*floor(j/4)
+    if abs(decided[j]) < vsupply/2
+      if probe < 2 or jb = bisected
+        let dj = decided[j]
+        echo "latch $&j undecided 0.9 ns after the strobe in probe $&probe ($&dj V)"
+        quit 1
+      end
     end
+    let j = j + 1
   end
   if probe = 0
     if vecmin(decided) < 0
@@ -352,6 +365,10 @@ while probe < 16
   stop when time > $&tprobe
   resume
   let probe = probe + 1
+end
+if vecmax(high - low) > 0.002
+  echo "a latch offset bracket is still wider than 2 mV"
+  quit 1
 end
 let offset = (low + high)/2
 let offset0 = offset[0]
