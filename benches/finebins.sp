@@ -17,7 +17,7 @@ Vctrl vc_src 0 0.7
 Rctrl vc_src vctrl 100
 Cctrl vctrl 0 1.8p
 
-* both banks cleared, then armed and tracking; the offset search turns these into 2 ns strobe cycles
+* both banks cleared, then armed and tracking; the offset search turns these into 3 ns strobe cycles
 Vclr clr_src 0 PULSE(0 {vdd} 0 100p 100p 1n 1)
 Rclr clr_src clr 200
 Varm arm_src 0 PULSE(0 {vdd} 1.5n 100p 100p 1 2)
@@ -226,7 +226,8 @@ set cm3 = "$&cm3"
 
 * decision offsets
 * The taps are driven through 1 mOhm at their crossing common mode, and both banks are strobed every
-* 2 ns and read 0.9 ns after the strobe. Each latch's offset is bisected from +-60 mV to 0.94 mV (2 ps of
+* 3 ns and read 1.9 ns after the strobe. At slow the sense amplifier regenerates with a time constant of
+* about 110 ps and needs up to 0.85 ns for inputs below 0.1 mV, later still through the strobe gates. Each latch's offset is bisected from +-60 mV to 0.94 mV (2 ps of
 * tap edge), the banks in turn since they share the taps. Latches 0 to 3 are bank a's, 4 to 7 bank b's.
 alter rf0p = 1e-3
 alter rf0n = 1e-3
@@ -237,9 +238,9 @@ alter rf2n = 1e-3
 alter rf3p = 1e-3
 alter rf3n = 1e-3
 let vs = vsupply
-alter @vclr[pulse] = [ 0 $&vs 0 100p 100p 300p 2n ]
-alter @varm[pulse] = [ 0 $&vs 0.5n 100p 100p 1.3n 2n ]
-alter @vcmp[pulse] = [ 0 $&vs 1.0n 100p 100p 0.8n 2n ]
+alter @vclr[pulse] = [ 0 $&vs 0 100p 100p 300p 3n ]
+alter @varm[pulse] = [ 0 $&vs 0.5n 100p 100p 2.3n 3n ]
+alter @vcmp[pulse] = [ 0 $&vs 1.0n 100p 100p 1.8n 3n ]
 let vp = cm0 + 0.03
 let vn = cm0 - 0.03
 alter vf0p dc = $&vp
@@ -257,8 +258,8 @@ let vn = cm3 - 0.03
 alter vf3p dc = $&vp
 alter vf3n dc = $&vn
 delete all
-stop when time > 1.9n
-tran 10p 50n 0 200p
+stop when time > 2.9n
+tran 10p 60n 0 200p
 set searchplot = "$curplot"
 let cm = vector(4)
 let cm[0] = $cm0
@@ -269,7 +270,7 @@ let low = vector(8)*0 - 0.06
 let high = vector(8)*0 + 0.06
 let drive = vector(4)*0 + 0.06
 let decided = vector(8)
-let tprobe = 1.9n
+let tprobe = 2.9n
 let probe = 0
 while probe < 16
   let last = length(time) - 1
@@ -292,7 +293,7 @@ while probe < 16
 
   * every latch must have decided by the read; the first two probes also check that each flips between
   * the bounds
-  * A latch still undecided 0.9 ns after its strobe stops the run: its bracket would stay put and give a
+  * A latch still undecided 1.9 ns after its strobe stops the run: its bracket would stay put and give a
   * plausible offset that was never measured.
   let bisected = 4*(probe - 1 - 2*floor((probe - 1)/2))
   let j = 0
@@ -301,7 +302,7 @@ while probe < 16
     if abs(decided[j]) < vsupply/2
       if probe < 2 or jb = bisected
         let dj = decided[j]
-        echo "latch $&j undecided 0.9 ns after the strobe in probe $&probe ($&dj V)"
+        echo "latch $&j undecided 1.9 ns after the strobe in probe $&probe ($&dj V)"
         quit 1
       end
     end
@@ -360,7 +361,7 @@ while probe < 16
   let vn = cm[3] - drive[3]/2
   alter vf3p dc = $&vp
   alter vf3n dc = $&vn
-  let tprobe = tprobe + 2n
+  let tprobe = tprobe + 3n
   delete all
   stop when time > $&tprobe
   resume

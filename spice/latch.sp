@@ -1,4 +1,4 @@
-* latch: tap preamp, clocked sense amplifier and set-reset hold
+* latch: tap preamp, double-tail sense amplifier and set-reset hold
 .subckt latch dp dn qp qn clk clkb ibias vddl vss
 
 * preamp, biased in every phase
@@ -20,32 +20,39 @@ Xr2 vddl ap vss rppd w=0.5u l=24u b=0
 Xm22 ap dp ap vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.33p as=0.33p pd=2.8u ps=2.8u
 Xm23 an dn an vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.33p as=0.33p pd=2.8u ps=2.8u
 
-* sense amplifier, fires on clk
-Xm3 st clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-* Its offset is divided by the preamp gain of about 3 only, so the regeneration pair is long too.
-* The inputs stay small, so the preamp load changes little when it fires.
+* input stage, fires on clk
+* Its offset is divided by the preamp gain of about 3 only, so the pair is long. The inputs stay small,
+* so the preamp load changes little when it fires.
+* The 1u tail lets x1 and x2 fall over about 150 ps at slow, so their difference builds to about 3.5 times
+* the input before they let go of the regeneration stage.
+Xm3 st clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Xm4 x1 ap st vss sg13_lv_nmos w=1.5u l=0.3u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u
 Xm5 x2 an st vss sg13_lv_nmos w=1.5u l=0.3u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u
-Xm6 sn sp x1 vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm7 sp sn x2 vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm8 sn sp vddl vddl sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm9 sp sn vddl vddl sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xm10 x1 clk vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+Xm11 x2 clk vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
-* precharge while tracking
-Xm10 sn clk vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-Xm11 sp clk vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-Xm12 vddl clkb x1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-Xm13 vddl clkb x2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+* regeneration stage, its own tail on clkb
+* x1 and x2 hold rp and rn low while tracking and let go first on the side whose input is higher.
+* Only one PMOS and one NMOS lie between the tail and ground, so it regenerates at 1.08 V and -20 C, but
+* both sit near threshold there and the time constant is about 110 ps. Wider pairs did not help, because
+* they load themselves.
+Xm12 tp clkb vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+Xm6 rp rn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm7 rn rp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm8 rp rn tp vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm9 rn rp tp vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm13 rp x1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xm24 rn x2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
-* set-reset hold
-Xm14 qp sn vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm15 qp qn vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm16 qp qn hp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm17 hp sn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm18 qn sp vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm19 qn qp vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm20 qn qp hn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm21 hn sp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* set-reset hold, two NOR gates
+Xm14 qn rp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xm15 qn qp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xm16 hn rp vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xm17 qn qp hn vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xm18 qp rn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xm19 qp qn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xm20 hp rn vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xm21 qp qn hp vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 Cwta ta vss 1f
 Cwap ap vss 1f
