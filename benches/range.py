@@ -32,8 +32,11 @@ T = 1.0 / 408e6
 VCM = 1.1
 EDGE = 200e-12
 PH0_DELAY = 1e-9
-# frames start 2.5 ns after a phase 0 rise, so each bank is armed in the middle of a low phase
-FIRST_START = 3 * T + 2.5e-9
+# Each frame starts 0.25 ns after a phase 0 rise, as the prescaler's ramp reset does, so a bank
+# is armed while phase 0 is high and its enables open as phase 0 falls, half a period before the
+# first counted edge. Arming late in the low phase left the counter clear lifting only 0.5 ns
+# before that edge, and at slow the rising-edge counter lost it.
+FIRST_START = 3 * T + PH0_DELAY + 0.25e-9
 ARM_DELAY = 0.3e-9
 TRIM_BITS = 6
 RTL = ["rtl/yelsa_pkg.sv", "rtl/yelsa_counter.sv", "benches/range_digital.v"]

@@ -12,7 +12,6 @@
 .csparam vddh_value={vddh}
 .csparam vdd_value={vdd}
 .csparam tend={tend}
-.csparam run={133*ring}
 
 * supplies
 Vsupply vsupply 0 {vddh}
@@ -86,8 +85,8 @@ Rvcm vcmsrc vcm 1k
 Xth vinp vinn vra vrb outp outn sel10 sel10b sel90 sel90b
 + tracka tracka_b conna trackb trackb_b connb cmprst vcm ibp ibn vddh 0 th
 
-* ramp into the comparator, at the reset levels for the first 3 periods of each frame and then
-* 7.8125 mV a period a side for 133 periods
+* ramp into the comparator: reset levels until each frame starts, then 7.8125 mV a period a
+* side for 133 periods
 .param vrl=0.5766 vrh=1.6234 slope={7.8125m/ring}
 .param f1={t1+3*ring} f2={t2+3*ring} f3={t3+3*ring} run={133*ring}
 Vrampp rampp_src 0 PWL(0 {vrl} {f1} {vrl} {f1+run} {vrl+slope*run} {f1+run+1n} {vrl}
@@ -126,8 +125,10 @@ Xpbl otal fbx outl holdbl low high high low cml vcopy 0 th_path
 * the other side's held value and the ramp at its start, on the copy's comparator
 Vheld heldsrc 0 1.1
 Rheld heldsrc heldn 1k
-Vstartp startp 0 {vrl}
-Vstartn startn 0 {vrh}
+Vstartp startp_src 0 {vrl}
+Vstartn startn_src 0 {vrh}
+Rstartp startp_src startp 1k
+Rstartn startn_src startn 1k
 Xcompl startp startn outl heldn cmpl cmplb ibl_pre ibl_hyst vhc vlv 0 comp
 Cwoutl outl 0 20f
 * The copy's held path gets 1 GOhm to vcm as its DC path. Its level was set by switch leakage
