@@ -85,12 +85,10 @@ def range_frames():
                      for index, (volts, outcome) in enumerate(FRAMES)])
 
 
-# The reset dumps the ramp's charge into the decoupling of vrl and vrh, which a 50 Ohm source
-# recharges with a 5 ns time constant, so each ramp starts a little above its reset level by
-# an amount that grows with the previous frame's swing. A first frame, which follows the
-# operating point, would therefore start lower than the others. The search and offset runs
-# start with a frame that is not read, so that every frame they read follows an equal one.
-# The 10% reference strobes near period 17, and by period 21 even with the ramp 30% slow.
+# A ramp's start depends on the previous frame's swing, and at typ a first frame, which follows
+# the operating point, read the 10% reference 3 codes above the frame after it. The search and
+# offset runs therefore start with a frame that is not read, so every frame they read follows
+# an equal one. The 10% reference strobes near period 17, and by period 21 with the ramp 30% slow.
 def search_frames():
     return schedule([(LOW_REFERENCE_V, "lead", 28, 1), (LOW_REFERENCE_V, "strobe", 28, 0),
                      (HIGH_REFERENCE_V, "strobe", 133, 1)])
