@@ -26,6 +26,26 @@ Charge kept on the comparator input between pixels
    has a switch that resets the comparator input to vcm in the reset state, while no
    path is connected, so what remains is a gain error.
 
+OTA gain short of 70 dB at the 0.6 V output end
+   The loop gain was 63.2 dB at fast and 66.6 dB at typical at a 0.6 V output. There the
+   folding sink and the NMOS cascode get about 0.3 V each, barely past saturation, and
+   set the output resistance near 3 MOhm. The sinks are now 480u/4u and the cascodes
+   160u/1.5u, which gives 73.6 dB at fast and 74.6 dB at typical at 0.6 V, with 75
+   degrees of phase margin and 0.8 mW an OTA at typical.
+
+th bench operating point fell back to a transient one
+   The loop-break copy's holding path and the comparator input behind it had no DC path
+   but the 1 TOhm shunt, so gmin and source stepping failed. That node now has 1 GOhm to
+   vcm (a 40 Hz pole with 4 pF, far below the 1 kHz gain point), and the main deck
+   starts with both paths tracking and the comparator inputs in reset.
+
+Comparator preamp pulls the held value along the ramp (open)
+   With the real preamp on the hold paths, the held difference moves by 0.5 mV between
+   the ramp start and the strobe for a -full-scale pixel and by 3.5 to 4.7 mV for a
+   +full-scale one. The preamp's tail follows the ramp and its gate capacitance couples
+   that onto the 4 pF hold capacitor. It is mostly a gain term that calibration removes;
+   its curvature is not measured yet.
+
 Ramp and comparator
 -------------------
 
@@ -75,6 +95,34 @@ Ramp start levels moved inward
    would have clamped to code 0. The benches now drive vrl and vrh from 50 Ohm, which
    leaves about 11 mV, and the datasheet states that source impedance.
 
+Ramp current followed vddh at slow
+   The ramp's bias input stacked two PMOS diodes, which left it at 0.62 V at
+   vddh = 3.0 V. The bias sink's cascode went into triode (1.7 MOhm), the ramp current
+   rose 0.53% for 100 mV and the reference span moved 4.87 LSB at slow. The trimmed
+   reference had the same stack. Both are now one diode under a PMOS cascode whose gate
+   comes from its own 5 uA branch. The ramp current now moves 0.012 to 0.016% for
+   100 mV through the bias block, and the span 0.06 to 0.09 LSB.
+
+Impact ionization in the trim DAC's cascode at fast
+   With the trimmed reference one Vsg below vddh, the DAC's cascode had 2.6 V across it
+   at vddh = 3.6 V. Its impact-ionization current rose with vddh and moved the ramp
+   current 0.055% for 100 mV, near the 0.06% budget. A second NMOS cascode with its gate
+   on ibias takes most of that voltage, and the shift at fast is 0.011%.
+
+Ramp reset slower with 50 Ohm references
+   The ramp bench drove vrl and vrh from 1 kOhm, unlike every other bench. From 50 Ohm
+   the start levels come back about 34 mV within the reset and the ramp's settling to
+   0.1 mV takes 6.5 to 6.9 ns, within 7 ns but with little margin.
+
+Ramp start depends on the previous frame (open)
+   In the range bench a frame after a whole-length frame reads about 10 codes low near the
+   bottom and about 5 low near the top, against frames after shortened ones. The likely
+   path is the reset current into the 100 pF vrl and vrh decoupling behind 50 Ohm. Every
+   frame of the converter runs the whole length, so it is mostly an offset, but it may
+   bend the transfer below the 10% point. The range bench therefore starts its search
+   and offset runs with a frame that is not read, and prints the codes of strobing frames
+   without judging them to a tolerance.
+
 Time digitizer
 --------------
 
@@ -97,16 +145,26 @@ Spurious counts after a clear
    With arm low for less than a ring period before clr, the counter gates reopened for a
    moment. The logic keeps a bank disarmed for 16 sequencer states before clearing it.
 
-Lost count on a late opening (open)
-   A bank armed again less than about 150 ps before phase 0 rises loses its first
-   counted edge, so a code reads 8 LSB low or its two counts cannot come from one ring
-   (join bench, back-to-back case; at slow with the hand-written strobe gates, at typ
-   and slow with the kit-cell ones). en0 both opens the counter clock gate and releases
-   the counter clear, so the clear lifts only about 155 ps before the gated edge and
-   the counter flip-flop drops that edge. An edge-triggered enable on the kit flip-flop
-   without a reset was tried and started unknown. The fix is an enable that moves only
-   on a falling edge of phase 0, cleared with the bank, so the clear lifts half a period
-   before the first counted edge.
+Lost count on a late opening
+   A bank armed again less than about 150 ps before phase 0 rose lost its first counted
+   edge at slow, because en0 both opened the clock gate and lifted the counter clear.
+   The counters are now cleared by the bank clear alone, long before the bank is armed,
+   and the gate enables are a chain of latches on phase 0: arm is taken on a rise, en0
+   moves just after the next fall and en1 just after the rise that follows. Each enable
+   settles half a period before the edge it lets through (450 to 730 ps of set-up in the
+   join bench), and the first counted edge comes one ring period later than before,
+   which the stored offset absorbs.
+
+White pixel read as black
+   The counter clear was NOR(en0, hold), so a bank that never strobed cleared its counts
+   when it was disarmed and a pixel above full scale read 0. The clear is now the bank
+   clear alone, and the logic reads each bank's hold flag and gives 1023 for a bank that
+   closed without a strobe.
+
+Slow gate enables
+   The first retimed enables used 0.3u x 1u keepers against 0.5u clocked inverters. The
+   keepers fought the inverters, so en0 and en1 took about 500 ps to cross mid-supply at
+   typical. The keepers are now 0.15u x 2u and the enables cross in about 110 ps.
 
 Join sweep missed the decision point
    The join bench centred its 1 ps sweeps on the ring edge minus the strobe path delay
@@ -115,10 +173,11 @@ Join sweep missed the decision point
    the fine bit of tap 0 flips by bisection on the strobe time and centres each sweep
    there, and it fails if a sweep holds no transition.
 
-Join search bounds too narrow at fast
+Join search bounds too narrow at fast and slow
    At fast the fine bit of tap 0 flipped for strobes after the ring edge, outside the
-   bisection bounds, so the bench found no decision point and gave no figure. The
-   bounds now run from 0.7 ns before to 0.3 ns after the edge.
+   bisection bounds, so the bench found no decision point and gave no figure. In one
+   sample at slow it flipped 0.31 ns after the edge. The bounds now run from 0.7 ns
+   before to 0.55 ns after the edge.
 
 Converter delay above budget (open)
    The tap converter takes 328 to 502 ps from the tap crossing to phase 0 at half
@@ -129,11 +188,65 @@ Converter delay above budget (open)
    kicked back onto the taps and raised the fine-bin DNL to 0.71 LSB, so it was not
    kept. Meeting both needs a lower tap common mode or a cascode.
 
-Fine-bin DNL limited by latch offset (open)
+Fine-bin DNL limited by latch offset
    The 2u x 0.4u latch input pair gave offsets of 6 to 20 mV against the 3 mV budget.
    The taps are near-sinusoidal and slew about 0.64 mV/ps, so the offsets move bin edges
    by up to 30 ps. A 4u x 0.5u pair loaded the ring so that it stopped below a control
-   voltage of 0.8 V.
+   voltage of 0.8 V. The tracking output's 20 kOhm with unequal loads added 28 to 97 mV
+   of apparent offset. The latch is now a preamp that stays biased, a clocked sense
+   amplifier and a set-reset hold.
+
+Latch load followed the sense amplifier's state
+   With the first preamp the ring ran 6.5% slower at slow with both banks tracking than
+   with both holding. The sense amplifier's input gates change by several fF between
+   precharge and firing, which moves the preamp's gain, and each tap sees the pair's
+   gate-drain overlap multiplied by that gain. Neutralization devices (1.1u x 0.13u,
+   source and drain on the preamp output that moves with the tap) bring the difference
+   within 0.12% at every corner.
+
+Latch input area is set by the ring
+   Each 0.1 um2 more of pair gate costs about 2% of ring frequency at slow, and the lock
+   point at slow has about 8% of headroom to the 0.85 V row. The pair stays at
+   2u x 0.45u (about 5.8 mV sigma from the kit's mismatch library), so the 3 mV
+   decision-point budget is not met.
+
+Sense amplifier stalled at slow
+   The first sense amplifier stacked clock, input and regeneration devices. At 1.08 V and
+   -20 C both outputs could settle near 0.49 V with 5 mV at its inputs and stay there, so
+   9 of 10 slow samples of the fine-bin bench had a latch undecided 0.9 ns after the
+   strobe. The clocked stage is now a double-tail sense amplifier, with no more than one
+   PMOS and one NMOS between its regeneration tail and ground. At slow it decides 2.8 mV
+   in 0.68 ns and 0.03 mV in 0.81 ns, with a time constant of about 110 ps.
+
+Double-tail latch offsets above the estimate (open)
+   The fine-bin bench measures decision offsets up to about 50 mV at the taps with the
+   double-tail latch, against about 6 mV expected from the preamp pair, and the slow DNL
+   reaches 0.26 to 0.58 LSB. The likely cause is the regeneration stage's own offset
+   (2u x 0.13u pairs) reaching the input through a weak transfer from the input stage.
+   Not yet fixed.
+
+Latch remembers its last decision (open)
+   A single latch without mismatch, right after a negative decision, decided positive for
+   -1 mV at the taps at fast and for -0.1 mV at slow. The likely cause is the hold gates'
+   state-dependent load on the regeneration outputs. It is 1.5 ps of bin edge or less.
+
+Ring does not reach 408 MHz in one slow sample (open)
+   In the fine-bin bench at slow, mismatch sample 2 stops at 404 MHz with the control
+   voltage near 0.97 V, with the old and the new latch alike. The tuning gain falls off
+   near the top of that sample's range. Not yet traced in the ring.
+
+Fine-bin bench control voltage did not move
+   The bench drove vctrl through 85 kOhm into 1.8 pF, a 153 ns time constant, so its lock
+   search hardly moved the ring. The search now drives vctrl through 100 Ohm, takes a
+   fixed 450 MHz/V step gain and settles for a time that grows with the step, since the
+   ring overshoots by about a third of a step for a few ns.
+
+Join misses from a latch decision offset (open)
+   In one join sample with the previous latch, tap 0's latch decided 0.68 LSB late on the
+   rising crossing and 0.68 LSB early on the falling one, while its tracked output crossed
+   within 25 ps of both. Every count agreed with its fine state, but codes at bin edges
+   landed more than one LSB from the strobe time estimated from the average aperture. It
+   is the fine-bin error that the finebins row judges, seen through the join check.
 
 Loop
 ----
