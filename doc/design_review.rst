@@ -142,15 +142,21 @@ gate capacitance. The rows below are the serious findings.
        offset and gave fine bins of 86 to 654 ps at slow.
      - serious
      - A preamp on each tap that stays biased in every phase, with Miller
-       neutralization, into a clocked sense amplifier and a set-reset hold.
-     - ``finebins`` bench with 10 samples at every corner (row ``fine_dnl``).
+       neutralization, into a clocked sense amplifier and a set-reset hold. Not in
+       place: the double-tail version decided at every corner but changed the ring's
+       frequency by about 1.3% between tracking and holding, so the converter's loop
+       lost lock, and the tracking latch is kept until that is fixed.
+     - ``finebins`` bench with 10 samples at every corner (row ``fine_dnl``, on
+       ``signoff/pending``).
    * - 14
      - The fine-bin bench held the control voltage at 0.6 V, so slow samples ran at 296
        to 324 MHz, and edges out of order gave no figure.
      - serious
      - Each sample runs at its own locked control voltage, and a bin edge out of order
-       gives a failing figure.
-     - ``finebins`` bench and its tests.
+       gives a failing figure. Not in place: the bench that does this judges a latch
+       decided only at a full output swing, and it went back with the double-tail
+       latch (see 13).
+     - ``finebins`` bench (row ``fine_dnl``, on ``signoff/pending``).
    * - 15
      - Two stacked PMOS diodes on the ramp's bias input put the bias sink's cascode in
        triode at slow, and the ramp current rose 0.53% for 0.1 V of vddh (supply span
@@ -186,7 +192,8 @@ gate capacitance. The rows below are the serious findings.
      - A sense amplifier straight on the tap changes its gate load by about 20 fF when it
        fires and slows the ring until the next clear, so the LSB follows the code.
      - serious
-     - A biased preamp between tap and sense amplifier.
+     - A biased preamp between tap and sense amplifier, with its tap load independent
+       of the sense amplifier's state. Not in place yet (see 13).
      - ``convert`` bench, own row ``loop_phase_step``: pixels ordered so that a code
        near the top is followed by one near the bottom.
    * - 20

@@ -218,6 +218,15 @@ Sense amplifier stalled at slow
    PMOS and one NMOS between its regeneration tail and ground. At slow it decides 2.8 mV
    in 0.68 ns and 0.03 mV in 0.81 ns, with a time constant of about 110 ps.
 
+Double-tail latch moved the ring by its state (open)
+   In the whole converter the double-tail latch made the ring run about 1.3% faster
+   than in the time digitizer's lock search, where both banks hold: the divided edge
+   came 3.2 to 4.3 ns early after one frame at slow and fast, the phase-detector pulses
+   reached 5.4 ns, and at typical the bench read no code for four of the five pixels. The neutralization
+   was sized with the first sense amplifier, whose input gates the double-tail stage
+   replaced, so it no longer cancels the state-dependent load. The converter keeps the
+   tracking latch until the preamp and neutralization are sized for the new stage.
+
 Double-tail latch offsets above the estimate (open)
    The fine-bin bench measures decision offsets up to about 50 mV at the taps with the
    double-tail latch, against about 6 mV expected from the preamp pair, and the slow DNL
@@ -236,10 +245,17 @@ Ring does not reach 408 MHz in one slow sample (open)
    near the top of that sample's range. Not yet traced in the ring.
 
 Fine-bin bench control voltage did not move
-   The bench drove vctrl through 85 kOhm into 1.8 pF, a 153 ns time constant, so its lock
-   search hardly moved the ring. The search now drives vctrl through 100 Ohm, takes a
-   fixed 450 MHz/V step gain and settles for a time that grows with the step, since the
-   ring overshoots by about a third of a step for a few ns.
+   The bench drove vctrl through 85 kOhm into 1.8 pF, a 153 ns time constant, so a lock
+   search hardly moved the ring. A search through 100 Ohm, with a fixed 450 MHz/V step
+   gain and a settling time that grows with the step (the ring overshoots by about a
+   third of a step for a few ns), read the frequency to 0.5%.
+
+Fine-bin bench with a lock search per sample went back with the latch (open)
+   The bench that searches each sample's lock point and measures each latch's decision
+   offset strobes the latches on a 3 ns cycle and counts a latch as decided at a full
+   output swing. With the tracking latch, whose outputs swing about 0.4 V, it stopped on
+   an undecided latch, and at a sixth of the supply a latch read low at +60 mV. The bench
+   went back to its previous form with the tracking latch, at 0.6 V of control voltage.
 
 Join misses from a latch decision offset (open)
    In one join sample with the previous latch, tap 0's latch decided 0.68 LSB late on the
