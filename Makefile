@@ -45,7 +45,7 @@ pytest:
 # signoff sim exits non-zero while the model rows have no figure, so the codes are printed first
 convert: all
 	$(SIGNOFF) sim $(CONFIG) convert --corner typ; status=$$?; \
-	grep -h "conversion of pixel" build/signoff/yelsa.sim.convert/spec/convert/typ/command.log; \
+	grep -h -e "conversion of pixel" -e "early read of pixel" build/signoff/yelsa.sim.convert/spec/convert/typ/command.log; \
 	exit $$status
 
 signoff: all

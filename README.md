@@ -27,51 +27,57 @@ settled and always agrees with the fine state.
 ## Results
 
 All figures come from the schematic (estimated wire loads and junction areas) in the
-`signoff run signoff/yelsa.toml` of commit 6c99c6c, run by `.ci/run` in a clean clone on
+`signoff run signoff/yelsa.toml` of commit 6a7b403, run by `.ci/run` in a clean clone on
 2026-12-22. Nothing is drawn or extracted yet, and the real-number model is not built,
 so the model rows have no figure.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| Five-point INL, transistors (convert) | 3 LSB | 0.4 | 0.4 | no figure | missed at fast (operating point) |
-| Five-point codes rising (convert) | 1 | 1 | 1 | no figure | missed at fast (operating point) |
-| Power, both supplies, typ (convert) | 14 mW | 4.43 | 3.74 | | met |
-| Track-and-hold settling to 1 mV (th) | 250 ns | 67.5 | 73.1 | 62.4 | met |
-| OTA loop phase margin (th) | 60 deg | 79.6 | 79.8 | 79.0 | met |
-| Reference span shift, vddh + 0.1 V (psr) | 0.5 LSB | 0.42 | 4.87 | 0.08 | missed at slow |
-| Fine-bin DNL, worst of 10 mismatch samples (finebins) | 0.3 LSB | 0.48 | no figure | 0.30 | missed at typ and slow |
+| Five-point INL, transistors (convert) | 3 LSB | 0.4 | 0.7 | 0.4 | met |
+| Five-point codes rising (convert) | 1 | 1 | 1 | 1 | met |
+| Power, both supplies, typ (convert) | 14 mW | 4.61 | 3.93 | 5.56 | met (typ is judged) |
+| Phase change between comparisons while converting (convert) | 80 ps | 289 | 180 | 574 | missed |
+| Track-and-hold settling to 1 mV (th) | 250 ns | 65.9 | 71.2 | 60.2 | met |
+| OTA loop phase margin (th) | 60 deg | 75.6 | 75.9 | 74.7 | met |
+| OTA loop gain, smallest over 0.6 to 1.6 V (th) | 70 dB | 74.6 | 74.4 | 73.6 | met |
+| Reference span shift, vddh + 0.1 V (psr) | 0.5 LSB | 0.095 | 0.059 | 0.088 | met |
+| Ramp current shift, vddh + 0.1 V (ramp) | 0.06% | 0.012 | 0.016 | 0.012 | met |
+| Ramp trim margin, worst of 4 mismatch samples (ramp) | 1.4% | 11.6 | 3.74 | 2.31 | met |
+| Fine-bin DNL, worst of 10 mismatch samples (finebins) | 0.3 LSB | 0.46 | 1.04 | 0.296 | missed at typ and slow |
 | Ring start from a supply ramp (ringstart) | 100 ns | 34.5 | 43.8 | 32.5 | met |
-| Join: codes that disagree with their strobe time, 2 samples (join) | 0 | 0, 0 | 1, 1 | 0, 0 | missed at slow |
-| Range: strobe delay spread at the ends (range) | 60 ps | 26.6 | 22.6 | 41.0 | met |
-| Range: wrong clamps at the ends (range) | 0 | 0 | 4 | 1 | missed at slow and fast (mid trim, calibration not built) |
-| Comparator delay (comp) | 3 ns | 2.36 | 2.49 | 2.31 | met |
-| Comparator recovery (comp) | 5 ns | 3.46 | 4.35 | 3.24 | met |
-| Comparator delay spread over the input range (comp) | 60 ps | 11.0 | 9.1 | 15.7 | met |
-| Ramp output resistance, smallest over the swing (ramp) | 35 MOhm min | 60.4 | 57.7 | 46.0 | met |
-| Ramp reset to 0.1 mV (ramp) | 7 ns | 3.39 | 5.70 | 2.71 | met |
+| Join: codes that disagree with their strobe time, 2 samples (join) | 0 | 0, 44 | 0, 47 | 0, 46 | missed in sample 2 |
+| Range: strobe delay spread at the ends (range) | 60 ps | 27.1 | 24.8 | 23.3 | met |
+| Range: wrong clamps at the ends, through counters and read-out (range) | 0 | 0 | 0 | 0 | met |
+| Comparator delay (comp) | 3 ns | 2.39 | 2.50 | 2.36 | met |
+| Comparator recovery (comp) | 5 ns | 3.50 | 4.39 | 3.27 | met |
+| Comparator delay spread over the input range (comp) | 60 ps | 8.3 | 6.3 | 12.0 | met |
+| Ramp output resistance, smallest over the swing (ramp) | 35 MOhm min | 59.4 | 56.0 | 46.1 | met |
+| Ramp reset to 0.1 mV (ramp) | 7 ns | 6.61 | 6.88 | 6.53 | met |
 | Ring lock point (ring) | 0.35 to 0.85 V | 0.621 | 0.759 | 0.401 | met |
 | Ring tuning gain at lock (ring) | 300 to 400 MHz/V | 380 | 384 | 336 | met |
-| Logic reset, unknown outputs (logic, Icarus and transistors) | 0 | 0 | | | met |
+| Logic reset and sequence, failures and unknown outputs (logic, Icarus and transistors) | 0 | 0, 0 | | | met |
 | Lock time, loop margin, model INL, DNL, missing codes, model agreement | | | | | model not built |
 | Logic flow slack and violations | | | | | flow not built |
 
-The typical five-point run gave codes 85, 281, 478, 675 and 872 for -0.8, -0.4, 0, 0.4
-and 0.8 V, and the slow run 105, 326, 546, 766 and 987. The slow codes are about 12%
-further apart because the ramp runs at mid trim until the trim calibration is built. At
-fast the operating point of the whole-converter deck does not converge, so that corner
-has no five-point figure. At slow one fine-bin sample gives bin edges out of order and
-the other nine reach 0.28 to 0.94 LSB. The join misses at slow are one back-to-back
-conversion in each sample, where a bank armed late loses its first counted edge. The
-convert deck holds 583 transistors, against a 560 budget, and its typical run took 52
-CPU-minutes. The failures and their causes are in doc/failures.rst.
+The convert bench starts locked at a frame boundary and judges five pixels ordered
+-0.4, 0.4, 0, 0.8 and -0.8 V, so that a code near the top is followed by one near the
+bottom. At typical they read 282, 674, 478, 871 and 86, at slow 318, 751, 535, 967 and
+103, and at fast 252, 600, 422, 775 and 72 (no calibration, mid trim, nominal offset).
+The loop's static phase offset, where a comparison leaves no net pump charge, is
+0.59 ns at typical, -0.36 ns at slow and 1.38 ns at fast. The phase then moves by up to
+0.57 ns between comparisons because the tracking latch loads the taps more than a
+holding one, so the ring runs slower in a frame whose bank fires late. The join misses
+are all in one mismatch sample, where tap 0's latch decides about 0.7 LSB off, and every
+count agrees with its fine state. The power figure leaves out the counters, prescaler
+and logic, which run as digital models. The convert deck holds 644 transistors against
+a 560 budget.
 
-In that run the main simulation of the convert bench at fast was stopped after its operating point had
-fallen back to ngspice's transient method. The bench now stops there by itself, which is
-the only change since that commit apart from this text, the failure notes and the
-reasons in `signoff/pending`.
-
-Rows that are not met, and every part of the specification not built yet, are listed
-with their reasons in `signoff/pending`, which CI prints.
+The whole `.ci/run` of that commit took 34 minutes on 8 cores and 245 CPU-minutes,
+against a budget of 180 for the sign-off. In corner runs of each bench on the same
+design, convert took 33 to 34 CPU-minutes a corner, join 19 to 21, range 15, finebins 3,
+and every other bench under 2.5. The failures and their causes are in
+doc/failures.rst, and every row not met, with the parts of the specification not built
+yet, is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Using it
 
@@ -92,7 +98,7 @@ design is still being completed.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One hand-written subcircuit a block; `th`, `ramp_gen`, `comp`, `tdc`, `pll` and `yelsa` are assemblies of instances. `acq.sp` is generated from `rtl/yelsa_acq.sv` by `scripts/`. |
+| `spice/` | One hand-written subcircuit a block; `th`, `ramp_gen`, `comp`, `strobe`, `tdc`, `pfd`, `pll` and `yelsa` are assemblies of instances. `acq.sp` is generated from `rtl/yelsa_acq.sv` by `scripts/`. |
 | `rtl/` | Synthesisable SystemVerilog: frame control, acquisition, and the counter and prescaler models used in the whole-converter deck. |
 | `benches/` | ngspice decks and command benches, one a signoff bench. |
 | `yelsa/` | Measurement code used by the benches. |

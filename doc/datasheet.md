@@ -29,8 +29,10 @@ pixels near -full scale read 0.
 Every hv gate sees up to vddh. At 3.6 V that is 9% over the kit's rated 3.3 V for the
 thick-oxide devices, and the level shifters' outputs swing the full vddh. The
 specification's supply range requires it, so the stress is stated here rather than
-designed out. The convert bench prints the largest hv gate voltage at each corner as
-`hv_gate_v`.
+designed out. The convert bench prints the largest gate-to-source or gate-to-drain
+voltage of the level shifters' output drivers and of the switches they drive as
+`hv_gate_v`: 3.46 V at typical and 3.78 V at fast, where switching edges overshoot the
+supply.
 
 ## Pins
 
@@ -47,18 +49,22 @@ designed out. The convert bench prints the largest hv gate voltage at each corne
 
 ## Performance
 
-Schematic figures from the `signoff run` of commit 6c99c6c (CI in a clean clone,
+Schematic figures from the `signoff run` of commit 6a7b403 (CI in a clean clone,
 2026-12-22); the model figures (INL, DNL, missing codes, lock) come once the model is
-built. The full table of rows, with the ones not yet met, is in the README.
+built. The full table of rows, with the ones not yet met, is in the README. Power leaves
+out the counters, prescaler and logic, which the whole-converter run simulates as
+digital models.
 
 | Figure | typ | slow | fast | Unit |
 |---|---|---|---|---|
 | Resolution | 10 | | | bit |
 | Conversion rate | 3 | | | MS/s |
 | LSB | 1.953 (306.4 ps) | | | mV |
-| Five-point INL (transistors), no figure yet at fast | 0.4 | 0.4 | | LSB |
-| Power, both supplies | 4.43 | 3.74 | | mW |
-| Track-and-hold settling to 1 mV | 67.5 | 73.1 | 62.4 | ns |
-| Comparator delay | 2.36 | 2.49 | 2.31 | ns |
+| Five-point INL (transistors) | 0.4 | 0.7 | 0.4 | LSB |
+| Power, both supplies, without counters, prescaler and logic | 4.61 | 3.93 | 5.56 | mW |
+| Track-and-hold settling to 1 mV | 65.9 | 71.2 | 60.2 | ns |
+| OTA loop gain, smallest over the output swing | 74.6 | 74.4 | 73.6 | dB |
+| Comparator delay | 2.39 | 2.50 | 2.36 | ns |
 | Ring control voltage at lock | 0.621 | 0.759 | 0.401 | V |
-| Reference span shift for vddh + 0.1 V | 0.42 | 4.87 | 0.08 | LSB |
+| Reference span shift for vddh + 0.1 V | 0.095 | 0.059 | 0.088 | LSB |
+| Largest hv gate voltage (level shifter drivers and the switches they drive) | 3.46 | 3.13 | 3.78 | V |
