@@ -135,8 +135,8 @@ gate capacitance. The rows below are the serious findings.
        hold flag and gives 1023 for a bank that closed without a strobe, and the active
        bank is disarmed at ring period 133 by the ramp reset.
      - ``logic`` bench (two frames with the hold flag low read 1023, with raw codes of 3
-       and 200, and both banks disarmed in the reset state). The range bench's codes
-       through the counters and read-out are not built yet.
+       and 200, and both banks disarmed in the reset state), and the ``range`` bench, which
+       judges the clamp cases by their codes through the counters and read-out.
    * - 13
      - The latch's 20 kOhm tracking output, loaded unequally, acted as 28 to 97 mV of
        offset and gave fine bins of 86 to 654 ps at slow.
