@@ -7,7 +7,7 @@ RTL     := rtl/yelsa_pkg.sv rtl/yelsa_ctrl.sv rtl/yelsa_acq.sv rtl/yelsa_counter
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl cells generated pytest convert signoff test clean
+.PHONY: all rtl cells generated pytest margin convert signoff test clean
 
 all: rtl cells
 
@@ -40,6 +40,16 @@ generated:
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# phase loop margin over R, C and Icp 10% off and the corners' Kvco
+LOOP_KVCO := 330e6 360e6 390e6
+LOOP_ICP  := 10e-6
+LOOP_R    := 76e3
+LOOP_C1   := 23e-12
+LOOP_C2   := 0.8e-12
+margin:
+	$(PYTHON) -m yelsa.loop_margin --kvco $(LOOP_KVCO) --icp $(LOOP_ICP) --r $(LOOP_R) \
+	  --c1 $(LOOP_C1) --c2 $(LOOP_C2) --fref 3e6 --min 52
 
 # five-point conversion at typical, codes printed
 # signoff sim exits non-zero while the model rows have no figure, so the codes are printed first
