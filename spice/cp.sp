@@ -24,7 +24,8 @@ Cwpgp pgp vss 10f
 * sink reference
 * The sinks lose about 25% a volt of drain voltage even at l=6u, so both sit under
 * a cascode at the same drain voltage (about 0.25 V). The replica of the up switch
-* puts the reference source's drain where the output source's drain sits below 0.6 V.
+* holds the reference source's drain where the output source's drain sits for
+* outputs below 0.6 V.
 * 12u/6u NMOS: W/L=2 near threshold leaves 0.15 V for the cascode at 0.4 V out,
 * and 72 um2 holds the current to about 0.5% sigma a device (delvto 3.9 mV um)
 Xpnp pr pgp vddl vddl sg13_lv_pmos w=24u l=3u ng=4 ad=3.6p as=5.4p pd=25.2u ps=37.8u
@@ -36,7 +37,7 @@ Cwpr pr vss 2f
 Cwnsr nsr vss 2f
 
 * cascode gate
-* 1u/3u diode: one threshold plus 0.25 V at 10 uA
+* 1u/3u diode puts the gate near 0.65 V, one cascode threshold over the sinks
 Xpcb ncb pgp vddl vddl sg13_lv_pmos w=24u l=3u ng=4 ad=3.6p as=5.4p pd=25.2u ps=37.8u
 Xncb ncb ncb vss vss sg13_lv_nmos w=1u l=3u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Cwncb ncb vss 5f
