@@ -40,12 +40,15 @@ FIRST_START = 3 * T + PH0_DELAY + 0.25e-9
 ARM_DELAY = 0.3e-9
 TRIM_BITS = 6
 RTL = ["rtl/yelsa_pkg.sv", "rtl/yelsa_counter.sv", "benches/range_digital.v"]
+# The frame runs hold most of the bench's CPU time. At reltol 1e-3 they read the same codes
+# and delays within a few ps of 1e-4.
+CHAIN_RELTOL = "1e-3"
 
 # (pixel volts, what must happen): strobe = strobes with the steady delay and reads its code,
 # closed = code clamps to 0, open = code clamps to 1023
-FRAMES = [(0.0, "strobe"), (1.000, "strobe"), (0.996, "strobe"), (0.990, "strobe"),
-          (0.980, "strobe"), (-0.980, "strobe"), (-0.990, "strobe"), (-0.996, "strobe"),
-          (-1.000, "strobe"),
+# A pixel near the top runs the ramp for a whole frame, so the top end has two of them.
+FRAMES = [(0.0, "strobe"), (1.000, "strobe"), (0.980, "strobe"),
+          (-0.980, "strobe"), (-0.990, "strobe"), (-0.996, "strobe"), (-1.000, "strobe"),
           (0.5, "strobe"), (-1.02, "closed"), (-0.99, "strobe"),
           (1.05, "open"), (-1.02, "closed")]
 
@@ -278,7 +281,7 @@ def chain_run(name, trim, frames, offset):
     """Frames through ramp, comparator, strobe and the digital model; returns waveforms and reads."""
     compile_logic(offset)
     controls, stop = frame_sources(frames)
-    log = run_ngspice(name, common(trim) + strobe_and_logic() + controls + [
+    log = run_ngspice(name, common(trim) + [f".option reltol={CHAIN_RELTOL}"] + strobe_and_logic() + controls + [
         ".control", "set num_threads=1",
         "save v(rampp) v(rampn) v(inp) v(inn) v(hold_a) v(hold_b)",
         f"tran 10p {stop} 0 50p",

@@ -15,8 +15,8 @@ Xbias vbn vbn 0 0 sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * control voltage through the loop filter's resistance
 Vctrl vc_src 0 {vcv}
-Rctrl vc_src vctrl 85k
-Cctrl vctrl 0 1.8p
+Rctrl vc_src vctrl 76k
+Cctrl vctrl 0 0.8p
 
 * ring
 Xvi vctrl bias pbias vring 0 ring_vi

@@ -25,7 +25,7 @@ and its row stays on ``signoff/pending``.
      - Frame events placed to one ring period by the synchronous prescaler. Lead-in of
        3 periods, 128 full-scale periods, 2 of overrun, 3 of reset. Comparator delay
        at most 3 ns and recovery at most 5 ns at slow; ramp reset to 0.1 mV in 7 ns.
-     - ``range`` bench rows (pixels at +-1.000, 0.996, 0.990 and 0.980 V strobe with
+     - ``range`` bench rows (pixels at +1.000, +0.980 and -0.980 to -1.000 V strobe with
        their steady delay) and the ``comp`` and ``ramp`` bench rows on delay, recovery
        and reset. The model's comparator with inputs past both ends comes with the
        model.
@@ -34,7 +34,7 @@ and its row stays on ``signoff/pending``.
        10 us at every corner.
      - serious
      - Frequency acquisition first (divider restarted on every reference edge, 100 uA
-       pump into C1), then the phase loop with 85 kOhm, 23 pF and 1.8 pF.
+       pump into C1), then the phase loop with 76 kOhm, 23 pF and 0.8 pF.
      - Covered later by the model bench (rows ``lock_time`` and ``loop_phase_margin``),
        which is not built yet. The acquisition logic and pump exist now.
    * - 3
@@ -44,7 +44,7 @@ and its row stays on ``signoff/pending``.
      - Two counters per bank on the rising and falling edges of phase 0, gated off within
        a quarter period of the strobe; the latched fine state picks the one whose last
        edge lies at least 2 LSB before the strobe.
-     - ``join`` bench, with mismatch, at every corner: strobes in 1 ps steps across
+     - ``join`` bench, with mismatch, at every corner: strobes in 2 ps steps across
        +-20 ps of every counter edge, each code checked against its strobe time.
    * - 4
      - A reopened bank that ended in fine states 4 to 7 counted its own latch's

@@ -284,6 +284,39 @@ Prescaler did not count at slow
    A faster converter kicks back onto the taps: fine-bin DNL at typical rose from a
    mean of 0.30 to 0.32 LSB over the 10 samples.
 
+Phase pump currents up to 9% apart with mismatch
+   The pump bench (DC sweep of the control voltage on the pump, its loop filter and the
+   bias block, 8 mismatch samples) gave 3.2 to 7.8% at typical, 2.3 to 6.3% at slow and
+   4.2 to 9.0% at fast over 0.4 to 0.8 V. The lv NMOS sink's current rises by about 25%
+   a volt of drain voltage, at l=2u and still at l=6u, and its drain followed the control
+   voltage up to about 0.6 V, where the down switch starts to act as a cascode. The
+   2u/2u sinks also gave about 2% current sigma a device. The phase pump now has its own
+   bias line, 12u/6u sinks under a 4u/1u cascode with a low-voltage cascode reference at
+   the same drain voltage (about 0.25 V), and 24u/3u sources. Worst of 8 samples: 2.7%
+   at typical, 2.9% at slow and 3.4% at fast.
+
+Longer sinks alone did not match the pump
+   Moving the sinks to 12u/6u and the sources to 24u/3u without a cascode left 7.0% at
+   typical and 8.5% at fast without mismatch, because the drain pull of the sink hardly
+   fell with length.
+
+Sampled loop margin under 52 degrees at the corners
+   With 85 kOhm, 23 pF and 1.8 pF the sampled margin was 52.0 to 53.8 degrees at Kvco 330
+   to 390 MHz/V and fell to 48.9 with R, C and Icp all 10% high at 390 MHz/V. The loop
+   filter is now 76 kOhm, 23 pF and 0.8 pF with the 10 uA pump, which gives 55.2 to 56.3
+   degrees nominal and at least 52.6 over the spreads. The nominal crossover stays at 317
+   to 374 kHz. With C1 and Icp held, a crossover 10% lower could not keep 52 degrees
+   (R alone at 70 kOhm gives 51.0 worst).
+
+Phase pump switch charge at coincident edges (open)
+   A comparison with the reference and divided edges together puts 8.3 fC of the phase
+   pump's own on the filter at typical and 17.0 fC at fast with the control voltage at
+   0.4 V, against 9.2 and 11.2 fC with the previous pump (scratch transient through the
+   phase detector). The larger sources hold more charge on their drain while the switch
+   is off. Sources of 12u/1.5u turned it to -27 fC at slow and 0.8 V, as the sink side's
+   charge then dominates, so the 24u/3u sources stay. The locked loop's static phase
+   offset at fast grows by about 0.6 ns.
+
 Whole converter
 ---------------
 
