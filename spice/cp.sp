@@ -1,26 +1,82 @@
 * cp: charge pump with an acquisition pump
 .subckt cp up upb dn dnb acq out outc1 ibias vddl vss
 
-* PMOS gate bias
-* l=2u on every pump device keeps the up and down currents within 5%
+* acquisition PMOS gate bias
 Xnref pg ibias vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Xpdio pg pg vddl vddl sg13_lv_pmos w=8u l=2u ng=2 ad=1.2p as=1.2p pd=12u ps=12u
 Cwpg pg vss 5f
 
-* local NMOS gate bias
+* acquisition NMOS gate bias
 * w/l=1 keeps the sinks in strong inversion, where the drain pulls less
 Xpng ng pg vddl vddl sg13_lv_pmos w=8u l=2u ng=2 ad=1.2p as=1.2p pd=12u ps=12u
 Xndio ng ng vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Cwng ng vss 5f
 
 * phase pump, 10 uA
-* switches sit at the output side, sized for 2 kOhm so they eat under 20 mV
-Xpsrc ps pg vddl vddl sg13_lv_pmos w=8u l=2u ng=2 ad=1.2p as=1.2p pd=12u ps=12u
+* Both branches steer their current between out and a dummy node that a follower holds
+* at out, so the source and sink drains never swing and a short pulse carries exactly
+* its share of charge. The phase pump has its own bias line, larger and longer than the
+* acquisition pump's unit.
+* 24u/3u PMOS: W/L=8 keeps the source saturated with 0.26 V left at slow and 0.8 V out,
+* and 72 um2 holds the current to about 0.3% sigma a device (delvto 2.2 mV um)
+Xnrefp pgp ibias vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xppd pgp pgp vddl vddl sg13_lv_pmos w=24u l=3u ng=4 ad=3.6p as=5.4p pd=25.2u ps=37.8u
+Cwpgp pgp vss 10f
+
+* sink reference
+* The sinks lose about 25% a volt of drain voltage even at l=6u, so both sit under
+* a cascode at the same drain voltage (about 0.25 V). The replica of the up switch
+* puts the reference source's drain where the output source's drain sits below 0.6 V.
+* 12u/6u NMOS: W/L=2 near threshold leaves 0.15 V for the cascode at 0.4 V out,
+* and 72 um2 holds the current to about 0.5% sigma a device (delvto 3.9 mV um)
+Xpnp pr pgp vddl vddl sg13_lv_pmos w=24u l=3u ng=4 ad=3.6p as=5.4p pd=25.2u ps=37.8u
+Xprs ngp vss pr vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xnpc ngp ncb nsr vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+Xnpd nsr ngp vss vss sg13_lv_nmos w=12u l=6u ng=2 ad=1.8p as=3.6p pd=12.6u ps=25.2u
+Cwngp ngp vss 10f
+Cwpr pr vss 2f
+Cwnsr nsr vss 2f
+
+* cascode gate
+* 1u/3u diode: one threshold plus 0.25 V at 10 uA
+Xpcb ncb pgp vddl vddl sg13_lv_pmos w=24u l=3u ng=4 ad=3.6p as=5.4p pd=25.2u ps=37.8u
+Xncb ncb ncb vss vss sg13_lv_nmos w=1u l=3u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Cwncb ncb vss 5f
+
+* up branch
+* 2u/0.13u steering pair, about 2 kOhm, so under 20 mV drops across the one that conducts
+Xpsrc ps pgp vddl vddl sg13_lv_pmos w=24u l=3u ng=4 ad=3.6p as=5.4p pd=25.2u ps=37.8u
 Xpsw out upb ps vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xpdm dummy up ps vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Cwps ps vss 4f
+
+* down branch
+* 4u/1u cascode: moderate inversion, saturated with 0.1 V across
 Xnsw out dn ns vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xnsrc ns ng vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Cwps ps vss 2f
+Xndm dummy dnb ns vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xncas ns ncb nc vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+Xnsrc nc ngp vss vss sg13_lv_nmos w=12u l=6u ng=2 ad=1.8p as=3.6p pd=12.6u ps=25.2u
 Cwns ns vss 2f
+Cwnc nc vss 2f
+
+* dummy follower
+* NMOS pair, because the lv NMOS threshold is low enough to follow out down to 0.4 V
+* at slow. 10u/1u runs the pair in weak inversion, leaving 0.1 V on the tail there.
+* The tail copies the sink reference, about 10 uA, so the follower can take a whole
+* branch current while one side conducts into out.
+Xftail ft ngp vss vss sg13_lv_nmos w=12u l=6u ng=2 ad=1.8p as=3.6p pd=12.6u ps=25.2u
+Xfin fm out ft vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.5p as=2.6p pd=11.6u ps=17.2u
+Xffb dummy dummy ft vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.5p as=2.6p pd=11.6u ps=17.2u
+Xfld fm fm vddl vddl sg13_lv_pmos w=8u l=1u ng=2 ad=1.2p as=2.1p pd=9.6u ps=14.4u
+Xfmr dummy fm vddl vddl sg13_lv_pmos w=8u l=1u ng=2 ad=1.2p as=2.1p pd=9.6u ps=14.4u
+Cwft ft vss 2f
+Cwfm fm vss 3f
+
+* dummy hold
+* 0.5 pF of MIM keeps the dummy within about 10 mV while one branch sits on it
+* alone for a pulse, well inside the follower's settling time
+Xcdm dummy vss cap_cmim w=18.3u l=18.3u
+Cwdm dummy vss 5f
 
 * acquisition pump, 100 uA into C1
 * ten units wide, gated by acq in series with the phase detector's pulses
