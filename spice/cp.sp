@@ -30,7 +30,7 @@ Cwpgp pgp vss 10f
 * 12u/6u NMOS: W/L=2 near threshold leaves 0.15 V for the cascode at 0.4 V out,
 * and 72 um2 holds the current to about 0.5% sigma a device (delvto 3.9 mV um)
 Xpnp pr pgp vddl vddl sg13_lv_pmos w=24u l=3u ng=4 ad=3.6p as=5.4p pd=25.2u ps=37.8u
-Xprs ngp vss pr vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xprs ngp vss pr vddl sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Xnpc ngp ncb nsr vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Xnpd nsr ngp vss vss sg13_lv_nmos w=12u l=6u ng=2 ad=1.8p as=3.6p pd=12.6u ps=25.2u
 Cwngp ngp vss 10f
@@ -44,16 +44,19 @@ Xncb ncb ncb vss vss sg13_lv_nmos w=1u l=3u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Cwncb ncb vss 5f
 
 * up branch
-* 2u/0.13u steering pair, about 2 kOhm, so under 20 mV drops across the one that conducts
+* 4u/0.13u steering pair: at 0.4 V out its source sits low with the body reverse biased,
+* and 2u left the short pulses at fast unsettled
 Xpsrc ps pgp vddl vddl sg13_lv_pmos w=24u l=3u ng=4 ad=3.6p as=5.4p pd=25.2u ps=37.8u
-Xpsw out upb ps vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xpdm dummy up ps vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xpsw out upb ps vddl sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+Xpdm dummy up ps vddl sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Cwps ps vss 4f
 
 * down branch
+* 6u/0.13u steering pair: near 0.8 V out at slow 2u dropped 0.2 V and settled too slowly
+* for the shortest pulses. Under the cascode instead, the pair cost gain at every corner.
 * 4u/1u cascode: moderate inversion, saturated with 0.1 V across
-Xnsw out dn ns vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xndm dummy dnb ns vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xnsw out dn ns vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=1.8p as=1.8p pd=12.6u ps=12.6u
+Xndm dummy dnb ns vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=1.8p as=1.8p pd=12.6u ps=12.6u
 Xncas ns ncb nc vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Xnsrc nc ngp vss vss sg13_lv_nmos w=12u l=6u ng=2 ad=1.8p as=3.6p pd=12.6u ps=25.2u
 Cwns ns vss 2f
@@ -73,9 +76,10 @@ Cwft ft vss 2f
 Cwfm fm vss 3f
 
 * dummy hold
-* 0.5 pF of MIM keeps the dummy within about 10 mV while one branch sits on it
-* alone for a pulse, well inside the follower's settling time
-Xcdm dummy vss cap_cmim w=18.3u l=18.3u
+* 1 pF of MIM keeps the dummy within a few mV while one branch sits on it alone for a
+* pulse, well inside the follower's settling time. At 0.5 pF the dip reached the next
+* branch's steering and took 3% off the gain at fast.
+Xcdm dummy vss cap_cmim w=25.8u l=25.8u
 Cwdm dummy vss 5f
 
 * acquisition pump, 100 uA into C1
