@@ -55,7 +55,7 @@ meas tran q1 integ i(Vsense1) from=0 to=3.5n
 set q_early300_mid = "$&q0"
 set a_early300_mid = "$&q1"
 
-let ref_start = 0.9e-9 - -300e-12
+let ref_start = 0.9e-9 + 300e-12
 alter @Vref[pulse] = [ 0 $&vsupply $&ref_start 200e-12 200e-12 1e-6 2e-6 ]
 tran 5p 3.5n
 meas tran q0 integ i(Vsense) from=0 to=3.5n
@@ -71,7 +71,7 @@ meas tran q1 integ i(Vsense1) from=0 to=3.5n
 set q_early50_mid = "$&q0"
 set a_early50_mid = "$&q1"
 
-let ref_start = 0.9e-9 - -50e-12
+let ref_start = 0.9e-9 + 50e-12
 alter @Vref[pulse] = [ 0 $&vsupply $&ref_start 200e-12 200e-12 1e-6 2e-6 ]
 tran 5p 3.5n
 meas tran q0 integ i(Vsense) from=0 to=3.5n
@@ -97,7 +97,7 @@ meas tran q1 integ i(Vsense1) from=0 to=3.5n
 set q_early300_low = "$&q0"
 set a_early300_low = "$&q1"
 
-let ref_start = 0.9e-9 - -300e-12
+let ref_start = 0.9e-9 + 300e-12
 alter @Vref[pulse] = [ 0 $&vsupply $&ref_start 200e-12 200e-12 1e-6 2e-6 ]
 tran 5p 3.5n
 meas tran q0 integ i(Vsense) from=0 to=3.5n
@@ -115,7 +115,7 @@ meas tran q1 integ i(Vsense1) from=0 to=3.5n
 set q_early300_high = "$&q0"
 set a_early300_high = "$&q1"
 
-let ref_start = 0.9e-9 - -300e-12
+let ref_start = 0.9e-9 + 300e-12
 alter @Vref[pulse] = [ 0 $&vsupply $&ref_start 200e-12 200e-12 1e-6 2e-6 ]
 tran 5p 3.5n
 meas tran q0 integ i(Vsense) from=0 to=3.5n
