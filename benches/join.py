@@ -32,8 +32,9 @@ PREFIX_NS = 19.0
 # ring period at lock, for measure windows only
 RING_PERIOD = 1 / 408e6
 
-# Snapshots and stored points on a 10 ps grid. Trapezoidal steps of at most 20 ps at reltol 1e-3
-# move the strobe timings by under 3 ps against gear at 1e-4 with 10 ps steps, for half the CPU.
+# Runs that store a snapshot keep 10 ps steps: with larger steps the interpolated grid points
+# put taps at 1.9 V and -0.5 V. The other runs take steps of up to 20 ps at reltol 1e-3, which
+# moves the strobe timings by under 8 ps against 10 ps steps at 1e-4, for half the CPU.
 GRID = 10e-12
 STEP_CAP = 20e-12
 LEAD = 0.1e-9
@@ -55,7 +56,7 @@ CIRCUIT = """join {name}
 .include {header}
 .include {netlist}
 .include {strobe}
-.option reltol=1e-3 method=trap
+.option reltol=1e-3
 .csparam vsupply = {{vdd}}
 .param clr0={clr0} tclr1={tclr1} arm0={arm0} tarm1={tarm1}
 .param tcmp=100n tcmpoff=200n tclr2=210n tarm2=220n tcmp2=230n
@@ -245,7 +246,7 @@ def on_grid(time):
 
 def prefix():
     """Ring from its kick, bank a cleared then armed, every node stored for the snapshots."""
-    runs = "\n".join(["option interp", f"tran {GRID:.0e} {PREFIX_NS}n {CLEAR_NS}n {STEP_CAP:.0e}", "write join_prefix.raw",
+    runs = "\n".join(["option interp", f"tran {GRID:.0e} {PREFIX_NS}n {CLEAR_NS}n", "write join_prefix.raw",
                       setup_block("prefix", ARM_NS * 1e-9, RING_PERIOD)])
     out = run_deck("join_prefix", runs, f".ic {KICK}", "prefix")
     names, columns = read_raw(WORK / "join_prefix.raw")
@@ -405,7 +406,7 @@ def first_conversion(order, fine, center, edge, first, lsb, period, names, colum
     stop = on_grid(tclr2 + 0.8e-9)
     runs = [f"alterparam tcmp = {tcmp - start:.6e}", f"alterparam tcmpoff = {tcmpoff - start:.6e}",
             f"alterparam tclr2 = {tclr2 - start:.6e}", "reset", "option interp",
-            f"tran {GRID:.0e} {stop - start:.6e} 0 {STEP_CAP:.0e}", f"write join_b2b{order}.raw",
+            f"tran {GRID:.0e} {stop - start:.6e}", f"write join_b2b{order}.raw",
             read_block(f"b2b{order}a", first - start, lsb)]
     out = run_deck(f"join_b2b{order}", "\n".join(runs), snapshot_ic(names, columns, start))
     return out, start, stop

@@ -64,7 +64,9 @@ Xlp4 np4 ph0 vddl 0 sg13g2_inv_1
 Xpre ph0 0 0 clk51 p0 p1 p2 rr vddl 0 prescaler
 Xlclk nclk clk51 vddl 0 sg13g2_inv_1
 
-.tran 10p 200n
+* steps of up to 20 ps at reltol 1e-3 give the start within 0.01 ns of 10 ps steps at 1e-4, at half the CPU
+.option reltol=1e-3
+.tran 10p 200n 0 20p
 
 .control
 set num_threads=1

@@ -388,6 +388,36 @@ Static phase offset of the loop
    offset is constant, so it costs no code, but it follows from the pump's switch charge
    and mismatch, which are over their budget.
 
+Loop oscillated with the cascoded phase pump
+   With the phase pump on its own bias line (24u/3u sources, cascoded 12u/6u sinks) the
+   pump bench met the mismatch budget, but in the converter the divided periods came out
+   333.11, 334.14, 332.18 and 334.70 ns, and the phase at the detector alternated between
+   -0.26 and +0.77 ns with a growing swing. The pump's own pre-run showed why: the net
+   charge of one comparison moved by about 38 fC per ns of reference lead over 300 ps
+   either side, and about 70 near zero, against 11.4 for the previous pump. While a
+   switch is open the large source's drain rests at the rail, and its charge flows out
+   during the 300 ps pulse, so the current at the end of a pulse is several times the
+   10 uA. The loop's gain per comparison was about four times the design value. The
+   pump now steers: its source and sink conduct all the time, into the output during a
+   pulse and into a dummy node that a follower holds at the output's voltage otherwise,
+   so their drains never swing. The pump_gain bench holds the charge per second of lead
+   through the phase detector to 9 to 11 uA, and the convert bench prints the same
+   figure (pump_gain_ua) from its pre-run.
+
+Steering switches lost drive at the ends of the lock range
+   With 2u switches the steered pump's gain was 4 to 11% under its DC current, worst at
+   0.8 V on the filter at slow and at 0.4 V at fast. The NMOS switches sit above the
+   sink's cascode, so near 0.8 V their source is about 0.6 V up with the body reverse
+   biased, and they dropped 0.2 V and settled slowly, and the PMOS pair does the same
+   near 0.4 V. At fast the shortest pulses are about 200 ps. The switches are now 6u
+   NMOS and 4u PMOS, with 1 pF rather than 0.5 pF on the dummy node.
+
+Acquisition pump shares charge with C1 on every phase pulse (open)
+   With acq low, the acquisition pump's inner nodes between its enable and pulse
+   switches float, and the pulse switches connect them to C1 at every comparison: -0.4
+   to +0.7 fC at coincident edges at 0.6 V and up to 4.7 fC at 0.4 and 0.8 V. The
+   acquisition pump needs its inner nodes held while acq is low.
+
 Counters two counts apart at slow
    At slow the rising- and falling-edge counters of a bank ended 2 counts apart (75 and
    73, 130 and 128), which no ring can give, so some codes carried an extra 8 LSB and the
@@ -402,3 +432,19 @@ d_cosim outputs stuck at 0
    A counter with a vector output and no initial value gave no output through
    d_cosim with Icarus. The models now have scalar ports at the d_cosim boundary, and
    every register without a reset has a known start.
+
+Sign-off time
+-------------
+
+Sign-off over its CPU budget
+   The whole sign-off took about 245 CPU-minutes (convert 33 a corner, join 20, range 15),
+   against 180. The whole-converter run was held to 10 ps steps and cost about 1.2 CPU-s a
+   simulated ns, and the join and range runs spent most of their time in short steps as
+   well. Gear steps capped at 20 or 50 ps cost more than at 10 ps, because rejected steps
+   and Newton iterations rose, and lengthened the ring period by 0.07 to 0.18%.
+   Trapezoidal steps capped at 20 ps at reltol 1e-3 cut a 200 ns stretch of the main run
+   from 237 to 156 CPU-s with the ring period within 0.003% of gear at 10 ps, and the join
+   runs from 81 to 43 CPU-s with strobe timings within 3 ps. The range frame runs went to
+   reltol 1e-3 (906 to 383 CPU-s at typical, same codes, delays within 2 ps) and their top
+   end to two pixels, and the join sweeps to 2 ps steps. The lock search of the convert
+   bench uses the main run's options, so both see the same ring frequency.
