@@ -20,6 +20,7 @@ sys.path.insert(0, os.getcwd())
 from yelsa.convert_post import figures as five_point_figures  # noqa: E402
 from yelsa.linearity import MeasurementError  # noqa: E402
 from yelsa.loop_phase import phase_figures  # noqa: E402
+from yelsa.ngspice import run_watched  # noqa: E402
 from yelsa.waveform import crossings, read_columns, widest_pulse  # noqa: E402
 
 ROOT = os.getcwd()
@@ -81,8 +82,6 @@ PIN_LOAD = {"ph0": 4 * 2.8e-15, "ref": 1.4e-15, "up": 1.4e-15, "dn": 1.4e-15,
 DIGITAL_OUT = ["div", "arm_a", "arm_b", "clr_a", "clr_b", "ramp_rst", "cmp_reset",
                "track_a", "track_b", "conn_a", "conn_b", "sel10", "sel90", "acq",
                "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
-COSIM_FAILURE = re.compile(r"mismatched XSPICE/co-simulator[^\n]*|[^\n]*(?:Unable to open|"
-                           r"can't open|cannot open|No such file)[^\n]*", re.I)
 RING_IC = ".ic v(xcore.xtdc.t0p)=1.15 v(xcore.xtdc.t0n)=0.5 v(xcore.xtdc.t1p)=1.15 v(xcore.xtdc.t1n)=0.5"
 
 
@@ -166,34 +165,9 @@ def run_ngspice(name, lines):
     # operating point converge and adds about 0.1 uV of droop a frame
     lines = lines[:1] + [".option rshunt=1e12"] + lines[1:]
     deck = os.path.join(RUN, f"{name}.sp")
-    log = os.path.join(RUN, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n.end\n")
-    # ngspice falls back to a transient operating point when gmin and source stepping
-    # fail; with the ring running that fallback simulates 10 us at picosecond steps, so
-    # the run is stopped and reported as a failed operating point. A co-simulator that
-    # cannot open its file or comes up with other ports leaves ngspice waiting forever,
-    # so that is stopped too.
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=RUN, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-        while process.poll() is None:
-            time.sleep(1)
-            text = open(log, errors="replace").read()
-            why = None
-            if "Transient op started" in text:
-                why = "operating point did not converge (gmin and source stepping failed)"
-            elif COSIM_FAILURE.search(text):
-                why = f"co-simulator failed: {COSIM_FAILURE.search(text).group(0)}"
-            if why:
-                process.kill()
-                process.wait()
-                raise MeasurementError(f"{name}: {why}; see {log}")
-    text = open(log, errors="replace").read()
-    if process.returncode != 0 or "simulation interrupted" in text.lower() \
-            or "timestep too small" in text.lower():
-        raise MeasurementError(f"ngspice failed in {name}; see {log}")
-    return text
+    return run_watched(name, deck, os.path.join(RUN, f"{name}.log"), RUN)
 
 
 def tdc_only(vctrl):

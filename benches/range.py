@@ -8,7 +8,6 @@ read-out logic, which run in Icarus behind d_cosim.
 """
 import math
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -16,6 +15,7 @@ import time
 
 sys.path.insert(0, os.getcwd())
 from yelsa.linearity import MeasurementError  # noqa: E402
+from yelsa.ngspice import run_watched  # noqa: E402
 from yelsa.range_check import (HIGH_REFERENCE_V, LOW_REFERENCE_CODE, LOW_REFERENCE_V,  # noqa: E402
                                frame_read, judge_frames, parse_reads, search_trim,
                                strobe_raw_code)
@@ -58,8 +58,6 @@ DIGITAL_OUT = ["read_a", "read_b"]
 # kit flip-flop pins behind each bridge input, in farads from the typical Liberty
 PIN_LOAD = {"cclk_a0": 2.8e-15, "cclk_a1": 2.8e-15, "cclk_b0": 2.8e-15, "cclk_b1": 2.8e-15,
             "cclr_a": 2 * 8 * 5.1e-15, "cclr_b": 2 * 8 * 5.1e-15}
-COSIM_FAILURE = re.compile(r"mismatched XSPICE/co-simulator[^\n]*|[^\n]*(?:Unable to open|"
-                           r"can't open|cannot open|No such file)[^\n]*", re.I)
 
 
 # Frame schedules
@@ -208,29 +206,9 @@ def cmp_load():
 def run_ngspice(name, lines):
     # the comparator inputs and unused nodes float at DC; 1 TOhm to ground lets the operating point converge
     deck = os.path.join(RUN, f"{name}.sp")
-    log = os.path.join(RUN, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write("\n".join([f"* range {name}", ".option rshunt=1e12"] + lines) + "\n.end\n")
-    # A failed operating point falls back to a transient one, and a co-simulator that cannot
-    # open its file or comes up with other ports leaves ngspice waiting, so both stop the run.
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=RUN, stdout=handle, stderr=subprocess.STDOUT)
-        while process.poll() is None:
-            time.sleep(0.5)
-            text = open(log, errors="replace").read()
-            why = None
-            if "Transient op started" in text:
-                why = "operating point did not converge (gmin and source stepping failed)"
-            elif COSIM_FAILURE.search(text):
-                why = f"co-simulator failed: {COSIM_FAILURE.search(text).group(0)}"
-            if why:
-                process.kill()
-                process.wait()
-                raise MeasurementError(f"{name}: {why}; see {log}")
-    text = open(log, errors="replace").read()
-    if process.returncode != 0 or "simulation interrupted" in text.lower() or "timestep too small" in text.lower():
-        raise MeasurementError(f"ngspice failed in {name}; see {log}")
-    return text
+    return run_watched(name, deck, os.path.join(RUN, f"{name}.log"), RUN, poll=0.5)
 
 
 def first_rise_after(moment):

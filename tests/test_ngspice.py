@@ -1,0 +1,53 @@
+import os
+import stat
+import time
+
+import pytest
+
+from yelsa.linearity import MeasurementError
+from yelsa.ngspice import run_watched, stop_reason
+
+
+def stub(tmp_path, body):
+    program = tmp_path / "fake_ngspice"
+    program.write_text("#!/bin/sh\n" + body + "\n")
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    return str(program)
+
+
+def run(tmp_path, body, poll=0.05):
+    return run_watched("deck", "deck.sp", str(tmp_path / "deck.log"), str(tmp_path), poll=poll,
+                       program=stub(tmp_path, body))
+
+
+def test_clean_run_returns_its_log(tmp_path):
+    assert "power_mw = 4.6" in run(tmp_path, "echo 'power_mw = 4.6'")
+
+
+def test_fallback_stops_a_hanging_run_at_once(tmp_path):
+    started = time.time()
+    with pytest.raises(MeasurementError, match="operating point"):
+        run(tmp_path, "echo 'Transient op started'; sleep 30")
+    assert time.time() - started < 5
+
+
+def test_cosimulator_port_mismatch_stops_the_run(tmp_path):
+    with pytest.raises(MeasurementError, match="co-simulator"):
+        run(tmp_path, "echo 'mismatched XSPICE/co-simulator input counts: 20/0'; sleep 30")
+
+
+def test_fallback_in_a_finished_run_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="operating point"):
+        run(tmp_path, "echo 'Transient op started'; echo done", poll=1)
+
+
+def test_exit_status_and_step_failure_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="ngspice failed"):
+        run(tmp_path, "echo fine; exit 1")
+    with pytest.raises(MeasurementError, match="ngspice failed"):
+        run(tmp_path, "echo 'doAnalyses: TRAN:  Timestep too small'")
+
+
+def test_reason_names_the_missing_file():
+    assert "cannot open" in stop_reason("vvp: cannot open file digital.vvp\n")
+    assert stop_reason("Note: Starting dynamic gmin stepping\n") is None
