@@ -1,29 +1,72 @@
-* latch: strobed differential latch
+* latch: tap preamp, second gain stage, double-tail sense amplifier and output buffers
 .subckt latch dp dn qp qn clk clkb ibias vddl vss
 
-* input pair, biased in both phases
-* The pair keeps its 20 uA while the latch holds, with its drains dumped to vddl, so the ring sees the same load in both phases. Switching the pair's tail instead moved the ring period by 8 %.
-* 2u x 0.4u, the most the ring can drive, gives about 12 mV of offset, about 19 ps of bin edge at the ring's 0.64 mV/ps edge rate
-Xm0 ta ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xm1 xn dp ta vss sg13_lv_nmos w=2u l=0.4u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xm2 xp dn ta vss sg13_lv_nmos w=2u l=0.4u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* preamp on the tap, biased in every phase, 40 uA
+* The pair is 2u x 0.45u because each 0.1 um2 of gate on a tap costs about 2 % of ring frequency at
+* slow. With the kit's 3.9 mV um threshold mismatch that is about 5.8 mV of offset sigma.
+Xm0 ta ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+Xm1 cn dp ta vss sg13_lv_nmos w=2u l=0.45u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm2 cp dn ta vss sg13_lv_nmos w=2u l=0.45u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
-* track and dump switches
-Xm9 qn clkb xn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm10 qp clkb xp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm11 vddl clk xn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm12 vddl clk xp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* cascodes on vddl
+* They keep the tap's Miller load from following the preamp's output. The taps sit only about 0.12 V
+* below vddl, so the pair has 0.13 V of drain-source voltage and works near triode. The cascodes are
+* wide so that their own threshold mismatch adds little: 4u gave 9.2 mV of preamp offset sigma at slow,
+* 10u gives 6.7 mV.
+Xm3 an vddl cn vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+Xm4 ap vddl cp vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
 
-* regeneration pair and its switched tail, 20 uA
-Xm5 tt ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xm6 tr clk tt vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm3 qn qp tr vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm4 qp qn tr vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* 15 kOhm loads
+Xr1 vddl an vss rppd w=0.5u l=30u b=0
+Xr2 vddl ap vss rppd w=0.5u l=30u b=0
 
-* triode loads, about 20 kOhm
-Xm7 qp vss vddl vddl sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-Xm8 qn vss vddl vddl sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+* second gain stage, 20 uA into 30 kOhm
+* A gain of 5 to 10 at the sense amplifier's input keeps its offset out of the decision point, and the
+* stage isolates the preamp from the sense amplifier's state.
+Xm21 tb ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm22 bn ap tb vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm23 bp an tb vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xr3 vddl bn vss rppd w=0.5u l=60u b=0
+Xr4 vddl bp vss rppd w=0.5u l=60u b=0
+
+* input stage, fires on clk
+Xm5 st clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xm6 x1 bp st vss sg13_lv_nmos w=1.5u l=0.3u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u
+Xm7 x2 bn st vss sg13_lv_nmos w=1.5u l=0.3u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u
+Xm8 x1 clk vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+Xm9 x2 clk vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+
+* complementary gate load
+* Xm6 and Xm7 have a channel under the gate only once they have fired, so they load bp and bn by about
+* 3 fF more in hold. Through both gain stages that still moved the ring by 0.17 % at fast between both
+* banks holding and both tracking. These copies have their channel only while clk is low, so the sum
+* stays the same: 0.001 % at fast.
+Xm24 clk bp clk vss sg13_lv_nmos w=1.5u l=0.3u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u
+Xm25 clk bn clk vss sg13_lv_nmos w=1.5u l=0.3u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u
+
+* regeneration stage on clkb
+* Its tail stays on while clk is high, so rp and rn hold the decision at full swing until the bank
+* tracks again, and no separate set-reset stage is needed.
+Xm10 tp clkb vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+Xm11 rp rn vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm12 rn rp vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm13 rp rn tp vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm14 rn rp tp vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm15 rp x1 vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xm16 rn x2 vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+
+* output buffers
+* rp and rn each see one inverter gate whatever the outputs drive. Both outputs are high while tracking.
+Xm17 qn rp vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xm18 qn rp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+Xm19 qp rn vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xm20 qp rn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
 Cwta ta vss 1f
-Cwtr tr vss 1f
+Cwan an vss 1f
+Cwap ap vss 1f
+Cwtb tb vss 1f
+Cwbn bn vss 1f
+Cwbp bp vss 1f
+Cwst st vss 1f
 .ends latch

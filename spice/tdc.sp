@@ -16,16 +16,16 @@ Xs2 t2p t2n ph2 ibias vddl vss d2s
 Xs3 t3p t3n ph3 ibias vddl vss d2s
 
 * bank a latches
-Xla0 t0p t0n qa0p qa0n lclk_a lclkb_a ibias vddl vss latch
-Xla1 t1p t1n qa1p qa1n lclk_a lclkb_a ibias vddl vss latch
-Xla2 t2p t2n qa2p qa2n lclk_a lclkb_a ibias vddl vss latch
-Xla3 t3p t3n qa3p qa3n lclk_a lclkb_a ibias vddl vss latch
+Xla0 t0p t0n fa0 qa0n lclk_a lclkb_a ibias vddl vss latch
+Xla1 t1p t1n fa1 qa1n lclk_a lclkb_a ibias vddl vss latch
+Xla2 t2p t2n fa2 qa2n lclk_a lclkb_a ibias vddl vss latch
+Xla3 t3p t3n fa3 qa3n lclk_a lclkb_a ibias vddl vss latch
 
 * bank b latches
-Xlb0 t0p t0n qb0p qb0n lclk_b lclkb_b ibias vddl vss latch
-Xlb1 t1p t1n qb1p qb1n lclk_b lclkb_b ibias vddl vss latch
-Xlb2 t2p t2n qb2p qb2n lclk_b lclkb_b ibias vddl vss latch
-Xlb3 t3p t3n qb3p qb3n lclk_b lclkb_b ibias vddl vss latch
+Xlb0 t0p t0n fb0 qb0n lclk_b lclkb_b ibias vddl vss latch
+Xlb1 t1p t1n fb1 qb1n lclk_b lclkb_b ibias vddl vss latch
+Xlb2 t2p t2n fb2 qb2n lclk_b lclkb_b ibias vddl vss latch
+Xlb3 t3p t3n fb3 qb3n lclk_b lclkb_b ibias vddl vss latch
 
 * converter loads on phases 1 to 3, equal to phase 0's
 * Phase 0 drives 6u of PMOS and 3.96u of NMOS gate in the strobe and four flip-flop clock inputs
@@ -37,16 +37,6 @@ Xd2p nd2 ph2 vddl vddl sg13_lv_pmos w=10.48u l=0.13u ng=1 ad=3.144p as=3.144p pd
 Xd2n nd2 ph2 vss vss sg13_lv_nmos w=6.92u l=0.13u ng=1 ad=2.076p as=2.076p pd=14.44u ps=14.44u
 Xd3p nd3 ph3 vddl vddl sg13_lv_pmos w=10.48u l=0.13u ng=1 ad=3.144p as=3.144p pd=21.56u ps=21.56u
 Xd3n nd3 ph3 vss vss sg13_lv_nmos w=6.92u l=0.13u ng=1 ad=2.076p as=2.076p pd=14.44u ps=14.44u
-
-* latch output converters
-Xfa0 qa0p qa0n fa0 ibias vddl vss d2s
-Xfa1 qa1p qa1n fa1 ibias vddl vss d2s
-Xfa2 qa2p qa2n fa2 ibias vddl vss d2s
-Xfa3 qa3p qa3n fa3 ibias vddl vss d2s
-Xfb0 qb0p qb0n fb0 ibias vddl vss d2s
-Xfb1 qb1p qb1n fb1 ibias vddl vss d2s
-Xfb2 qb2p qb2n fb2 ibias vddl vss d2s
-Xfb3 qb3p qb3n fb3 ibias vddl vss d2s
 
 * strobe and counter gates
 Xst cmp ph0 arm_a arm_b clr_a clr_b lclk_a lclkb_a lclk_b lclkb_b
@@ -65,4 +55,22 @@ Cwph0 ph0 vss 10f
 Cwph1 ph1 vss 20f
 Cwph2 ph2 vss 20f
 Cwph3 ph3 vss 20f
+
+* latch outputs, equal wire on both sides
+Cwfa0 fa0 vss 4f
+Cwqa0n qa0n vss 4f
+Cwfa1 fa1 vss 4f
+Cwqa1n qa1n vss 4f
+Cwfa2 fa2 vss 4f
+Cwqa2n qa2n vss 4f
+Cwfa3 fa3 vss 4f
+Cwqa3n qa3n vss 4f
+Cwfb0 fb0 vss 4f
+Cwqb0n qb0n vss 4f
+Cwfb1 fb1 vss 4f
+Cwqb1n qb1n vss 4f
+Cwfb2 fb2 vss 4f
+Cwqb2n qb2n vss 4f
+Cwfb3 fb3 vss 4f
+Cwqb3n qb3n vss 4f
 .ends tdc
