@@ -70,21 +70,22 @@ save v(xtdc.t0p) v(xtdc.t0n) v(xtdc.t1p) v(xtdc.t1n) v(xtdc.t2p) v(xtdc.t2n) v(x
 + v(fb0) v(xtdc.qb0n) v(fb1) v(xtdc.qb1n) v(fb2) v(xtdc.qb2n) v(fb3) v(xtdc.qb3n)
 
 * lock search
-* One transient runs on while the control voltage moves. It starts at 0.7 V, because at 0.6 V some slow
-* samples do not start within 5 ns. Each segment settles (the first one for 3 ns from
-* the kick, the others 0.6 ns and 40 ns for each volt of step) and then holds one whole ring period from
-* the first tap crossing after that. The period sets the next voltage, and the crossings of the segment
-* within 0.5 % of 408.16 MHz are the bins' reference. The bins are taken relative to their own mean, so
-* the residual frequency error does not enter the DNL.
+* One transient runs on while the control voltage moves, from 0.7 V at 1.2 V of supply and 1 V higher for
+* each volt less, near each corner's lock point. Each segment settles (the first one for 4 ns from the
+* kick, the others 1.5 ns and 60 ns for each volt of step) and then holds one whole ring period from the
+* first tap crossing after that. About 3 ns after a step the ring still lags by a quarter of its
+* frequency change, and a shorter wait made the search hunt. The period sets the
+* next voltage, and the crossings of the segment within 0.5 % of 408.16 MHz are the bins' reference.
 * States 0 to 3 start where taps 0 to 3 rise, and states 4 to 7 where they fall.
-stop when time > 6.6n
+let vc = 0.7 + (1.2 - vsupply)
+alter vctrl dc = $&vc
+stop when time > 7.6n
 tran 10p 100n 0 10p
 set ringplot = "$curplot"
-let vc = 0.7
-let kvco = 450
+let kvco = 400
 let vlast = -1
 let flast = 0
-let tw = 3n
+let tw = 4n
 let locked = 0
 let pass = 0
 let zero = vector(9)
@@ -160,13 +161,11 @@ while pass < 10
     break
   end
 
-  * step by a damped gain
-  * For a few ns after a step the ring overshoots by a third or more of its frequency change, so a slope
-  * measured between passes is too noisy to use. The gain starts at 450 MHz/V, above the tuning gain, and
-  * grows by 1.4 whenever a pass overshoots the target, which at slow it otherwise does every time.
-  if pass > 0
-    if (fnow - 408.16)*(flast - 408.16) < 0
-      let kvco = kvco*1.4
+  * secant step once two passes are known, its slope kept between 150 and 700 MHz/V
+  if pass > 0 and abs(vc - vlast) > 2e-3
+    let slope = (fnow - flast)/(vc - vlast)
+    if slope > 150 and slope < 700
+      let kvco = slope
     end
   end
   let vlast = vc
@@ -177,7 +176,7 @@ while pass < 10
     quit 1
   end
   alter vctrl dc = $&vc
-  let tw = tend + 0.6n + 40n*abs(vc - vlast)
+  let tw = tend + 1.5n + 60n*abs(vc - vlast)
   let tnext = period
   if tnext < 2.6n
     let tnext = 2.6n

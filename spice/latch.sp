@@ -5,16 +5,12 @@
 * The pair is 2u x 0.45u because each 0.1 um2 of gate on a tap costs about 2 % of ring frequency at
 * slow. With the kit's 3.9 mV um threshold mismatch that is about 5.8 mV of offset sigma.
 Xm0 ta ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-Xm1 cn dp ta vss sg13_lv_nmos w=2u l=0.45u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xm2 cp dn ta vss sg13_lv_nmos w=2u l=0.45u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm1 an dp ta vss sg13_lv_nmos w=2u l=0.45u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm2 ap dn ta vss sg13_lv_nmos w=2u l=0.45u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
-* cascodes on vddl
-* They keep the tap's Miller load from following the preamp's output. The taps sit only about 0.12 V
-* below vddl, so the pair has 0.13 V of drain-source voltage and works near triode. The cascodes are
-* wide so that their own threshold mismatch adds little: 4u gave 9.2 mV of preamp offset sigma at slow,
-* 10u gives 6.7 mV.
-Xm3 an vddl cn vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
-Xm4 ap vddl cp vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+* Miller neutralization
+Xm3 ap dp ap vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xm4 an dn an vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * 15 kOhm loads
 Xr1 vddl an vss rppd w=0.5u l=30u b=0
