@@ -1,4 +1,4 @@
-* latch: tap preamp, second gain stage, double-tail sense amplifier and output buffers
+* latch: tap preamp, second gain stage and double-tail sense amplifier
 .subckt latch dp dn qp qn clk clkb ibias vddl vss
 
 * preamp on the tap, biased in every phase, 40 uA
@@ -9,16 +9,18 @@ Xm1 an dp ta vss sg13_lv_nmos w=2u l=0.45u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Xm2 ap dn ta vss sg13_lv_nmos w=2u l=0.45u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * Miller neutralization
+* Each tap also drives, through an overlap, the preamp output that moves with it. At slow and 0.8 V of
+* control the ring ran at 393.4 MHz without these, 403.6 MHz with 1u and 402.1 MHz with 2u.
 Xm3 ap dp ap vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Xm4 an dn an vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
-* 15 kOhm loads
+* 15 kOhm loads, a gain near 3
 Xr1 vddl an vss rppd w=0.5u l=30u b=0
 Xr2 vddl ap vss rppd w=0.5u l=30u b=0
 
 * second gain stage, 20 uA into 30 kOhm
-* A gain of 5 to 10 at the sense amplifier's input keeps its offset out of the decision point, and the
-* stage isolates the preamp from the sense amplifier's state.
+* It gives 6 to 13 from the taps to the sense amplifier's input, so the sense amplifier adds about
+* 2 mV of offset sigma, and it keeps the preamp outputs away from the sense amplifier's gates.
 Xm21 tb ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Xm22 bn ap tb vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Xm23 bp an tb vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -34,29 +36,21 @@ Xm9 x2 clk vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u 
 
 * complementary gate load
 * Xm6 and Xm7 have a channel under the gate only once they have fired, so they load bp and bn by about
-* 3 fF more in hold. Through both gain stages that still moved the ring by 0.17 % at fast between both
-* banks holding and both tracking. These copies have their channel only while clk is low, so the sum
-* stays the same: 0.001 % at fast.
+* 3 fF more in hold, and the ring's frequency followed the bank state through both gain stages. These
+* copies have their channel only while clk is low, so the load on bp and bn stays the same.
 Xm24 clk bp clk vss sg13_lv_nmos w=1.5u l=0.3u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u
 Xm25 clk bn clk vss sg13_lv_nmos w=1.5u l=0.3u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u
 
 * regeneration stage on clkb
-* Its tail stays on while clk is high, so rp and rn hold the decision at full swing until the bank
-* tracks again, and no separate set-reset stage is needed.
+* Its tail stays on while clk is high, so qp and qn hold the decision at full swing until the bank
+* tracks again, and no separate set-reset stage is needed. Both outputs are low while tracking.
 Xm10 tp clkb vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-Xm11 rp rn vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xm12 rn rp vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xm13 rp rn tp vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xm14 rn rp tp vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xm15 rp x1 vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm16 rn x2 vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-
-* output buffers
-* rp and rn each see one inverter gate whatever the outputs drive. Both outputs are high while tracking.
-Xm17 qn rp vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm18 qn rp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-Xm19 qp rn vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xm20 qp rn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+Xm11 qp qn vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm12 qn qp vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm13 qp qn tp vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm14 qn qp tp vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xm15 qp x1 vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xm16 qn x2 vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 Cwta ta vss 1f
 Cwan an vss 1f
