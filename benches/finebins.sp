@@ -70,14 +70,14 @@ save v(xtdc.t0p) v(xtdc.t0n) v(xtdc.t1p) v(xtdc.t1n) v(xtdc.t2p) v(xtdc.t2n) v(x
 + v(fb0) v(xtdc.qb0n) v(fb1) v(xtdc.qb1n) v(fb2) v(xtdc.qb2n) v(fb3) v(xtdc.qb3n)
 
 * lock search
-* One transient runs on while the control voltage moves, from 0.7 V at 1.2 V of supply and 1 V higher for
-* each volt less, near each corner's lock point. Each segment settles (the first one for 4 ns from the
+* One transient runs on while the control voltage moves. It starts near each corner's lock point (0.82 V
+* at slow, 0.68 V at typical and 0.54 V at fast). Each segment settles (the first one for 4 ns from the
 * kick, the others 1.5 ns and 60 ns for each volt of step) and then holds one whole ring period from the
 * first tap crossing after that. About 3 ns after a step the ring still lags by a quarter of its
 * frequency change, and a shorter wait made the search hunt. The period sets the
 * next voltage, and the crossings of the segment within 0.5 % of 408.16 MHz are the bins' reference.
 * States 0 to 3 start where taps 0 to 3 rise, and states 4 to 7 where they fall.
-let vc = 0.7 + (1.2 - vsupply)
+let vc = 0.68 + 1.2*(1.2 - vsupply)
 alter vctrl dc = $&vc
 stop when time > 7.6n
 tran 10p 100n 0 10p
@@ -228,9 +228,9 @@ set cm3 = "$&cm3"
 
 * decision offsets
 * The taps are driven through 1 mOhm at their crossing common mode, and both banks are strobed every
-* 3 ns and read 1.9 ns after the strobe. At slow the sense amplifier regenerates with a time constant of
-* about 110 ps and needs up to 0.85 ns for inputs below 0.1 mV, later still through the strobe gates. Each latch's offset is bisected from +-60 mV to 0.94 mV (2 ps of
-* tap edge), the banks in turn since they share the taps. Latches 0 to 3 are bank a's, 4 to 7 bank b's.
+* 3 ns and read 1.9 ns after the strobe. At slow a latch needs 1.1 ns from its clock for 0.1 uV at its
+* taps. Each latch's offset is bisected from +-60 mV to 0.94 mV (2 ps of tap edge), the banks in turn
+* since they share the taps. Latches 0 to 3 are bank a's, 4 to 7 bank b's.
 alter rf0p = 1e-3
 alter rf0n = 1e-3
 alter rf1p = 1e-3

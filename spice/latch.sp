@@ -28,7 +28,10 @@ Xr3 vddl bn vss rppd w=0.5u l=60u b=0
 Xr4 vddl bp vss rppd w=0.5u l=60u b=0
 
 * input stage, fires on clk
-Xm5 st clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* The weak tail lets x1 and x2 fall over a few hundred ps, so the regeneration stage still sees their
+* difference when clkb arrives after clk, as the strobe drives them. With a 1u x 0.13u tail x1 and x2
+* were down before clkb at fast and the latch decided on its own mismatch, up to 40 mV at the taps.
+Xm5 st clk vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 Xm6 x1 bp st vss sg13_lv_nmos w=1.5u l=0.3u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u
 Xm7 x2 bn st vss sg13_lv_nmos w=1.5u l=0.3u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u
 Xm8 x1 clk vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
