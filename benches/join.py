@@ -38,7 +38,8 @@ RING_PERIOD = 1 / 408e6
 GRID = 10e-12
 STEP_CAP = 20e-12
 LEAD = 0.1e-9
-SETTLE = 1.0e-9
+# the latch decides 0.1 uV at the taps within 1.15 ns at slow, and an undecided one reads 0
+SETTLE = 1.5e-9
 SEARCH_TAIL = 1.4e-9
 
 # back-to-back fine states, and where bank a is armed again, in ring periods from a rising tap-0 crossing
@@ -101,30 +102,31 @@ Xs1 t1p t1n ph1 vbn vddl 0 d2s
 Xs2 t2p t2n ph2 vbn vddl 0 d2s
 Xs3 t3p t3n ph3 vbn vddl 0 d2s
 
-* both banks' latches, bank a's output converters
-Xla0 t0p t0n qa0p qa0n lclk_a lclkb_a vbn vddl 0 latch
-Xla1 t1p t1n qa1p qa1n lclk_a lclkb_a vbn vddl 0 latch
-Xla2 t2p t2n qa2p qa2n lclk_a lclkb_a vbn vddl 0 latch
-Xla3 t3p t3n qa3p qa3n lclk_a lclkb_a vbn vddl 0 latch
-Xlb0 t0p t0n qb0p qb0n lclk_b lclkb_b vbn vddl 0 latch
-Xlb1 t1p t1n qb1p qb1n lclk_b lclkb_b vbn vddl 0 latch
-Xlb2 t2p t2n qb2p qb2n lclk_b lclkb_b vbn vddl 0 latch
-Xlb3 t3p t3n qb3p qb3n lclk_b lclkb_b vbn vddl 0 latch
-Xfa0 qa0p qa0n fa0 vbn vddl 0 d2s
-Xfa1 qa1p qa1n fa1 vbn vddl 0 d2s
-Xfa2 qa2p qa2n fa2 vbn vddl 0 d2s
-Xfa3 qa3p qa3n fa3 vbn vddl 0 d2s
-
-* Bank b is never armed, so its latches hold and their outputs see only the input gate
-* of a converter, 1.5u x 0.13u with its overlap and wire, about 3 fF.
-Cfb0p qb0p 0 3f
-Cfb0n qb0n 0 3f
-Cfb1p qb1p 0 3f
-Cfb1n qb1n 0 3f
-Cfb2p qb2p 0 3f
-Cfb2n qb2n 0 3f
-Cfb3p qb3p 0 3f
-Cfb3n qb3n 0 3f
+* both banks' latches; their outputs drive the logic's fine bits
+Xla0 t0p t0n fa0 qa0n lclk_a lclkb_a vbn vddl 0 latch
+Xla1 t1p t1n fa1 qa1n lclk_a lclkb_a vbn vddl 0 latch
+Xla2 t2p t2n fa2 qa2n lclk_a lclkb_a vbn vddl 0 latch
+Xla3 t3p t3n fa3 qa3n lclk_a lclkb_a vbn vddl 0 latch
+Xlb0 t0p t0n fb0 qb0n lclk_b lclkb_b vbn vddl 0 latch
+Xlb1 t1p t1n fb1 qb1n lclk_b lclkb_b vbn vddl 0 latch
+Xlb2 t2p t2n fb2 qb2n lclk_b lclkb_b vbn vddl 0 latch
+Xlb3 t3p t3n fb3 qb3n lclk_b lclkb_b vbn vddl 0 latch
+Cwfa0 fa0 0 4f
+Cwfa1 fa1 0 4f
+Cwfa2 fa2 0 4f
+Cwfa3 fa3 0 4f
+Cwqa0n qa0n 0 4f
+Cwqa1n qa1n 0 4f
+Cwqa2n qa2n 0 4f
+Cwqa3n qa3n 0 4f
+Cwfb0 fb0 0 4f
+Cwfb1 fb1 0 4f
+Cwfb2 fb2 0 4f
+Cwfb3 fb3 0 4f
+Cwqb0n qb0n 0 4f
+Cwqb1n qb1n 0 4f
+Cwqb2n qb2n 0 4f
+Cwqb3n qb3n 0 4f
 
 Xst cmp ph0 arm_a arm_b clr_a clr_b lclk_a lclkb_a lclk_b lclkb_b
 + ca0 ca1 cb0 cb1 cra crb ha hb vddl 0 strobe
@@ -132,8 +134,8 @@ Xst cmp ph0 arm_a arm_b clr_a clr_b lclk_a lclkb_a lclk_b lclkb_b
 * bank a counters; bank b and prescaler clock inputs as loads
 Xc0 ca0 cra r0 r1 r2 r3 r4 r5 r6 r7 vddl 0 counter
 Xc1 ca1 cra s0 s1 s2 s3 s4 s5 s6 s7 vddl 0 counter
-Xlb0 nb0 cb0 vddl 0 sg13g2_inv_1
-Xlb1 nb1 cb1 vddl 0 sg13g2_inv_1
+Xcb0 nb0 cb0 vddl 0 sg13g2_inv_1
+Xcb1 nb1 cb1 vddl 0 sg13g2_inv_1
 Xlrb nrb crb vddl 0 sg13g2_inv_1
 Xlp0 np0 ph0 vddl 0 sg13g2_inv_1
 Xlp1 np1 ph0 vddl 0 sg13g2_inv_1
