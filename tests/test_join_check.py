@@ -135,9 +135,9 @@ def test_deck_is_built_from_leaf_cells(monkeypatch):
     text = join.deck_text("join_test", "tran 10p 1n", "")
     assert "xtdc" not in text and "tdc" not in text.split("\n", 1)[1]
     assert f".include {join.ROOT / 'spice' / 'strobe.sp'}" in text
-    assert "Xla3 t3p t3n qa3p qa3n lclk_a lclkb_a vbn vddl 0 latch" in text
-    assert "Xfa0 qa0p qa0n fa0 vbn vddl 0 d2s" in text and "Xfb" not in text
-    assert text.count(" counter\n") == 2 and text.count(" latch\n") == 8 and text.count(" d2s\n") == 8
+    assert "Xla3 t3p t3n fa3 qa3n lclk_a lclkb_a vbn vddl 0 latch" in text
+    assert "Xlb0 t0p t0n fb0 qb0n lclk_b lclkb_b vbn vddl 0 latch" in text and "Xfa" not in text
+    assert text.count(" counter\n") == 2 and text.count(" latch\n") == 8 and text.count(" d2s\n") == 4
     assert "Xbias iref" in text and " bias\n" in text
 
 
