@@ -40,7 +40,7 @@ STEP_CAP = 20e-12
 LEAD = 0.1e-9
 # the latch decides 0.1 uV at the taps within 1.15 ns at slow, and an undecided one reads 0
 SETTLE = 1.5e-9
-SEARCH_TAIL = 1.4e-9
+SEARCH_TAIL = SETTLE + 0.4e-9
 
 # back-to-back fine states, and where bank a is armed again, in ring periods from a rising tap-0 crossing
 PAIRS = ((5, 1), (1, 5))

@@ -142,21 +142,17 @@ gate capacitance. The rows below are the serious findings.
        offset and gave fine bins of 86 to 654 ps at slow.
      - serious
      - A preamp on each tap that stays biased in every phase, with Miller
-       neutralization, into a clocked sense amplifier and a set-reset hold. Not in
-       place: the double-tail version decided at every corner but changed the ring's
-       frequency by about 1.3% between tracking and holding, so the converter's loop
-       lost lock, and the tracking latch is kept until that is fixed.
-     - ``finebins`` bench with 10 samples at every corner (row ``fine_dnl``, on
-       ``signoff/pending``).
+       neutralization, a second gain stage, and a double-tail sense amplifier whose
+       regeneration stage holds the decision at full swing while the bank holds. The
+       latch outputs drive the fine bits directly, each with an equal load.
+     - ``finebins`` bench with 10 samples at every corner (row ``fine_dnl``).
    * - 14
      - The fine-bin bench held the control voltage at 0.6 V, so slow samples ran at 296
        to 324 MHz, and edges out of order gave no figure.
      - serious
-     - Each sample runs at its own locked control voltage, and a bin edge out of order
-       gives a failing figure. Not in place: the bench that does this judges a latch
-       decided only at a full output swing, and it went back with the double-tail
-       latch (see 13).
-     - ``finebins`` bench (row ``fine_dnl``, on ``signoff/pending``).
+     - Each sample runs at its own locked control voltage, each bin edge is where that
+       latch's decision flips, and a bin edge out of order gives a failing figure.
+     - ``finebins`` bench (row ``fine_dnl``).
    * - 15
      - Two stacked PMOS diodes on the ramp's bias input put the bias sink's cascode in
        triode at slow, and the ramp current rose 0.53% for 0.1 V of vddh (supply span
@@ -192,8 +188,10 @@ gate capacitance. The rows below are the serious findings.
      - A sense amplifier straight on the tap changes its gate load by about 20 fF when it
        fires and slows the ring until the next clear, so the LSB follows the code.
      - serious
-     - A biased preamp between tap and sense amplifier, with its tap load independent
-       of the sense amplifier's state. Not in place yet (see 13).
+     - A biased preamp between tap and sense amplifier, and a gate load on the sense
+       amplifier's inputs that has its channel only while the bank tracks, so the load
+       on the preamp outputs is the same in both states. The ring's frequency moves by
+       at most 0.018% between both banks holding and both tracking.
      - ``convert`` bench, own row ``loop_phase_step``: pixels ordered so that a code
        near the top is followed by one near the bottom.
    * - 20
@@ -201,7 +199,9 @@ gate capacitance. The rows below are the serious findings.
        CI machine.
      - moderate
      - 180 CPU-minutes for the whole sign-off. The convert run starts locked at a frame
-       boundary and ends once its fifth conversion has settled, at reltol 1e-3.
+       boundary and ends once its fifth conversion has settled. Whole-converter runs take
+       trapezoidal steps of at most 20 ps at reltol 1e-3, and join, ringstart and the
+       range frames run at reltol 1e-3 with larger steps where no snapshot is stored.
      - CI's own CPU time, by bench and corner.
    * - 21
      - The five-point run converted while the loop pulled in: the first divided edge came
