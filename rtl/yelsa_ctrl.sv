@@ -55,12 +55,13 @@ module yelsa_ctrl #(
     // divide-by-17 sequencer
     logic [4:0] state, next_state;
     assign next_state = (state == LAST_STATE) ? 5'd0 : state + 5'd1;
-    // a restart from the acquisition starts a frame, so the next divided edge
-    // follows it by exactly 136 ring periods
+    // A restart from the acquisition presets state 1, so the first divided edge follows
+    // the restart's release by 128 ring periods. The acquisition releases it 8 periods after
+    // a synchronised reference edge, or fewer at the hand-over.
     logic seq_rst_n;
     assign seq_rst_n = rst_n && !restart;
     always_ff @(posedge clk or negedge seq_rst_n)
-        if (!seq_rst_n) state <= 5'd0;
+        if (!seq_rst_n) state <= 5'd1;
         else            state <= next_state;
 
     // bank of the conversion now running; flips as each frame starts
@@ -70,25 +71,30 @@ module yelsa_ctrl #(
         if (!rst_n) bank <= 1'b1;
         else        bank <= next_bank;
 
-    // the divided clock stays low through the partial frame after reset, so its
-    // first rising edge is a whole frame start
+    // the divided clock stays low through the partial frame after a reset or restart, so
+    // its first rising edge is a whole frame start, 136 ring periods after the restart ends
     logic framed, next_framed;
     assign next_framed = framed || (state == LAST_STATE);
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) framed <= 1'b0;
-        else        framed <= next_framed;
+    always_ff @(posedge clk or negedge seq_rst_n)
+        if (!seq_rst_n) framed <= 1'b0;
+        else            framed <= next_framed;
 
     // frame outputs, registered so each edge follows the clock by one clock-to-q
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    // decoded from the next state, so each output lines up with its state
+    always_ff @(posedge clk or negedge seq_rst_n)
+        if (!seq_rst_n) begin
             div        <= 1'b0;
             last_state <= 1'b0;
+        end else begin
+            div        <= next_framed && (next_state <= 5'd8);
+            last_state <= (next_state == LAST_STATE);
+        end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
             clr_a      <= 1'b1;
             clr_b      <= 1'b1;
         end else begin
-            // decoded from the next state, so each output lines up with its state
-            div        <= next_framed && (next_state <= 5'd8);
-            last_state <= (next_state == LAST_STATE);
             // the idle bank is cleared in the reset state, after it has been read
             clr_a      <=  next_bank && (next_state == LAST_STATE);
             clr_b      <= !next_bank && (next_state == LAST_STATE);
