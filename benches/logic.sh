@@ -20,7 +20,8 @@ figure() {
 rtl_unknowns=$(figure reset_unknowns "$out/logic_tb.log")
 rtl_failures=$(figure rtl_failures "$out/logic_tb.log")
 
-# acquisition netlist: after reset it must acquire, with every output at a rail
+# acquisition netlist: after reset it holds the dividers and the detector clear, with every
+# output at a rail
 cat > "$out/acq_reset.sp" <<DECK
 * acq reset on transistors
 .include $SIGNOFF_HEADER
@@ -35,12 +36,12 @@ Rrst rst_src rst_n 200
 Vref ref 0 0
 Vup up 0 0
 Vdn dn 0 0
-Xacq ring rst_n ref up dn restart acq locked vddl 0 acq
+Xacq ring rst_n ref up dn ref_sync restart pfd_clear ref_select start acq locked vddl 0 acq
 .control
 set num_threads=1
 tran 10p 30n
 let bad = 0
-foreach node restart acq locked
+foreach node ref_sync restart pfd_clear ref_select start acq locked
   meas tran level find v(\$node) at=9n
   if level > 0.1*vsupply and level < 0.9*vsupply
     let bad = bad + 1
@@ -50,9 +51,10 @@ foreach node restart acq locked
     let bad = bad + 1
   end
 end
-meas tran acq_level find v(acq) at=29n
+meas tran restart_level find v(restart) at=29n
+meas tran clear_level find v(pfd_clear) at=29n
 meas tran locked_level find v(locked) at=29n
-if acq_level < 0.9*vsupply or locked_level > 0.1*vsupply
+if restart_level < 0.9*vsupply or clear_level < 0.9*vsupply or locked_level > 0.1*vsupply
   let bad = bad + 1
 end
 echo "netlist_unknowns = \$&bad"

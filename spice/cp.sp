@@ -1,5 +1,5 @@
 * cp: charge pump with an acquisition pump
-.subckt cp up upb dn dnb acq out outc1 ibias vddl vss
+.subckt cp up upb dn dnb acq start out outc1 ibias vddl vss
 
 * PMOS gate bias
 * l=2u on every pump device keeps the up and down currents within 5%
@@ -30,12 +30,16 @@ Xapsw outc1 upb apm vddl sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.5p as=1.5p pd=13u 
 Xansw outc1 dn anm vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
 Xanen anm acq ans vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
 Xansrc ans ng vss vss sg13_lv_nmos w=20u l=2u ng=4 ad=3p as=3p pd=26u ps=26u
+* start path, the same source into C1 while the ring is still
+Xapst outc1 startb aps vddl sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.5p as=1.5p pd=13u ps=13u
 Cwaps aps vss 5f
 Cwapm apm vss 3f
 Cwanm anm vss 3f
 Cwans ans vss 5f
 
-* acq complement
+* acq and start complements
 Xaip acqb acq vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Xain acqb acq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+Xsip startb start vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xsin startb start vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 .ends cp
