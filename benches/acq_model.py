@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Acquisition logic in Icarus around a behavioural ring, pump and filter: hand-over and
+lock time from either rail at each corner and four reference phases."""
+import os
+import re
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, os.getcwd())
+from yelsa.linearity import MeasurementError  # noqa: E402
+from yelsa.lock import handover_time, lock_time  # noqa: E402
+
+RUN = os.path.join(os.getcwd(), "build", "acq_model")
+RTL = ["rtl/yelsa_pkg.sv", "rtl/yelsa_ctrl.sv", "rtl/yelsa_acq.sv", "rtl/yelsa_prescaler.sv",
+       "benches/acq_tb.sv"]
+CORNERS = {"typ": (0, 1.2), "slow": (1, 1.08), "fast": (2, 1.32)}
+PHASES = [0.0, 0.25, 0.5, 0.75]
+# a ring that stops below 0.35 V at slow, from 0 V, for the start path
+STALL = ("slow", 0.35)
+STOP_US = 20.0
+LINE = re.compile(r"^(ref|div|acq|start|vctrl_end) (.*)$")
+
+
+def parse(text):
+    """Detector edges, acq changes and start pulses of one run, in seconds."""
+    reference, divided, changes, starts, end = [], [], [], 0, None
+    for line in text.splitlines():
+        found = LINE.match(line)
+        if not found:
+            continue
+        kind, rest = found.groups()
+        words = rest.split()
+        try:
+            if kind == "ref":
+                reference.append(float(words[0]) * 1e-12)
+            elif kind == "div":
+                divided.append(float(words[0]) * 1e-12)
+            elif kind == "acq":
+                changes.append((int(words[0]), float(words[1]) * 1e-12))
+            elif kind == "start":
+                starts += 1
+            else:
+                end = float(words[0])
+        except (IndexError, ValueError) as error:
+            raise MeasurementError(f"unreadable line: {line!r}") from error
+    if end is None:
+        raise MeasurementError("the run did not finish")
+    return reference, divided, changes, starts, end
+
+
+def run_case(corner, vstart, phase, stall=0.0):
+    index, _ = CORNERS[corner]
+    result = subprocess.run(["vvp", "-n", os.path.join(RUN, "acq_tb.vvp"), f"+corner={index}",
+                             f"+vstart={vstart}", f"+phase={phase}", f"+stop_us={STOP_US}",
+                             f"+stall={stall}"],
+                            capture_output=True, text=True, timeout=600)
+    if result.returncode != 0:
+        raise MeasurementError(f"vvp failed: {result.stderr.strip()}")
+    return parse(result.stdout)
+
+
+def main():
+    os.makedirs(RUN, exist_ok=True)
+    subprocess.run(["iverilog", "-g2012", "-o", os.path.join(RUN, "acq_tb.vvp")] + RTL, check=True)
+    worst_handover, worst_lock, failures = 0.0, 0.0, 0
+    print("corner  start_v  stall_v  phase  handover_us  lock_us  acquisitions  start_pulses  vctrl_end")
+    cases = [(corner, vstart, 0.0, phase) for corner, (_, vdd) in CORNERS.items()
+             for vstart in (0.0, vdd) for phase in PHASES]
+    cases += [(STALL[0], 0.0, STALL[1], phase) for phase in PHASES]
+    for corner, vstart, stall, phase in cases:
+        reference, divided, changes, starts, end = run_case(corner, vstart, phase, stall)
+        acquisitions = 1 + sum(1 for level, _ in changes if level == 1)
+        try:
+            handover = handover_time(changes)
+            locked = lock_time(reference, divided, STOP_US * 1e-6, start=handover)
+            worst_handover = max(worst_handover, handover)
+            worst_lock = max(worst_lock, locked)
+            row = f"{handover * 1e6:11.2f}  {locked * 1e6:7.2f}"
+            if locked > 10e-6:
+                failures += 1
+        except MeasurementError as error:
+            failures += 1
+            row = f"{'-':>11}  {'-':>7}  ({error})"
+        print(f"{corner:6}  {vstart:7.2f}  {stall:7.2f}  {phase:5.2f}  {row}  {acquisitions:12d}  "
+              f"{starts:12d}  {end:9.4f}")
+    print(f"handover_us = {worst_handover * 1e6:.2f}")
+    print(f"lock_us = {worst_lock * 1e6:.2f}")
+    print(f"cases_over_10us = {failures}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasurementError as error:
+        print(f"acq_model: {error}", file=sys.stderr)
+        sys.exit(1)
