@@ -7,7 +7,7 @@ RTL     := rtl/yelsa_pkg.sv rtl/yelsa_ctrl.sv rtl/yelsa_acq.sv rtl/yelsa_counter
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl cells generated pytest convert signoff test clean
+.PHONY: all rtl cells generated pytest convert acq_model loop signoff test clean
 
 all: rtl cells
 
@@ -47,6 +47,21 @@ convert: all
 	$(SIGNOFF) sim $(CONFIG) convert --corner typ; status=$$?; \
 	grep -h "conversion of pixel" build/signoff/yelsa.sim.convert/spec/convert/typ/command.log; \
 	exit $$status
+
+# acquisition logic in Icarus around a behavioural ring, three corners, both rails and four
+# reference phases, with a ring that stops below 0.35 V for the start path
+acq_model: rtl
+	$(PYTHON) benches/acq_model.py
+
+# loop on transistors from each control rail at typical and from 0 V at slow, one run at a
+# time; each takes hours, so it stays out of CI
+LOOP_RUNS := typ:low typ:high slow:low
+loop: all
+	for run in $(LOOP_RUNS); do \
+		corner=$${run%%:*}; start=$${run##*:}; \
+		LOOP_START=$$start $(SIGNOFF) sim benches/loop.toml loop --corner $$corner \
+			--out build/loop_$${corner}_$$start || status=1; \
+	done; exit $${status:-0}
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

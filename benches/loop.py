@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""loop bench: the loop on transistors from one control rail, with the acquisition and the
+frame logic as Icarus models behind d_cosim.
+
+The ring, its tap converters, the prescaler, phase detector, pump and loop filter are on
+transistors and fed by the bias block. The run starts with C1 and the control voltage at
+LOOP_START (low or high rail) and prints the hand-over time and the time from which the
+divided edge stays within one fine LSB of the reference at the detector.
+"""
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.getcwd())
+from yelsa.linearity import MeasurementError  # noqa: E402
+from yelsa.lock import LSB, T_REF, handover_time, lock_time, phase_track  # noqa: E402
+from yelsa.waveform import crossings, read_columns  # noqa: E402
+
+ROOT = os.getcwd()
+RUN = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "loop"))
+HEADER = os.environ.get("SIGNOFF_HEADER")
+NETLIST = os.environ.get("SIGNOFF_NETLIST")
+VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+VDDH = float(os.environ.get("SIGNOFF_VDDH", "3.3"))
+START = os.environ.get("LOOP_START", "low")
+# reference phase against the reset release, as a fraction of its period
+PHASE = float(os.environ.get("LOOP_PHASE", "0.25"))
+STOP = float(os.environ.get("LOOP_STOP_US", "11")) * 1e-6
+
+ASSEMBLIES = ["pfd"]
+RTL = ["rtl/yelsa_pkg.sv", "rtl/yelsa_ctrl.sv", "rtl/yelsa_acq.sv", "benches/loop_digital.v"]
+RESET_RELEASE = 100e-9
+REF_EDGE = 200e-12
+# a kit flip-flop's clock-to-q, for the logic model's outputs
+CLOCK_TO_Q = 150e-12
+
+DIGITAL_IN = ["rst_n", "ph0", "ref", "up", "dn", "clk51", "ramp_rst"]
+DIGITAL_OUT = ["ref_sync", "restart", "pfd_clear", "ref_select", "start", "acq", "div", "last_state"]
+# kit pin loads from the typical Liberty (clock 2.8 fF, data 1.4 fF)
+PIN_LOAD = {"ph0": 4 * 2.8e-15, "ref": 4 * 1.4e-15, "up": 1.4e-15, "dn": 1.4e-15,
+            "clk51": 8 * 2.8e-15, "ramp_rst": 2 * 2.8e-15}
+COSIM_FAILURE = re.compile(r"mismatched XSPICE/co-simulator[^\n]*|[^\n]*(?:Unable to open|"
+                           r"can't open|cannot open|No such file)[^\n]*", re.I)
+MODE = re.compile(r"^mode (\d) at (\d+) ps$", re.M)
+
+
+def deck(vstart):
+    half = VDD / 2
+    ins = " ".join(f"d_{name}" for name in DIGITAL_IN)
+    outs = " ".join(f"d_{name}" for name in DIGITAL_OUT)
+    ref_at = RESET_RELEASE + PHASE * T_REF
+    lines = [
+        f"* loop from {START} at {os.environ.get('SIGNOFF_CORNER', 'typ')}",
+        ".option reltol=1e-3",
+        f".include {HEADER}",
+        f".include {NETLIST}",
+    ] + [f".include {ROOT}/spice/{name}.sp" for name in ASSEMBLIES] + [
+        # supplies and the bench's reference current
+        f"Vddh vddh_src 0 {VDDH}", "Rddh vddh_src vddh 0.5",
+        f"Vddl vddl_src 0 {VDD}", "Rddl vddl_src vddl 0.5",
+        "Visup isup 0 3.3", "Iref isup iref 10u", "Rirefp isup iref 10meg",
+        "Xbias iref ib1 ib2 ib3 ib4 ib5 vbn vddh vddl 0 bias",
+
+        # ring and tap converters
+        "Xvi vctrl bias pbias vddl 0 ring_vi",
+        "Xr0 t3n t3p t0p t0n bias pbias vddl 0 ring_stage",
+        "Xr1 t0p t0n t1p t1n bias pbias vddl 0 ring_stage",
+        "Xr2 t1p t1n t2p t2n bias pbias vddl 0 ring_stage",
+        "Xr3 t2p t2n t3p t3n bias pbias vddl 0 ring_stage",
+    ] + [f"Cwt{tap}{side} t{tap}{side} 0 3f" for tap in range(4) for side in "pn"] + [
+        f"Xs{tap} t{tap}p t{tap}n ph{tap} vbn vddl 0 d2s" for tap in range(4)
+    ] + [f"Cwph{tap} ph{tap} 0 10f" for tap in range(4)] + [
+
+        # prescaler, phase detector, pump and filter
+        "Xpre ph0 last_state restart clk51 p0 p1 p2 ramp_rst vddl 0 prescaler",
+        "Xpfd ref ref_sync ref_select div pfd_clear up upb dn dnb vddl 0 pfd",
+        "Xcp up upb dn dnb acq start vctrl c1 vbn vddl 0 cp",
+        "Xlf vctrl c1 0 loop_filter",
+        "Cwvctrl vctrl 0 20f",
+
+        # reference through a real source's resistance, and the logic's reset
+        f"Vref refs 0 pulse(0 {VDD} {ref_at - REF_EDGE / 2:.6e} {REF_EDGE} {REF_EDGE} "
+        f"{T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})",
+        "Rref refs ref 50",
+        f"Vrst rsts 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-9:.3e} {VDD})",
+        "Rrst rsts rst_n 500",
+
+        # logic model; its file is named relative to the run folder, because ngspice
+        # lowercases the deck and a path with capitals would no longer open
+        f"aadc [{' '.join(DIGITAL_IN)}] [{ins}] a2d",
+        f".model a2d adc_bridge in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12",
+        f"adig [{ins}] [{outs}] logic",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay={CLOCK_TO_Q}',
+        f"adac [{outs}] [{' '.join('o_' + name for name in DIGITAL_OUT)}] d2a",
+        f".model d2a dac_bridge out_low=0 out_high={VDD} t_rise=60p t_fall=60p",
+    ]
+    for name in DIGITAL_OUT:
+        lines += [f"Rdrv_{name} o_{name} {name} 500", f"Cw_{name} {name} 0 5f"]
+    for name, farads in PIN_LOAD.items():
+        lines.append(f"Cpin_{name} {name} 0 {farads:.3g}")
+    lines += [
+        f".ic v(vctrl)={vstart} v(c1)={vstart}",
+        ".ic v(t0p)=1.15 v(t0n)=0.5 v(t1p)=1.15 v(t1n)=0.5",
+        f".ic v(upb)={VDD} v(dnb)={VDD}",
+        ".control",
+        "set num_threads=1",
+        "save v(xpfd.ref_in) v(div) v(vctrl)",
+        f"tran 10p {STOP:.4e} 0 10p",
+        f"wrdata {RUN}/loop.txt v(xpfd.ref_in) v(div) v(vctrl)",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def run_ngspice(lines):
+    path = os.path.join(RUN, "loop.sp")
+    log = os.path.join(RUN, "loop.log")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    # A failed operating point falls back to a transient one, and a co-simulator that
+    # cannot open its file leaves ngspice waiting, so both stop the run.
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", path], cwd=RUN, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        while process.poll() is None:
+            time.sleep(5)
+            text = open(log, errors="replace").read()
+            why = None
+            if "Transient op started" in text:
+                why = "operating point did not converge"
+            elif COSIM_FAILURE.search(text):
+                why = f"co-simulator failed: {COSIM_FAILURE.search(text).group(0)}"
+            if why:
+                process.kill()
+                process.wait()
+                raise MeasurementError(f"{why}; see {log}")
+    text = open(log, errors="replace").read()
+    if process.returncode != 0 or "simulation interrupted" in text.lower() \
+            or "timestep too small" in text.lower():
+        raise MeasurementError(f"ngspice failed; see {log}")
+    return text
+
+
+def main():
+    if not HEADER or not NETLIST:
+        raise SystemExit("loop: SIGNOFF_HEADER is not set; run it through signoff")
+    if START not in ("low", "high"):
+        raise SystemExit(f"loop: LOOP_START is {START!r}, not low or high")
+    os.makedirs(RUN, exist_ok=True)
+    started = time.time()
+    subprocess.run(["iverilog", "-g2012", "-o", os.path.join(RUN, "loop.vvp")] + RTL, check=True)
+
+    vstart = 0.0 if START == "low" else VDD
+    log = run_ngspice(deck(vstart))
+
+    changes = [(int(level), int(moment) * 1e-12) for level, moment in MODE.findall(log)]
+    handover = handover_time(changes)
+    rows = read_columns(f"{RUN}/loop.txt", 3)
+    times = [row[0] for row in rows]
+    reference, _ = crossings(times, [row[1] for row in rows], VDD / 2)
+    divided, _ = crossings(times, [row[2] for row in rows], VDD / 2)
+    locked = lock_time(reference, divided, times[-1], start=handover, settled=3)
+
+    for line in log.splitlines():
+        if line.startswith(("mode ", "measured ", "start pulse")):
+            print(line)
+    print("phase_ps: " + " ".join(f"{edge * 1e6:.2f}us:{error * 1e12:.0f}"
+                                  for edge, error in phase_track(reference, divided) if edge >= handover))
+    print(f"vctrl_end_v = {rows[-1][3]:.4f}")
+    print(f"acquisitions = {sum(1 for level, _ in changes if level == 1) + 1}")
+    print(f"handover_us = {handover * 1e6:.3f}")
+    print(f"lock_us = {locked * 1e6:.3f}")
+    print(f"lock_tolerance_ps = {LSB * 1e12:.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"wall_s = {time.time() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasurementError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

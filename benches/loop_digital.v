@@ -1,0 +1,32 @@
+// Digital side of the loop bench: the acquisition and the frame logic for d_cosim, with
+// scalar ports. The prescaler is on transistors.
+`timescale 1ps/1ps
+module loop_digital (
+    rst_n, ring, ref_clk, up, dn, clk51, ramp_rst,
+    ref_sync, restart, pfd_clear, ref_select, start, acq, div, last_state
+);
+    input  wire rst_n, ring, ref_clk, up, dn, clk51, ramp_rst;
+    output wire ref_sync, restart, pfd_clear, ref_select, start, acq, div, last_state;
+
+    wire locked;
+
+    yelsa_acq acquisition (.ring(ring), .rst_n(rst_n), .ref_clk(ref_clk), .up(up), .dn(dn),
+                           .ref_sync(ref_sync), .restart(restart), .pfd_clear(pfd_clear),
+                           .ref_select(ref_select), .start(start), .acq(acq), .locked(locked));
+
+    yelsa_ctrl control (
+        .clk(clk51), .rst_n(rst_n), .restart(restart), .blank(1'b0), .locked(locked),
+        .ramp_rst(ramp_rst), .fine_a(4'd0), .fine_b(4'd0), .hold_a(1'b1), .hold_b(1'b1),
+        .count_a0(8'd0), .count_a1(8'd0), .count_b0(8'd0), .count_b1(8'd0),
+        .code(), .valid(), .div(div), .parity(), .last_state(last_state),
+        .track_a(), .track_b(), .conn_a(), .conn_b(), .cmp_reset(), .arm_a(), .arm_b(),
+        .clr_a(), .clr_b(), .trim(), .sel10(), .sel90());
+
+    // progress in the log, so that a run stopped early still shows how far the loop came
+    always @(acquisition.acquiring)
+        if (rst_n) $display("mode %0d at %0t ps", acquisition.acquiring, $time);
+    always @(posedge ring)
+        if (acquisition.step == 2'd2 && acquisition.sync_edge && !acquisition.measured)
+            $display("measured %0d ring periods at %0t ps", acquisition.count + 8'd1, $time);
+    always @(posedge start) $display("start pulse at %0t ps", $time);
+endmodule
