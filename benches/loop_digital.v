@@ -24,9 +24,17 @@ module loop_digital (
 
     // progress in the log, so that a run stopped early still shows how far the loop came
     always @(acquisition.acquiring)
-        if (rst_n) $display("mode %0d at %0t ps", acquisition.acquiring, $time);
+        if (rst_n) begin
+            $display("mode %0d at %0t ps", acquisition.acquiring, $time);
+            $fflush;
+        end
     always @(posedge ring)
-        if (acquisition.step == 2'd2 && acquisition.sync_edge && !acquisition.measured)
+        if (acquisition.step == 2'd2 && acquisition.sync_edge && !acquisition.measured) begin
             $display("measured %0d ring periods at %0t ps", acquisition.count + 8'd1, $time);
-    always @(posedge start) $display("start pulse at %0t ps", $time);
+            $fflush;
+        end
+    always @(posedge start) begin
+        $display("start pulse at %0t ps", $time);
+        $fflush;
+    end
 endmodule

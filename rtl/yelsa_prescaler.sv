@@ -8,14 +8,12 @@ module yelsa_prescaler (
     output logic       ramp_rst
 );
 
-    // The restart is synchronous. It is released one clock-to-q after a ring edge, which
-    // leaves less than the recovery time before the next edge at slow.
-    always_ff @(posedge ring)
+    always_ff @(posedge ring or posedge restart)
         if (restart) p <= 3'd0;
         else         p <= p + 3'd1;
 
     // ramp reset for ring periods 133 to 135, retimed onto the ring edge
-    always_ff @(posedge ring)
+    always_ff @(posedge ring or posedge restart)
         if (restart) ramp_rst <= 1'b0;
         else         ramp_rst <= last_state && (p >= 3'd4) && (p != 3'd7);
 
