@@ -18,6 +18,8 @@ CORNERS = {"typ": (0, 1.2), "slow": (1, 1.08), "fast": (2, 1.32)}
 PHASES = [0.0, 0.25, 0.5, 0.75]
 # a ring that stops below 0.35 V at slow, from 0 V, for the start path
 STALL = ("slow", 0.35)
+# a 20 ns step of the reference phase once locked, which the lock detector must catch
+JUMP_US = 12.0
 STOP_US = 20.0
 LINE = re.compile(r"^(ref|div|acq|start|vctrl_end) (.*)$")
 
@@ -49,11 +51,11 @@ def parse(text):
     return reference, divided, changes, starts, end
 
 
-def run_case(corner, vstart, phase, stall=0.0):
+def run_case(corner, vstart, phase, stall=0.0, jump=0.0, stop=STOP_US):
     index, _ = CORNERS[corner]
     result = subprocess.run(["vvp", "-n", os.path.join(RUN, "acq_tb.vvp"), f"+corner={index}",
-                             f"+vstart={vstart}", f"+phase={phase}", f"+stop_us={STOP_US}",
-                             f"+stall={stall}"],
+                             f"+vstart={vstart}", f"+phase={phase}", f"+stop_us={stop}",
+                             f"+stall={stall}", f"+jump_us={jump}"],
                             capture_output=True, text=True, timeout=600)
     if result.returncode != 0:
         raise MeasurementError(f"vvp failed: {result.stderr.strip()}")
@@ -84,6 +86,17 @@ def main():
             row = f"{'-':>11}  {'-':>7}  ({error})"
         print(f"{corner:6}  {vstart:7.2f}  {stall:7.2f}  {phase:5.2f}  {row}  {acquisitions:12d}  "
               f"{starts:12d}  {end:9.4f}")
+
+    # phase step after lock: acquisition must start again and the loop lock again
+    reference, divided, changes, starts, end = run_case("typ", 0.0, 0.25, jump=JUMP_US, stop=2 * STOP_US)
+    acquisitions = 1 + sum(1 for level, _ in changes if level == 1)
+    handover = handover_time(changes)
+    relocked = lock_time(reference, divided, 2 * STOP_US * 1e-6, start=handover)
+    print(f"phase step of 20 ns at {JUMP_US:.0f} us (typ, 0 V): {acquisitions} acquisitions, "
+          f"hand-over at {handover * 1e6:.2f} us, lock at {relocked * 1e6:.2f} us")
+    if acquisitions != 2:
+        failures += 1
+
     print(f"handover_us = {worst_handover * 1e6:.2f}")
     print(f"lock_us = {worst_lock * 1e6:.2f}")
     print(f"cases_over_10us = {failures}")

@@ -6,6 +6,7 @@ module acq_tb;
     real phase;
     real stop_us;
     real stall;
+    real jump_us;
     integer corner;
 
     // loop
@@ -57,6 +58,8 @@ module acq_tb;
         if (!$value$plusargs("stop_us=%f", stop_us)) stop_us = 20.0;
         // a ring that stops below this control voltage, for the start path
         if (!$value$plusargs("stall=%f", stall)) stall = 0.0;
+        // a 20 ns step of the reference phase at this time, for the lock detector
+        if (!$value$plusargs("jump_us=%f", jump_us)) jump_us = 0.0;
         case (corner)
             1: begin
                 vdd = 1.08;
@@ -88,12 +91,14 @@ module acq_tb;
     // reference
     initial begin
         #1 ref_clk = 0;
-        #(phase * T_REF - 1);
+        if (phase * T_REF > 1.0) #(phase * T_REF - 1.0);
         forever begin
             ref_clk = 1;
             #(T_REF / 2);
             ref_clk = 0;
             #(T_REF / 2);
+            if (jump_us > 0.0 && $realtime >= jump_us * 1e6 && $realtime < jump_us * 1e6 + T_REF)
+                #20000;
         end
     end
 
