@@ -2,8 +2,8 @@
 """loop bench: the loop on transistors from one control rail, with the acquisition and the
 frame logic as Icarus models behind d_cosim.
 
-The ring, its tap converters, the prescaler, phase detector, pump and loop filter are on
-transistors and fed by the bias block. The run starts with C1 and the control voltage at
+The ring with its tap converters and latches, the prescaler, phase detector, pump and loop
+filter are on transistors and fed by the bias block. The run starts with C1 and the control voltage at
 LOOP_START (low or high rail) and prints the hand-over time and the time from which the
 divided edge stays within one fine LSB of the reference at the detector.
 """
@@ -73,6 +73,15 @@ def deck(vstart):
     ] + [f"Cwt{tap}{side} t{tap}{side} 0 3f" for tap in range(4) for side in "pn"] + [
         f"Xs{tap} t{tap}p t{tap}n ph{tap} vbn vddl 0 d2s" for tap in range(4)
     ] + [f"Cwph{tap} ph{tap} 0 10f" for tap in range(4)] + [
+
+        # the latches load the taps, bank a tracking and bank b holding, and the strobe's
+        # clock gates load phase 0, as in the converter
+        f"Vtrk trk_src 0 {VDD}", "Rtrk trk_src trk 100", "Vhld hld_src 0 0", "Rhld hld_src hld 100",
+    ] + [f"Xla{tap} t{tap}p t{tap}n qa{tap}p qa{tap}n hld trk vbn vddl 0 latch" for tap in range(4)] + [
+        f"Xlb{tap} t{tap}p t{tap}n qb{tap}p qb{tap}n trk hld vbn vddl 0 latch" for tap in range(4)
+    ] + [
+        "Xld0 ld0 ph0 vddl 0 sg13g2_inv_2",
+    ] + [f"Xld{index} ld{index} ph0 vddl 0 sg13g2_inv_1" for index in range(1, 5)] + [
 
         # prescaler, phase detector, pump and filter
         "Xpre ph0 last_state restart clk51 p0 p1 p2 ramp_rst vddl 0 prescaler",
