@@ -1,7 +1,7 @@
 // Frequency acquisition and lock detector, clocked by ring phase 0.
 // On every second synchronised reference edge the dividers restart with the phase detector
 // held clear, so the detector's pulse at the next synchronised edge is the difference
-// between 136 ring periods and one reference period, which the acquisition pump puts on C1.
+// between 136 ring periods and one reference period; acq lets the acquisition pump put it on C1.
 // After two measurements in a row of at most one ring period the dividers restart once
 // more and the detector moves to the raw reference; a phase error over about 5 ns later
 // starts the acquisition again. A start path on the reference pumps C1 while the ring is still.
@@ -169,8 +169,8 @@ module yelsa_acq (
 
     // start path
     // alive is held clear while the reference is low (and in reset) and set by any ring
-    // edge while it is high. A high half with no ring edge sets stalled, and the acquisition pump charges C1
-    // from then until the first ring edge.
+    // edge while it is high. A high half with no ring edge sets stalled, and the
+    // acquisition pump charges C1 from then until the first ring edge.
     logic alive, stalled, woken, alive_clear_n;
     assign alive_clear_n = ref_clk && rst_n;
     always_ff @(posedge ring or negedge alive_clear_n)
