@@ -72,7 +72,7 @@ module yelsa_ctrl #(
         else        bank <= next_bank;
 
     // the divided clock stays low through the partial frame after a reset or restart, so
-    // its first rising edge is a whole frame start, 136 ring periods after the restart ends
+    // its first rising edge is a whole frame start
     logic framed, next_framed;
     assign next_framed = framed || (state == LAST_STATE);
     always_ff @(posedge clk or negedge seq_rst_n)
