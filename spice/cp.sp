@@ -22,14 +22,16 @@ Xnsrc ns ng vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Cwps ps vss 2f
 Cwns ns vss 2f
 
-* acquisition pump, 100 uA into C1
-* ten units wide, gated by acq in series with the phase detector's pulses
-Xapsrc aps pg vddl vddl sg13_lv_pmos w=80u l=2u ng=10 ad=12p as=12p pd=100u ps=100u
+* acquisition pump, about 100 uA into C1, gated by acq in series with the phase detector's pulses
+* The sources use l=0.5u: at l=2u the 80u source's channel charge added about 360 fC to every
+* pulse, more than one ring period of pumping. Its ratio to the l=2u mirror only sets the
+* acquisition gain, which need not match the phase pump.
+Xapsrc aps pg vddl vddl sg13_lv_pmos w=20u l=0.5u ng=4 ad=3p as=3p pd=26u ps=26u
 Xapen apm acqb aps vddl sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.5p as=1.5p pd=13u ps=13u
 Xapsw outc1 upb apm vddl sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.5p as=1.5p pd=13u ps=13u
 Xansw outc1 dn anm vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
 Xanen anm acq ans vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
-Xansrc ans ng vss vss sg13_lv_nmos w=20u l=2u ng=4 ad=3p as=3p pd=26u ps=26u
+Xansrc ans ng vss vss sg13_lv_nmos w=7u l=0.5u ng=2 ad=1.05p as=1.05p pd=9.4u ps=9.4u
 * start path, the same source into C1 while the ring is still
 Xapst outc1 startb aps vddl sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.5p as=1.5p pd=13u ps=13u
 Cwaps aps vss 5f
