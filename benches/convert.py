@@ -44,7 +44,8 @@ LEAD_PERIODS = 12
 PRESET = {"div": 0, "arm_a": 1, "arm_b": 0, "clr_a": 0, "clr_b": 0, "ramp_rst": 0,
           "cmp_reset": 0, "track_a": 0, "track_b": 1, "conn_a": 1, "conn_b": 0,
           "sel10": 0, "sel90": 0, "acq": 0, "trim0": 0, "trim1": 0, "trim2": 0,
-          "trim3": 0, "trim4": 0, "trim5": 1}
+          "trim3": 0, "trim4": 0, "trim5": 1,
+          "ref_sync": 0, "ref_select": 1, "pfd_clear": 0, "start": 0}
 # the ramp's levels at ring period 128, where the run starts (7.81 mV a period a side)
 RAMP_128 = (0.5766 + 128 * 7.81e-3, 1.6234 - 128 * 7.81e-3)
 REF_EDGE = 200e-12
@@ -71,12 +72,13 @@ DIGITAL_IN = ["rst_n", "ph0", "ref", "up", "dn", "blank",
               "cclk_a0", "cclk_a1", "cclk_b0", "cclk_b1", "cclr_a", "cclr_b"]
 # what each bridge input stands for in the logic: kit flip-flop pins, in farads from the
 # typical Liberty (clock 2.8 fF, data 1.4 fF, reset 5.1 fF)
-PIN_LOAD = {"ph0": 4 * 2.8e-15, "ref": 1.4e-15, "up": 1.4e-15, "dn": 1.4e-15,
+PIN_LOAD = {"ph0": 4 * 2.8e-15, "ref": 4 * 1.4e-15, "up": 1.4e-15, "dn": 1.4e-15,
             "cclk_a0": 2.8e-15, "cclk_a1": 2.8e-15, "cclk_b0": 2.8e-15, "cclk_b1": 2.8e-15,
             "cclr_a": 2 * 8 * 5.1e-15, "cclr_b": 2 * 8 * 5.1e-15}
 DIGITAL_OUT = ["div", "arm_a", "arm_b", "clr_a", "clr_b", "ramp_rst", "cmp_reset",
                "track_a", "track_b", "conn_a", "conn_b", "sel10", "sel90", "acq",
-               "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
+               "trim0", "trim1", "trim2", "trim3", "trim4", "trim5",
+               "ref_sync", "ref_select", "pfd_clear", "start"]
 COSIM_FAILURE = re.compile(r"mismatched XSPICE/co-simulator[^\n]*|[^\n]*(?:Unable to open|"
                            r"can't open|cannot open|No such file)[^\n]*", re.I)
 RING_IC = ".ic v(xcore.xtdc.t0p)=1.15 v(xcore.xtdc.t0n)=0.5 v(xcore.xtdc.t1p)=1.15 v(xcore.xtdc.t1n)=0.5"
@@ -150,6 +152,7 @@ def references():
 def core_instance():
     return [
         "Xcore vinp vinn vra vrb vrl vrh vcm iref ref vctrl",
+        "+ ref_sync ref_select pfd_clear start",
         "+ div acq up dn ramp_rst track_a track_b conn_a conn_b cmp_reset sel10 sel90",
         "+ trim0 trim1 trim2 trim3 trim4 trim5",
         "+ arm_a arm_b clr_a clr_b ph0 cclk_a0 cclk_a1 cclk_b0 cclk_b1 cclr_a cclr_b hold_a hold_b",
@@ -254,9 +257,10 @@ def pump_charge(vctrl, lead):
         "Rref refs ref 50",
         f"Cpin_ref ref 0 {PIN_LOAD['ref']:.3g}",
         f"Cpin_up up 0 {PIN_LOAD['up']:.3g}", f"Cpin_dn dn 0 {PIN_LOAD['dn']:.3g}",
-        "Vacq acq 0 0",
-        "Xpfd ref div up upb dn dnb vddl 0 pfd",
-        "Xcp up upb dn dnb acq pout pc1 vbn vddl 0 cp",
+        "Vacq acq 0 0", "Vstart start 0 0", "Vclear clear 0 0", f"Vselect select 0 {VDD}",
+        "Xsel ref_pfd 0 ref select vddl 0 sg13g2_mux2_1",
+        "Xpfd ref_pfd div clear up upb dn dnb vddl 0 pfd",
+        "Xcp up upb dn dnb acq start pout pc1 vbn vddl 0 cp",
         "Vsense pout vctrl 0", "Vsense1 pc1 c1 0",
         "Xlf vctrl c1 0 loop_filter", "Cwvctrl vctrl 0 20f",
         f".ic v(vctrl)={vctrl} v(c1)={vctrl} v(upb)={VDD} v(dnb)={VDD}",

@@ -7,7 +7,8 @@ module convert_digital (
     cclk_a0, cclk_a1, cclk_b0, cclk_b1, cclr_a, cclr_b,
     div, arm_a, arm_b, clr_a, clr_b, ramp_rst, cmp_reset,
     track_a, track_b, conn_a, conn_b, sel10, sel90, acq,
-    trim0, trim1, trim2, trim3, trim4, trim5
+    trim0, trim1, trim2, trim3, trim4, trim5,
+    ref_sync, ref_select, pfd_clear, start
 );
     input  wire rst_n, ring, ref_clk, up, dn, blank;
     input  wire fa0, fa1, fa2, fa3, fb0, fb1, fb2, fb3, hold_a, hold_b;
@@ -15,6 +16,7 @@ module convert_digital (
     output wire div, arm_a, arm_b, clr_a, clr_b, ramp_rst, cmp_reset;
     output wire track_a, track_b, conn_a, conn_b, sel10, sel90, acq;
     output wire trim0, trim1, trim2, trim3, trim4, trim5;
+    output wire ref_sync, ref_select, pfd_clear, start;
 
     wire [7:0] count_a0, count_a1, count_b0, count_b1;
     wire [2:0] p;
@@ -32,7 +34,8 @@ module convert_digital (
 
     // the loop starts locked, so the acquisition state is preset instead of reset
     yelsa_acq acquisition (.ring(ring), .rst_n(1'b1), .ref_clk(ref_clk), .up(up), .dn(dn),
-                           .restart(restart), .acq(acq), .locked(locked));
+                           .ref_sync(ref_sync), .restart(restart), .pfd_clear(pfd_clear),
+                           .ref_select(ref_select), .start(start), .acq(acq), .locked(locked));
     // The run starts locked, in sequencer state 15 with the prescaler at 4, so the first
     // whole frame starts about 12 ring periods in. Bank a and path a hold the conversion of
     // that partial frame, path b tracks the first pixel, and bank b is cleared in state 16.
@@ -43,13 +46,26 @@ module convert_digital (
         prescaler.p          = 3'd4;
         prescaler.ramp_rst   = 1'b0;
 
-        acquisition.acq        = 1'b0;
-        acquisition.good       = 2'd0;
-        acquisition.restart    = 1'b0;
-        acquisition.ref_sync   = 3'b000;
-        acquisition.pulse_sync = 2'b00;
-        acquisition.run        = 2'd0;
-        acquisition.widest     = 2'd0;
+        // handed over and past the blind comparisons: the detector on the raw reference,
+        // no clear, no restart and no pumping, with the reference low
+        acquisition.step        = acquisition.HANDOVER;
+        acquisition.acquiring   = 1'b0;
+        acquisition.blind       = 2'd0;
+        acquisition.good        = 2'd2;
+        acquisition.measured    = 1'b1;
+        acquisition.count       = 8'hff;
+        acquisition.since       = 5'h1f;
+        acquisition.restart     = 1'b0;
+        acquisition.pfd_clear   = 1'b0;
+        acquisition.ref_select  = 1'b1;
+        acquisition.acq         = 1'b0;
+        acquisition.ref_stage   = 3'b000;
+        acquisition.ref_sync    = 1'b0;
+        acquisition.pulse_stage = 2'b00;
+        acquisition.width       = 2'd0;
+        acquisition.alive       = 1'b0;
+        acquisition.stalled     = 1'b0;
+        acquisition.woken       = 1'b0;
 
         control.blank_sync = 2'b00;
         control.state      = 5'd15;

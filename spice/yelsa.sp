@@ -1,5 +1,6 @@
 * yelsa: the analog core, instances only
 .subckt yelsa vinp vinn vra vrb vrl vrh vcm iref ref vctrl
++ ref_sync ref_select pfd_clear start
 + div acq up dn ramp_rst track_a track_b conn_a conn_b cmp_reset sel10 sel90
 + trim0 trim1 trim2 trim3 trim4 trim5
 + arm_a arm_b clr_a clr_b ph0 cclk_a0 cclk_a1 cclk_b0 cclk_b1 cclr_a cclr_b hold_a hold_b
@@ -26,7 +27,7 @@ Xcomp rampp rampn thp thn cmp cmpb ib_pre ib_hyst vddh vddl vss comp
 * time digitizer and loop
 Xtdc vctrl cmp arm_a arm_b clr_a clr_b ph0 cclk_a0 cclk_a1 cclk_b0 cclk_b1 cclr_a cclr_b
 + hold_a hold_b fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3 vbn vddl vss tdc
-Xpll ref div vctrl acq up dn vbn vddl vss pll
+Xpll ref ref_sync ref_select div pfd_clear vctrl acq start up dn vbn vddl vss pll
 
 * long nets across the core
 Cwthp thp vss 20f
