@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from acq_model import parse  # noqa: E402
 from yelsa.linearity import MeasurementError  # noqa: E402
-from yelsa.lock import T_REF, handover_time, lock_time, phase_track  # noqa: E402
+from yelsa.lock import T_REF, handover_time, held_period, lock_time, phase_track  # noqa: E402
 
 
 def edges(errors, first=1e-6):
@@ -87,3 +87,18 @@ def test_acq_model_parse():
         parse("ref 1000.0\ndiv 1250.0\n")
     with pytest.raises(MeasurementError):
         parse("ref x\nvctrl_end 0.6\n")
+
+
+def test_held_period_known_answer():
+    log = "noise\nheld_first          =  1.000000e-08 targ=  1.0e-08\nheld_last           =  4.921600e-08 targ=  4.9e-08\n"
+    assert held_period(log) == pytest.approx(2.451e-9)
+
+
+def test_held_period_missing_or_garbled():
+    with pytest.raises(MeasurementError):
+        held_period("held_first = 1e-08\nmeas held_last failed\n")
+    with pytest.raises(MeasurementError):
+        held_period("held_first = 1e-08\nheld_last = nan(x)\n")
+    # crossings in the wrong order
+    with pytest.raises(MeasurementError):
+        held_period("held_first = 5e-08\nheld_last = 1e-08\n")

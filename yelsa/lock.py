@@ -56,3 +56,21 @@ def handover_time(changes):
     if level != 0:
         raise MeasurementError(f"still acquiring at the end of the run (since {moment:.4g} s)")
     return moment
+
+
+def held_period(text, first="held_first", last="held_last", periods=16):
+    """Ring period from two .meas crossing times in an ngspice log, `periods` rising edges apart."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] in (first, last) and words[1] == "=":
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError as error:
+                raise MeasurementError(f"unreadable measure: {line!r}") from error
+    if len(found) != 2:
+        raise MeasurementError(f"the held ring period was not measured ({sorted(found)})")
+    period = (found[last] - found[first]) / periods
+    if not period > 0:
+        raise MeasurementError(f"the held ring period came out as {period!r}")
+    return period
