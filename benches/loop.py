@@ -21,7 +21,7 @@ import time
 
 sys.path.insert(0, os.getcwd())
 from yelsa.linearity import MeasurementError  # noqa: E402
-from yelsa.lock import LSB, T_REF, handover_time, held_period, lock_time, phase_track  # noqa: E402
+from yelsa.lock import LSB, T_REF, handover_time, held_period, lock_time, phase_track, settled_phase  # noqa: E402
 from yelsa.waveform import crossings, read_columns  # noqa: E402
 
 ROOT = os.getcwd()
@@ -163,7 +163,38 @@ def run_ngspice(lines):
     return text
 
 
+def report(log, rows):
+    """Measurements, hand-over and lock from a finished run's log and detector waveforms.
+
+    The locked loop sits at its static phase offset (the pump's mismatch and the reference
+    select's delay), so lock is judged about the settled phase, the mean of the last three
+    comparisons."""
+    for line in log.splitlines():
+        if line.startswith(("mode ", "measured ", "start pulse")):
+            print(line)
+    changes = [(int(level), int(moment) * 1e-12) for level, moment in MODE.findall(log)]
+    handover = handover_time(changes)
+    times = [row[0] for row in rows]
+    reference, _ = crossings(times, [row[1] for row in rows], VDD / 2)
+    divided, _ = crossings(times, [row[2] for row in rows], VDD / 2)
+    track = [(edge, error) for edge, error in phase_track(reference, divided) if edge >= handover]
+    print("phase_ps: " + " ".join(f"{edge * 1e6:.2f}us:{error * 1e12:.0f}" for edge, error in track))
+    print(f"vctrl_end_v = {rows[-1][3]:.4f}")
+    print(f"acquisitions = {sum(1 for level, _ in changes if level == 1) + 1}")
+    print(f"handover_us = {handover * 1e6:.3f}")
+
+    offset = settled_phase(track)
+    locked = lock_time(reference, divided, times[-1], start=handover, settled=3, offset=offset)
+    print(f"static_phase_ps = {offset * 1e12:.1f}")
+    print(f"lock_us = {locked * 1e6:.3f}")
+    print(f"lock_tolerance_ps = {LSB * 1e12:.1f}")
+
+
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--report":
+        report(open(os.path.join(sys.argv[2], "loop.log"), errors="replace").read(),
+               read_columns(os.path.join(sys.argv[2], "loop.txt"), 3))
+        return 0
     if not HEADER or not NETLIST:
         raise SystemExit("loop: SIGNOFF_HEADER is not set; run it through signoff")
     rails = {"low": 0.0, "high": VDD}
@@ -184,24 +215,7 @@ def main():
         print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
         return 0
 
-    changes = [(int(level), int(moment) * 1e-12) for level, moment in MODE.findall(log)]
-    handover = handover_time(changes)
-    rows = read_columns(f"{RUN}/loop.txt", 3)
-    times = [row[0] for row in rows]
-    reference, _ = crossings(times, [row[1] for row in rows], VDD / 2)
-    divided, _ = crossings(times, [row[2] for row in rows], VDD / 2)
-    locked = lock_time(reference, divided, times[-1], start=handover, settled=3)
-
-    for line in log.splitlines():
-        if line.startswith(("mode ", "measured ", "start pulse")):
-            print(line)
-    print("phase_ps: " + " ".join(f"{edge * 1e6:.2f}us:{error * 1e12:.0f}"
-                                  for edge, error in phase_track(reference, divided) if edge >= handover))
-    print(f"vctrl_end_v = {rows[-1][3]:.4f}")
-    print(f"acquisitions = {sum(1 for level, _ in changes if level == 1) + 1}")
-    print(f"handover_us = {handover * 1e6:.3f}")
-    print(f"lock_us = {locked * 1e6:.3f}")
-    print(f"lock_tolerance_ps = {LSB * 1e12:.1f}")
+    report(log, read_columns(f"{RUN}/loop.txt", 3))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")

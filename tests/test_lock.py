@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from acq_model import parse  # noqa: E402
 from yelsa.linearity import MeasurementError  # noqa: E402
-from yelsa.lock import T_REF, handover_time, held_period, lock_time, phase_track  # noqa: E402
+from yelsa.lock import T_REF, handover_time, held_period, lock_time, phase_track, settled_phase  # noqa: E402
 
 
 def edges(errors, first=1e-6):
@@ -102,3 +102,27 @@ def test_held_period_missing_or_garbled():
     # crossings in the wrong order
     with pytest.raises(MeasurementError):
         held_period("held_first = 5e-08\nheld_last = 1e-08\n")
+
+
+def test_lock_time_about_static_offset():
+    # the loop settles 0.5 ns late; within 306 ps of that from the fourth comparison
+    errors = [2e-9, 1e-9, 0.1e-9, -0.3e-9, -0.45e-9, -0.5e-9, -0.5e-9, -0.52e-9]
+    reference, divided = edges(errors)
+    stop = reference[-1] + T_REF
+    assert lock_time(reference, divided, stop, settled=3, offset=-0.5e-9) == pytest.approx(reference[3])
+    # about zero the last five lie outside the tolerance
+    with pytest.raises(MeasurementError):
+        lock_time(reference, divided, stop, settled=3)
+    # the mirror image needs the offset's sign
+    reference, divided = edges([-error for error in errors])
+    assert lock_time(reference, divided, stop, settled=3, offset=0.5e-9) == pytest.approx(reference[3])
+
+
+def test_settled_phase():
+    track = [(0.0, 1e-9), (1.0, -0.49e-9), (2.0, -0.5e-9), (3.0, -0.51e-9)]
+    assert settled_phase(track) == pytest.approx(-0.5e-9)
+    # still drifting by 100 ps over the last three
+    with pytest.raises(MeasurementError):
+        settled_phase([(0.0, -0.3e-9), (1.0, -0.35e-9), (2.0, -0.4e-9)])
+    with pytest.raises(MeasurementError):
+        settled_phase(track[:2])

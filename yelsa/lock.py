@@ -22,9 +22,10 @@ def phase_track(reference, divided):
     return track
 
 
-def lock_time(reference, divided, stop, start=0.0, tolerance=LSB, settled=6):
+def lock_time(reference, divided, stop, start=0.0, tolerance=LSB, settled=6, offset=0.0):
     """Time of the first reference edge after start from which every comparison up to the
-    end of the run lies within the tolerance, and at least `settled` comparisons follow it.
+    end of the run lies within the tolerance of `offset`, and at least `settled` comparisons
+    follow it.
 
     A reference edge with no divided edge near it counts as out of lock."""
     if not reference:
@@ -34,7 +35,7 @@ def lock_time(reference, divided, stop, start=0.0, tolerance=LSB, settled=6):
     locked_from = None
     for edge in edges:
         error = track.get(edge)
-        if error is None or abs(error) > tolerance:
+        if error is None or abs(error - offset) > tolerance:
             locked_from = None
         elif locked_from is None:
             locked_from = edge
@@ -45,6 +46,18 @@ def lock_time(reference, divided, stop, start=0.0, tolerance=LSB, settled=6):
         raise MeasurementError(f"only {after} comparisons within tolerance at the end of the run; "
                                f"{settled} are needed")
     return locked_from
+
+
+def settled_phase(track, count=3, spread=50e-12):
+    """Mean of the last `count` phase errors of a track, the loop's static phase offset;
+    they must agree within `spread`, or the loop has not settled."""
+    if len(track) < count:
+        raise MeasurementError(f"{len(track)} comparisons; {count} are needed for the settled phase")
+    errors = [error for _, error in track[-count:]]
+    if max(errors) - min(errors) > spread:
+        raise MeasurementError(f"the last {count} comparisons span {(max(errors) - min(errors)) * 1e12:.0f} ps; "
+                               "the phase has not settled")
+    return sum(errors) / count
 
 
 def handover_time(changes):
