@@ -24,9 +24,11 @@ Vdnb dnb_src 0 {vdd}
 Rdnb dnb_src dnb 2k
 Vacq acq_src 0 0
 Racq acq_src acq 2k
+Vstart start_src 0 0
+Rstart start_src start 2k
 
 * pump into its loop filter, the control voltage held by the meter
-Xcp up upb dn dnb acq vctrl c1 vbn vddl 0 cp
+Xcp up upb dn dnb acq start vctrl c1 vbn vddl 0 cp
 Xlf vctrl c1 0 loop_filter
 Cwvctrl vctrl 0 20f
 Vout vctrl 0 0.6

@@ -26,10 +26,12 @@ Cpin_ref ref 0 1.4f
 Cpin_up up 0 1.4f
 Cpin_dn dn 0 1.4f
 Vacq acq 0 0
+Vstart start 0 0
+Vclear clear 0 0
 
 * detector and pump into the loop filter
-Xpfd ref div up upb dn dnb vddl 0 pfd
-Xcp up upb dn dnb acq pout pc1 vbn vddl 0 cp
+Xpfd ref div clear up upb dn dnb vddl 0 pfd
+Xcp up upb dn dnb acq start pout pc1 vbn vddl 0 cp
 Vsense pout vctrl 0
 Vsense1 pc1 c1 0
 Xlf vctrl c1 0 loop_filter
