@@ -218,21 +218,24 @@ Sense amplifier stalled at slow
    PMOS and one NMOS between its regeneration tail and ground. At slow it decides 2.8 mV
    in 0.68 ns and 0.03 mV in 0.81 ns, with a time constant of about 110 ps.
 
-Double-tail latch moved the ring by its state (open)
+Double-tail latch moved the ring by its state
    In the whole converter the double-tail latch made the ring run about 1.3% faster
    than in the time digitizer's lock search, where both banks hold: the divided edge
    came 3.2 to 4.3 ns early after one frame at slow and fast, the phase-detector pulses
    reached 5.4 ns, and at typical the bench read no code for four of the five pixels. The neutralization
    was sized with the first sense amplifier, whose input gates the double-tail stage
    replaced, so it no longer cancels the state-dependent load. The converter keeps the
-   tracking latch until the preamp and neutralization are sized for the new stage.
+   tracking latch until the preamp and neutralization are sized for the new stage. The
+   latch that followed adds a second gain stage and a complementary gate load on the
+   sense amplifier's inputs (see the notes below).
 
-Double-tail latch offsets above the estimate (open)
+Double-tail latch offsets above the estimate
    The fine-bin bench measures decision offsets up to about 50 mV at the taps with the
    double-tail latch, against about 6 mV expected from the preamp pair, and the slow DNL
    reaches 0.26 to 0.58 LSB. The likely cause is the regeneration stage's own offset
    (2u x 0.13u pairs) reaching the input through a weak transfer from the input stage.
-   Not yet fixed.
+   The cause found later was a fast input-stage tail (see the note on the weak tail
+   below).
 
 Latch remembers its last decision (open)
    A single latch without mismatch, right after a negative decision, decided positive for
@@ -250,12 +253,13 @@ Fine-bin bench control voltage did not move
    gain and a settling time that grows with the step (the ring overshoots by about a
    third of a step for a few ns), read the frequency to 0.5%.
 
-Fine-bin bench with a lock search per sample went back with the latch (open)
+Fine-bin bench with a lock search per sample went back with the latch
    The bench that searches each sample's lock point and measures each latch's decision
    offset strobes the latches on a 3 ns cycle and counts a latch as decided at a full
    output swing. With the tracking latch, whose outputs swing about 0.4 V, it stopped on
    an undecided latch, and at a sixth of the supply a latch read low at +60 mV. The bench
-   went back to its previous form with the tracking latch, at 0.6 V of control voltage.
+   went back to its previous form with the tracking latch, at 0.6 V of control voltage,
+   and came back with the latch whose regeneration stage swings rail to rail.
 
 Join misses from a latch decision offset (open)
    In one join sample with the previous latch, tap 0's latch decided 0.68 LSB late on the
@@ -263,6 +267,86 @@ Join misses from a latch decision offset (open)
    within 25 ps of both. Every count agreed with its fine state, but codes at bin edges
    landed more than one LSB from the strobe time estimated from the average aperture. It
    is the fine-bin error that the finebins row judges, seen through the join check.
+
+Cascoded preamp alone did not free the tap load from the latch state
+   With a cascoded preamp (gates on vddl) feeding the double-tail sense amplifier
+   directly, the ring at typical and vctrl = 0.6 V ran at 377.37 MHz with both banks
+   holding and 374.37 MHz with both tracking (0.8 %). The sense amplifier's input gates
+   change by about 3 fF between precharge and hold, and the cascode (Vds near 0.2 V,
+   short channel) isolates the tap from the preamp output only weakly. With the sense
+   amplifier's inputs tied to a fixed voltage the difference vanished (372.574 against
+   372.573 MHz). A second resistor-loaded gain stage between preamp and sense amplifier
+   (0.011 % at typical, 0.07 % at fast), then a complementary gate load described below.
+
+Preamp offset from the cascodes
+   Finebins at typical measured decision offsets up to 18.5 mV (sigma about 10 mV)
+   against about 6 mV expected from the 2u x 0.45u pair. The taps sit about 0.12 V below
+   vddl, so with cascode gates on vddl the input pair has only 0.13 V of drain-source
+   voltage and works near triode. The cascodes' threshold mismatch then reaches the
+   input nearly in full. 10u cascodes instead of 4u. A DC sweep over 12 seeds at slow
+   gives 6.7 mV of preamp offset sigma instead of 9.2 mV. A preamp without cascode, with
+   Miller neutralization instead, gave 6.4 mV but moved the ring by 0.16 % between
+   holding and tracking at typical.
+
+Residual state dependence at fast
+   With 10u cascodes and the second stage, the ring at fast and vctrl = 0.6 V ran at
+   481.99 MHz with both banks holding and 482.81 MHz with both tracking (0.17 %). The
+   sense amplifier's input gates, again; tied to a fixed voltage they left 483.266
+   against 483.269 MHz. A copy of each input device with its gate on bp or bn and source
+   and drain on clk. It has a channel only while clk is low, so the gate load on bp and
+   bn is the same in both phases: 481.661 against 481.655 MHz.
+
+Cascoded preamp raised the ring's tuning gain
+   With the cascoded preamp the ring bench gave a tuning gain of 407.7 MHz/V at typical
+   (row ring_tuning_gain, at most 400), against 380 with the tracking latch. The input
+   pair works near triode under the cascodes, so its gate capacitance falls as the tap
+   common mode drops with rising tail current, and the ring speeds up faster than the
+   control voltage alone would make it. A plain pair with its drains on the 15 kOhm
+   loads, in saturation, with 1u x 0.13u Miller neutralization (391.7 MHz/V at typical).
+   The complementary gate load keeps the tap load independent of the bank state without
+   the cascodes (447.055, 447.059 and 447.063 MHz at fast and 0.6 V for both banks
+   holding, one, and none). The ring is slower than with the cascodes: the nominal lock
+   point at slow moves from 0.78 V to about 0.82 V.
+
+Fine-bin lock search measured the wrong control voltage
+   The first pass of the search at slow read 361 MHz at 0.82 V, where the same sample
+   runs at 408.4 MHz, and the search then took up to nine passes. The search variable
+   started at the corner's estimated lock point, but the control source still held its
+   netlist value of 0.7 V until the first step. The source is set to the start value
+   before the first transient.
+
+Fine-bin bench over one CPU-minute a sample
+   63 s a sample at typical and 72 s at slow with the lock search starting from 0.7 V at
+   every corner; a slow sample that took seven passes spent 31 s in the search and 28 s
+   in the offset bisection. The slow lock points spread from 0.72 to 0.95 V over the
+   mismatch samples, and a step read too soon after it lags by about a quarter of the
+   frequency change, so the damped search hunted. Start near the corner's lock point,
+   wait 1.5 ns and 60 ns a volt after a step, and take the secant slope between passes
+   once two are known.
+
+Double-tail latch decided on its own mismatch when clkb came late
+   Finebins measured decision offsets of 8.7 mV rms at typical, 9.2 at slow and 12.5 at
+   fast (up to 39 mV), against about 6.4 mV of preamp offset from a DC sweep; one slow
+   sample reached 0.317 LSB. A single latch at fast whose clkb was an inverter after
+   clk, as the strobe makes it, decided the same way for +40 mV and -40 mV in every one
+   of 12 mismatch seeds. The input stage's 1u x 0.13u tail pulled x1 and x2 down before
+   clkb turned the regeneration stage on, so the release devices were already off and
+   the regeneration stage started from no input. This is most likely also the weak
+   transfer behind the 30 to 50 mV offsets of the first double-tail latch. A 0.5u x 1u
+   input-stage tail. With clk first, the decision offsets of 6 seeds now follow the DC
+   preamp offsets within about 2 mV at slow and 5 mV at fast. A latch decides 0.1 uV at
+   its taps 1.15 ns after clk at slow and 0.5 ns at fast.
+
+Ring tuning gain at slow below its row (open)
+   With the final latch the ring bench at slow gives a lock point of 0.821 V (met) and a
+   tuning gain of 284 MHz/V, against the ring_tuning_gain row's 300 to 400 MHz/V (384
+   with the tracking latch). At typical it gives 0.679 V and 391.8 MHz/V, both met. The
+   preamp with its neutralization loads each tap more than the tracking latch did, so
+   the slow lock point moves from 0.759 V to 0.821 V, where the ring's tuning curve
+   flattens towards its 436.7 MHz top. The cascoded preamp loaded the taps less (0.78 V,
+   369 MHz/V at slow) but raised the typical tuning gain to 407.7 MHz/V. None yet.
+   Candidates are a lighter tap load (a smaller pair, which costs offset), a cascode
+   that leaves the pair in saturation, or more tail range in the ring at slow.
 
 Loop
 ----
@@ -308,14 +392,116 @@ Sampled loop margin under 52 degrees at the corners
    to 374 kHz. With C1 and Icp held, a crossover 10% lower could not keep 52 degrees
    (R alone at 70 kOhm gives 51.0 worst).
 
-Phase pump switch charge at coincident edges (open)
+Phase pump switch charge at coincident edges
    A comparison with the reference and divided edges together puts 8.3 fC of the phase
    pump's own on the filter at typical and 17.0 fC at fast with the control voltage at
    0.4 V, against 9.2 and 11.2 fC with the previous pump (scratch transient through the
    phase detector). The larger sources hold more charge on their drain while the switch
    is off. Sources of 12u/1.5u turned it to -27 fC at slow and 0.8 V, as the sink side's
    charge then dominates, so the 24u/3u sources stay. The locked loop's static phase
-   offset at fast grows by about 0.6 ns.
+   offset at fast grows by about 0.6 ns. The steered pump that followed leaves 1.4 fC at
+   typical and 3.3 fC at fast (pump_gain bench).
+
+Acquisition
+-----------
+
+The acquisition as first built never ended
+   The control voltage ran to the top rail from either rail and from the lock point, and
+   acq stayed high. Every synchronised reference edge restarted the divider, so each
+   edge set UP and the divided edge 136 ring periods later only cleared it. The three-
+   period synchroniser kept the widest pulse at two periods or more, so the exit test
+   could not pass, and the hand-over's own restart set UP for about three periods, which
+   started the acquisition again. The dividers restart on every second synchronised edge
+   with the phase detector held clear, and the pulse at the edge in between is the
+   period error. The exit test counts ring periods between synchronised edges in the
+   logic itself.
+
+A stale divided clock after a restart
+   Found by reading the frame logic before the first model run. After a restart the
+   divided clock register kept its old level, and the state decode raised it at the
+   first prescaled clock edge, 9 ring periods after the restart, which the detector
+   would take as a comparison. The restart cleared the state counter only; the divided
+   clock register and the flag that holds it low through a partial frame were reset by
+   rst_n alone. The restart also clears the divided clock, the last-state flag and that
+   flag, so the first divided edge is the wrap from state 16 to 0.
+
+Measurements swinging between +2 and -2 ring periods
+   In the Icarus model at typical from 1.2 V, the measured period went 139, 134, 138,
+   134, 138, 135, 137 ring periods; the hand-over came at 6.6 us and lock within 306 ps
+   at 11.25 us. 100 uA for one ring period (plus the 10 uA pump and the IR step it makes
+   on the control voltage) moves the ring by about 1.5 to 2 measurement steps, so a
+   measurement of two periods comes back as two periods of the other sign. The
+   acquisition pump is enabled one ring period into each pulse (from the divided edge
+   for DN, from the synchronised edge for UP), so a pulse of two periods moves C1 by
+   one. The model then hands over at 2.4 to 3.9 us with one acquisition in every case.
+
+Nine nanoseconds of phase error at the hand-over
+   In the model the first comparisons after the hand-over read 9.5 ns, and lock within
+   306 ps came at 8.3 to 9.9 us, one case at 11.25 us. The hand-over restart starts from
+   the synchronised edge, which comes 3 to 4 ring periods (7 to 10 ns) after the raw
+   reference edge that the phase loop then compares with. A restart presets the divide-
+   by-17 to state 1, so the first divided edge follows the restart's release by 128
+   periods. The acquisition releases the restart 8 periods after the synchronised edge
+   while measuring (136 in all) and 4 periods after it at the hand-over, which leaves
+   the divided edge within one ring period of the raw reference. Lock in the model then
+   came at 4.0 to 7.75 us.
+
+The start path lost its first reference period in simulation
+   In Icarus the start path's ring-edge flag stayed unknown until the first falling
+   reference edge, so the first stall went undetected and a stalled ring got two start
+   pulses. The flag's clear acts on the reference level, and an asynchronous clear that
+   is already low at time zero gives the simulator no edge. The flag is cleared in reset
+   too, and the model bench's reference starts high for 1 ps so that asserting reset
+   gives the clear an edge.
+
+A slow start read as a stalled ring
+   The ring bench reads 0 MHz at 0.3 V at slow, which looked like a ring that stalls
+   below about 0.35 V. That bench looks at 14 ns, and at low tail current the ring takes
+   longer than that to start. In 60 ns runs the ring with its converters and latches
+   runs at 216 MHz at 0 V at slow, 258 MHz at typical and 316 MHz at fast. None needed
+   in the ring. The model's tuning curves come from the 60 ns sweep, and the start path
+   is checked on a model ring that is made to stop below 0.35 V.
+
+The loop bench's ring ran above 408 MHz at 0 V
+   The first transistor runs of the loop from 0 V measured 171 ring periods per
+   reference period at typical (about 520 MHz) and 143 at slow, before any pumping, so
+   the loop could not have locked. The bench loaded the taps with the four tap
+   converters only. The eight latches' preamps are most of the tap load, and without
+   them the ring is far faster at every control voltage. The loop bench carries both
+   banks of latches (one tracking, one holding) and the strobe's gate inputs on phase 0,
+   as the ring bench does, so its tuning matches the ring bench's lock point.
+
+The acquisition pump delivered a fixed charge on every pulse
+   In the transistor loop run at typical from 0 V the measurement went 149, 128, 142,
+   132, 139 ring periods, each correction about twice the error, where the model went
+   143, 134, 136, 136 and handed over. The 80u x 2u source of the acquisition pump sits
+   in triode at vddl between pulses, and when a pulse starts its channel charge goes
+   into C1. A pump bench with the pump alone gave 424 fC for a two-period UP pulse (one
+   period with acq), where 100 uA for one period is 245 fC: about 360 fC a pulse on top
+   of 123 uA. The phase pump's 10 uA and the model have no such term. The acquisition
+   sources are now 20u x 0.5u (PMOS) and 7u x 0.5u (NMOS), a quarter of the area or
+   less. The same bench gives 242 fC for that pulse and 225 fC for each further period
+   (92 uA, UP and DN within 1%), 216 fC at slow and 240 to 250 fC at fast, with about 17
+   fC left over a pulse. The model's 100 uA pump with no fixed term now stands for it,
+   and the model still locks every case with the pump at 85 or 125 uA.
+
+The loop bench ran at reltol 1e-4
+   A transistor loop run cost about 14.6 CPU-minutes a simulated microsecond. The deck
+   set reltol 1e-3 before including the sign-off header, whose own option line comes
+   later and wins. The option follows the includes. With reltol 1e-3 and a 25 ps step
+   cap the ring period held at its lock point moves by 0.14% at typical and 0.13% at
+   slow against reltol 1e-4 with a 10 ps cap, at less than half the CPU time. A 50 ps
+   cap moved it by 0.36% and saved nothing, so it is not used.
+
+A locked loop read as not locked
+   The transistor loop run at typical from 0 V ended with "not within tolerance at the
+   end of the run", although the phase at the detector had settled near -500 ps and
+   moved by about 10 ps a comparison at the end. The bench judged the phase against
+   zero. The locked loop sits at its static phase offset, which at the detector's inputs
+   is the pump's balance point (351 ps at typical in the convert bench) plus the
+   reference select's delay. Lock is judged about the settled phase, the mean of the
+   last three comparisons, which must agree within 50 ps. The phase track is printed
+   before the lock figure, so a run that fails still shows it.
 
 Whole converter
 ---------------
