@@ -125,8 +125,11 @@ gate capacitance. The rows below are the serious findings.
      - The period is measured between restarts of both dividers on alternate
        synchronised reference edges with the detector held clear, as in findings 16 to
        18.
-     - Not built yet (``acquisition`` on ``signoff/pending``). The transistor loop run
-       from both rails and the model's lock rows come with it.
+     - Icarus model of the acquisition logic around a behavioural ring (``make
+       acq_model``, 28 cases over corners, rails and reference phases) and the transistor
+       loop runs (``make loop``), which lock from 0 V and from vdd at typical. The slow
+       run from 0 V is still open (``acquisition`` on ``signoff/pending``), and the
+       model's lock rows come with the model.
    * - 12
      - The counter clear was NOR(enable, hold), so a bank that never strobed cleared its
        counts when it was disarmed, and a pixel above full scale read 0.
@@ -169,7 +172,7 @@ gate capacitance. The rows below are the serious findings.
      - serious
      - Hand-over after two measurements of at most one ring period; the pump may step
        down as the measurement shrinks.
-     - Not built yet, with finding 11.
+     - ``make acq_model`` and ``make loop``, with finding 11.
    * - 17
      - With the synchronised reference the phase loop was bang-bang, with the raw one
        in both modes the synchroniser delay trained the ring to 138 periods.
@@ -177,13 +180,13 @@ gate capacitance. The rows below are the serious findings.
      - Synchronised reference for the measurement, raw reference for the phase loop, the
        divide-by-17 preset for exactly 136 periods, and the lock detector blind for
        three comparisons after the hand-over.
-     - Not built yet, with finding 11.
+     - ``make acq_model`` and ``make loop``, with finding 11.
    * - 18
      - A ring that does not run at 0 V leaves nothing clocked to pump, so the loop stays
        at 0 V.
      - serious
      - A start path clocked by the reference pumps C1 until ring edges appear.
-     - Not built yet, with finding 11.
+     - ``make acq_model`` with a model ring that stops below 0.35 V.
    * - 19
      - A sense amplifier straight on the tap changes its gate load by about 20 fF when it
        fires and slows the ring until the next clear, so the LSB follows the code.
