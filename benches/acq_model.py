@@ -3,11 +3,11 @@
 lock time from either rail at each corner and four reference phases."""
 import os
 import re
-import resource
 import subprocess
 import sys
 
 sys.path.insert(0, os.getcwd())
+from yelsa.bench import print_usage, run_bench  # noqa: E402
 from yelsa.linearity import MeasurementError  # noqa: E402
 from yelsa.lock import handover_time, lock_time  # noqa: E402
 
@@ -100,14 +100,9 @@ def main():
     print(f"handover_us = {worst_handover * 1e6:.2f}")
     print(f"lock_us = {worst_lock * 1e6:.2f}")
     print(f"cases_over_10us = {failures}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    print_usage()
     return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"acq_model: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("acq_model", main)

@@ -11,13 +11,13 @@ behind d_cosim.
 """
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
 
 sys.path.insert(0, os.getcwd())
 from yelsa.convert_post import figures as five_point_figures  # noqa: E402
+from yelsa.bench import print_usage, run_bench  # noqa: E402
 from yelsa.linearity import MeasurementError  # noqa: E402
 from yelsa.loop_phase import phase_figures  # noqa: E402
 from yelsa.ngspice import run_watched  # noqa: E402
@@ -395,15 +395,9 @@ def main():
             print(line)
     print("power_mw covers the analog blocks, the time digitizer and the loop; the counters, "
           "prescaler and logic run as digital models and are not in it")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
-    print(f"wall_s = {time.time() - started:.0f}")
+    print_usage(started)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"convert: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("convert", main)

@@ -14,13 +14,13 @@ typical by less than 0.3%; held_period_ps, printed by every run, is that check.
 """
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
 
 sys.path.insert(0, os.getcwd())
-from yelsa.linearity import MeasurementError  # noqa: E402
+from yelsa.bench import print_usage, run_bench  # noqa: E402
+from yelsa.ngspice import run_watched  # noqa: E402
 from yelsa.lock import LSB, T_REF, handover_time, held_period, lock_time, phase_track, settled_phase  # noqa: E402
 from yelsa.waveform import crossings, read_columns  # noqa: E402
 
@@ -49,8 +49,6 @@ DIGITAL_OUT = ["ref_sync", "restart", "pfd_clear", "ref_select", "start", "acq",
 # kit pin loads from the typical Liberty (clock 2.8 fF, data 1.4 fF)
 PIN_LOAD = {"ph0": 4 * 2.8e-15, "ref": 4 * 1.4e-15, "up": 1.4e-15, "dn": 1.4e-15,
             "clk51": 8 * 2.8e-15, "ramp_rst": 2 * 2.8e-15}
-COSIM_FAILURE = re.compile(r"mismatched XSPICE/co-simulator[^\n]*|[^\n]*(?:Unable to open|"
-                           r"can't open|cannot open|No such file)[^\n]*", re.I)
 MODE = re.compile(r"^mode (\d) at (\d+) ps$", re.M)
 
 
@@ -136,31 +134,9 @@ def deck(vstart, stop):
 
 def run_ngspice(lines):
     path = os.path.join(RUN, "loop.sp")
-    log = os.path.join(RUN, "loop.log")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    # A failed operating point falls back to a transient one, and a co-simulator that
-    # cannot open its file leaves ngspice waiting, so both stop the run.
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", path], cwd=RUN, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-        while process.poll() is None:
-            time.sleep(5)
-            text = open(log, errors="replace").read()
-            why = None
-            if "Transient op started" in text:
-                why = "operating point did not converge"
-            elif COSIM_FAILURE.search(text):
-                why = f"co-simulator failed: {COSIM_FAILURE.search(text).group(0)}"
-            if why:
-                process.kill()
-                process.wait()
-                raise MeasurementError(f"{why}; see {log}")
-    text = open(log, errors="replace").read()
-    if process.returncode != 0 or "simulation interrupted" in text.lower() \
-            or "timestep too small" in text.lower():
-        raise MeasurementError(f"ngspice failed; see {log}")
-    return text
+    return run_watched("loop", path, os.path.join(RUN, "loop.log"), RUN, poll=5)
 
 
 def report(log, rows):
@@ -211,20 +187,13 @@ def main():
     log = run_ngspice(deck(vstart, stop))
     print(f"held_period_ps = {held_period(log) * 1e12:.2f}")
     if START not in rails:
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+        print_usage()
         return 0
 
     report(log, read_columns(f"{RUN}/loop.txt", 3))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
-    print(f"wall_s = {time.time() - started:.0f}")
+    print_usage(started)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("loop", main)

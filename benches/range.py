@@ -8,12 +8,12 @@ read-out logic, which run in Icarus behind d_cosim.
 """
 import math
 import os
-import resource
 import subprocess
 import sys
 import time
 
 sys.path.insert(0, os.getcwd())
+from yelsa.bench import print_usage, run_bench  # noqa: E402
 from yelsa.linearity import MeasurementError  # noqa: E402
 from yelsa.ngspice import run_watched  # noqa: E402
 from yelsa.range_check import (HIGH_REFERENCE_V, LOW_REFERENCE_CODE, LOW_REFERENCE_V,  # noqa: E402
@@ -299,15 +299,9 @@ def main():
     print(f"code_error_lsb = {verdict['code_error']}")
     print(f"delay_spread_ps = {verdict['delay_spread'] * 1e12:.1f}")
     print(f"range_errors = {verdict['errors']}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
-    print(f"wall_s = {time.time() - started:.0f}")
+    print_usage(started)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasurementError, subprocess.CalledProcessError) as error:
-        print(f"range: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("range", main, (MeasurementError, subprocess.CalledProcessError))
