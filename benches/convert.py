@@ -20,7 +20,7 @@ from yelsa.convert_post import figures as five_point_figures  # noqa: E402
 from yelsa.bench import print_usage, run_bench  # noqa: E402
 from yelsa.linearity import MeasurementError  # noqa: E402
 from yelsa.loop_phase import phase_figures  # noqa: E402
-from yelsa.ngspice import run_watched  # noqa: E402
+from yelsa.ngspice import cosim_lines, run_watched  # noqa: E402
 from yelsa.waveform import crossings, read_columns, widest_pulse  # noqa: E402
 
 ROOT = os.getcwd()
@@ -114,32 +114,12 @@ def supplies():
 
 
 def digital():
-    """Bridges around the logic model; each output drives through a gate's resistance.
-
-    The co-simulation file is named relative to the run folder, because ngspice lowercases
-    the deck and a path with capitals would no longer open."""
-    half = VDD / 2
-    outs = " ".join(f"d_{name}" for name in DIGITAL_OUT)
-    ins = " ".join(f"d_{name}" for name in DIGITAL_IN)
-    lines = [
-        f"aadc [{' '.join(DIGITAL_IN)}] [{ins}] a2d",
-        f".model a2d adc_bridge in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12",
-        f"adig [{ins}] [{outs}] logic",
-        '.model logic d_cosim simulation="ivlng" sim_args=["digital.vvp"] delay=1e-12',
-        f"adac [{outs}] [{' '.join('o_' + n for n in DIGITAL_OUT)}] d2a",
-        f".model d2a dac_bridge out_low=0 out_high={VDD} t_rise=60p t_fall=60p",
-    ]
-    for name in DIGITAL_OUT:
-        lines.append(f"Rdrv_{name} o_{name} {name} 500")
-        lines.append(f"Cw_{name} {name} 0 5f")
-    for name, farads in PIN_LOAD.items():
-        lines.append(f"Cpin_{name} {name} 0 {farads:.3g}")
-    lines += [
-        # the logic starts from its preset locked state, so reset stays released
+    """The logic model behind its bridges; reset stays released, as the logic starts from
+    its preset locked state."""
+    return cosim_lines(DIGITAL_IN, DIGITAL_OUT, "digital.vvp", VDD, PIN_LOAD) + [
         f"Vrst rst_n 0 {VDD}",
         "Vblank blank 0 0",
     ]
-    return lines
 
 
 def references():

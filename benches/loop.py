@@ -20,7 +20,7 @@ import time
 
 sys.path.insert(0, os.getcwd())
 from yelsa.bench import print_usage, run_bench  # noqa: E402
-from yelsa.ngspice import run_watched  # noqa: E402
+from yelsa.ngspice import cosim_lines, run_watched  # noqa: E402
 from yelsa.lock import LSB, T_REF, handover_time, held_period, lock_time, phase_track, settled_phase  # noqa: E402
 from yelsa.waveform import crossings, read_columns  # noqa: E402
 
@@ -54,8 +54,6 @@ MODE = re.compile(r"^mode (\d) at (\d+) ps$", re.M)
 
 def deck(vstart, stop):
     half = VDD / 2
-    ins = " ".join(f"d_{name}" for name in DIGITAL_IN)
-    outs = " ".join(f"d_{name}" for name in DIGITAL_OUT)
     ref_at = RESET_RELEASE + PHASE * T_REF
     lines = [
         f"* loop from {START} at {os.environ.get('SIGNOFF_CORNER', 'typ')}",
@@ -100,20 +98,8 @@ def deck(vstart, stop):
         "Rref refs ref 50",
         f"Vrst rsts 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-9:.3e} {VDD})",
         "Rrst rsts rst_n 500",
-
-        # logic model; its file is named relative to the run folder, because ngspice
-        # lowercases the deck and a path with capitals would no longer open
-        f"aadc [{' '.join(DIGITAL_IN)}] [{ins}] a2d",
-        f".model a2d adc_bridge in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12",
-        f"adig [{ins}] [{outs}] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay={CLOCK_TO_Q}',
-        f"adac [{outs}] [{' '.join('o_' + name for name in DIGITAL_OUT)}] d2a",
-        f".model d2a dac_bridge out_low=0 out_high={VDD} t_rise=60p t_fall=60p",
     ]
-    for name in DIGITAL_OUT:
-        lines += [f"Rdrv_{name} o_{name} {name} 500", f"Cw_{name} {name} 0 5f"]
-    for name, farads in PIN_LOAD.items():
-        lines.append(f"Cpin_{name} {name} 0 {farads:.3g}")
+    lines += cosim_lines(DIGITAL_IN, DIGITAL_OUT, "loop.vvp", VDD, PIN_LOAD, CLOCK_TO_Q)
     lines += [
         f".ic v(vctrl)={vstart} v(xpll.c1)={vstart}",
         ".ic v(t0p)=1.15 v(t0n)=0.5 v(t1p)=1.15 v(t1n)=0.5",

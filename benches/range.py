@@ -15,7 +15,7 @@ import time
 sys.path.insert(0, os.getcwd())
 from yelsa.bench import print_usage, run_bench  # noqa: E402
 from yelsa.linearity import MeasurementError  # noqa: E402
-from yelsa.ngspice import run_watched  # noqa: E402
+from yelsa.ngspice import cosim_lines, run_watched  # noqa: E402
 from yelsa.range_check import (HIGH_REFERENCE_V, LOW_REFERENCE_CODE, LOW_REFERENCE_V,  # noqa: E402
                                frame_read, judge_frames, parse_reads, search_trim,
                                strobe_raw_code)
@@ -168,31 +168,14 @@ def frame_sources(frames):
 
 
 def strobe_and_logic():
-    """Phase 0, the strobe cell, and the counters and read-out behind d_cosim.
-
-    The co-simulation file is named relative to the run folder, because ngspice lowercases the
-    deck and a path with capitals would no longer open."""
-    half = VDD / 2
-    ins = " ".join(f"d_{name}" for name in DIGITAL_IN)
-    outs = " ".join(f"d_{name}" for name in DIGITAL_OUT)
-    lines = [
+    """Phase 0, the strobe cell, and the counters and read-out behind d_cosim."""
+    return [
         f"Vph0 ph0_src 0 pulse(0 {VDD} {PH0_DELAY} 100p 100p {T / 2 - 100e-12} {T})", "Rph0 ph0_src ph0 200",
         "Xstrobe cmp ph0 arm_a arm_b clr_a clr_b lclk_a lclkb_a lclk_b lclkb_b",
         "+ cclk_a0 cclk_a1 cclk_b0 cclk_b1 cclr_a cclr_b hold_a hold_b vddl 0 strobe",
         # latch clock loads
         "Cl1 lclk_a 0 40f", "Cl2 lclkb_a 0 40f", "Cl3 lclk_b 0 40f", "Cl4 lclkb_b 0 40f",
-        f"aadc [{' '.join(DIGITAL_IN)}] [{ins}] a2d",
-        f".model a2d adc_bridge in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12",
-        f"adig [{ins}] [{outs}] logic",
-        '.model logic d_cosim simulation="ivlng" sim_args=["range_digital.vvp"] delay=1e-12',
-        f"adac [{outs}] [{' '.join('o_' + name for name in DIGITAL_OUT)}] d2a",
-        f".model d2a dac_bridge out_low=0 out_high={VDD} t_rise=60p t_fall=60p",
-    ]
-    for name in DIGITAL_OUT:
-        lines += [f"Rdrv_{name} o_{name} {name} 500", f"Cw_{name} {name} 0 5f"]
-    for name, farads in PIN_LOAD.items():
-        lines.append(f"Cpin_{name} {name} 0 {farads:.3g}")
-    return lines
+    ] + cosim_lines(DIGITAL_IN, DIGITAL_OUT, "range_digital.vvp", VDD, PIN_LOAD)
 
 
 def cmp_load():

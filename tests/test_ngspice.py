@@ -5,7 +5,7 @@ import time
 import pytest
 
 from yelsa.linearity import MeasurementError
-from yelsa.ngspice import run_watched, stop_reason
+from yelsa.ngspice import cosim_lines, run_watched, stop_reason
 
 
 def stub(tmp_path, body):
@@ -51,3 +51,21 @@ def test_exit_status_and_step_failure_fail(tmp_path):
 def test_reason_names_the_missing_file():
     assert "cannot open" in stop_reason("vvp: cannot open file digital.vvp\n")
     assert stop_reason("Note: Starting dynamic gmin stepping\n") is None
+
+
+def test_bridges_name_every_net_and_load_the_inputs():
+    lines = cosim_lines(["ph0", "ref"], ["div", "acq"], "digital.vvp", 1.2, {"ph0": 11.2e-15})
+    text = "\n".join(lines)
+    assert "aadc [ph0 ref] [d_ph0 d_ref] a2d" in text
+    assert "adig [d_ph0 d_ref] [d_div d_acq] logic" in text
+    assert "adac [d_div d_acq] [o_div o_acq] d2a" in text
+    assert "in_low=0.6 in_high=0.6" in text and "out_high=1.2" in text
+    assert 'sim_args=["digital.vvp"]' in text
+    assert "Rdrv_acq o_acq acq 500" in lines and "Cpin_ph0 ph0 0 1.12e-14" in lines
+
+
+def test_bridges_refuse_a_load_on_an_unknown_net_or_no_ports():
+    with pytest.raises(MeasurementError, match="clk51"):
+        cosim_lines(["ph0"], ["div"], "digital.vvp", 1.2, {"clk51": 1e-15})
+    with pytest.raises(MeasurementError):
+        cosim_lines([], ["div"], "digital.vvp", 1.2, {})

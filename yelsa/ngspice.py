@@ -44,3 +44,32 @@ def run_watched(name, deck, log, cwd, poll=1.0, program="ngspice"):
     if process.returncode != 0 or "simulation interrupted" in lowered or "timestep too small" in lowered:
         raise MeasurementError(f"ngspice failed in {name}; see {log}")
     return text
+
+
+def cosim_lines(inputs, outputs, vvp, vdd, pin_load, delay=1e-12):
+    """Bridges around an Icarus model behind d_cosim: each output drives its net through a
+    gate's 500 Ohm and 5 fF of wire, and each input carries the pins it stands for.
+
+    The model's file is named relative to the run folder, because ngspice lowercases the
+    deck and a path with capitals would no longer open."""
+    if not inputs or not outputs:
+        raise MeasurementError("a co-simulated model needs inputs and outputs")
+    unknown = sorted(set(pin_load) - set(inputs))
+    if unknown:
+        raise MeasurementError(f"pin loads on nets that are not model inputs: {', '.join(unknown)}")
+    half = vdd / 2
+    ins = " ".join(f"d_{name}" for name in inputs)
+    outs = " ".join(f"d_{name}" for name in outputs)
+    lines = [
+        f"aadc [{' '.join(inputs)}] [{ins}] a2d",
+        f".model a2d adc_bridge in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12",
+        f"adig [{ins}] [{outs}] logic",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={delay}',
+        f"adac [{outs}] [{' '.join('o_' + name for name in outputs)}] d2a",
+        f".model d2a dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p",
+    ]
+    for name in outputs:
+        lines += [f"Rdrv_{name} o_{name} {name} 500", f"Cw_{name} {name} 0 5f"]
+    for name, farads in pin_load.items():
+        lines.append(f"Cpin_{name} {name} 0 {farads:.3g}")
+    return lines
