@@ -168,13 +168,15 @@ def tdc_only(vctrl):
 def ring_period(vctrl):
     lines = header() + [MAIN_OPTIONS] + supplies() + tdc_only(vctrl) + [
         "Varm_a arm_a 0 0", "Varm_b arm_b 0 0", "Vclr_a clr_a 0 0", "Vclr_b clr_b 0 0",
-        ".control", "set num_threads=1", "save v(ph0)", MAIN_STEP.format(stop="28n"),
+        ".control", "set num_threads=1", "save v(ph0)", MAIN_STEP.format(stop="70n"),
         f"wrdata {RUN}/ring_{vctrl:.4f}.txt v(ph0)", ".endc",
     ]
     run_ngspice(f"ring_{vctrl:.4f}", lines)
     rows = read_columns(f"{RUN}/ring_{vctrl:.4f}.txt", 1)
     rising, _ = crossings([row[0] for row in rows], [row[1] for row in rows], VDD / 2)
-    rising = [moment for moment in rising if moment > 10e-9]
+    # The latches' bias settles with about 8 ns after the operating point, and the ring's
+    # period with it: 2451 ps from 10 to 28 ns, 2424.4 ps after 50 ns at typical.
+    rising = [moment for moment in rising if moment > 45e-9]
     if len(rising) < 4:
         raise MeasurementError(f"ring does not oscillate at vctrl = {vctrl} V")
     return (rising[-1] - rising[0]) / (len(rising) - 1)
