@@ -27,66 +27,95 @@ settled and always agrees with the fine state.
 ## Results
 
 All figures come from the schematic (estimated wire loads and junction areas) in the
-`signoff run signoff/yelsa.toml` of commit 6a7b403, run by `.ci/run` in a clean clone on
+`signoff run signoff/yelsa.toml` of commit 11d9614, run by `.ci/run` in a clean clone on
 2026-12-22. Nothing is drawn or extracted yet, and the real-number model is not built,
 so the model rows have no figure.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| Five-point INL, transistors (convert) | 3 LSB | 0.4 | 0.7 | 0.4 | met |
+| Five-point INL, transistors (convert) | 3 LSB | 0.8 | 0.4 | 0.0 | met |
 | Five-point codes rising (convert) | 1 | 1 | 1 | 1 | met |
-| Power, both supplies, typ (convert) | 14 mW | 4.61 | 3.93 | 5.56 | met (typ is judged) |
-| Phase change between comparisons while converting (convert) | 80 ps | 289 | 180 | 574 | missed |
+| Power, both supplies, typ (convert) | 14 mW | 4.49 | 3.88 | 5.27 | met (typ is judged) |
+| Phase change between comparisons while converting (convert) | 80 ps | 139 | 640 | 172 | missed |
 | Track-and-hold settling to 1 mV (th) | 250 ns | 65.9 | 71.2 | 60.2 | met |
 | OTA loop phase margin (th) | 60 deg | 75.6 | 75.9 | 74.7 | met |
 | OTA loop gain, smallest over 0.6 to 1.6 V (th) | 70 dB | 74.6 | 74.4 | 73.6 | met |
 | Reference span shift, vddh + 0.1 V (psr) | 0.5 LSB | 0.095 | 0.059 | 0.088 | met |
 | Ramp current shift, vddh + 0.1 V (ramp) | 0.06% | 0.012 | 0.016 | 0.012 | met |
 | Ramp trim margin, worst of 4 mismatch samples (ramp) | 1.4% | 11.6 | 3.74 | 2.31 | met |
-| Fine-bin DNL, worst of 10 mismatch samples (finebins) | 0.3 LSB | 0.46 | 1.04 | 0.296 | missed at typ and slow |
-| Ring start from a supply ramp (ringstart) | 100 ns | 34.5 | 43.8 | 32.5 | met |
-| Join: codes that disagree with their strobe time, 2 samples (join) | 0 | 0, 44 | 0, 47 | 0, 46 | missed in sample 2 |
-| Range: strobe delay spread at the ends (range) | 60 ps | 27.1 | 24.8 | 23.3 | met |
+| Fine-bin DNL, worst of 10 mismatch samples, each at its own lock (finebins) | 0.3 LSB | 0.229 | 0.285 | 0.211 | met |
+| Ring start from a supply ramp (ringstart) | 100 ns | 37.5 | 45.0 | 35.3 | met |
+| Join: codes that disagree with their strobe time, 2 samples (join) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| Range: strobe delay spread at the ends (range) | 60 ps | 26.9 | 25.3 | 23.2 | met |
 | Range: wrong clamps at the ends, through counters and read-out (range) | 0 | 0 | 0 | 0 | met |
 | Comparator delay (comp) | 3 ns | 2.39 | 2.50 | 2.36 | met |
 | Comparator recovery (comp) | 5 ns | 3.50 | 4.39 | 3.27 | met |
 | Comparator delay spread over the input range (comp) | 60 ps | 8.3 | 6.3 | 12.0 | met |
 | Ramp output resistance, smallest over the swing (ramp) | 35 MOhm min | 59.4 | 56.0 | 46.1 | met |
 | Ramp reset to 0.1 mV (ramp) | 7 ns | 6.61 | 6.88 | 6.53 | met |
-| Ring lock point (ring) | 0.35 to 0.85 V | 0.621 | 0.759 | 0.401 | met |
-| Ring tuning gain at lock (ring) | 300 to 400 MHz/V | 380 | 384 | 336 | met |
+| Ring lock point (ring) | 0.35 to 0.85 V | 0.679 | 0.821 | 0.487 | met |
+| Ring tuning gain at lock (ring) | 300 to 400 MHz/V | 392 | 284 | 351 | missed at slow |
+| Phase pump mismatch, worst of 8 samples over 0.4 to 0.8 V (pump) | 5% | 2.47 | 2.69 | 2.96 | met |
+| Phase pump gain through the detector at 0.6, 0.4 and 0.8 V (pump_gain) | 9 to 11 uA | 9.90, 10.23, 9.99 | 9.47, 9.42, 9.10 | 10.52, 10.61, 10.31 | met |
 | Logic reset and sequence, failures and unknown outputs (logic, Icarus and transistors) | 0 | 0, 0 | | | met |
 | Lock time, loop margin, model INL, DNL, missing codes, model agreement | | | | | model not built |
 | Logic flow slack and violations | | | | | flow not built |
 
 The convert bench starts locked at a frame boundary and judges five pixels ordered
 -0.4, 0.4, 0, 0.8 and -0.8 V, so that a code near the top is followed by one near the
-bottom. At typical they read 282, 674, 478, 871 and 86, at slow 318, 751, 535, 967 and
-103, and at fast 252, 600, 422, 775 and 72 (no calibration, mid trim, nominal offset).
-The loop's static phase offset, where a comparison leaves no net pump charge, is
-0.59 ns at typical, -0.36 ns at slow and 1.38 ns at fast. The phase then moves by up to
-0.57 ns between comparisons because the tracking latch loads the taps more than a
-holding one, so the ring runs slower in a frame whose bank fires late. The join misses
-are all in one mismatch sample, where tap 0's latch decides about 0.7 LSB off, and every
-count agrees with its fine state. The power figure leaves out the counters, prescaler
-and logic, which run as digital models. The convert deck holds 644 transistors against
-a 560 budget.
+bottom. At typical they read 283, 675, 479, 872 and 85, at slow 319, 751, 535, 967 and
+102, and at fast 249, 601, 425, 777 and 73 (no calibration, mid trim, nominal offset).
+The latch's tap load no longer follows the bank state, and at typical and slow the phase
+at the detector now settles from its first comparison by a decaying step (277, 138, 108,
+68 and 68 ps at typical). The balance point that the bench's pre-run finds with the phase
+detector and pumps alone misses the charge that the acquisition pump's floating inner
+nodes share with C1 after a frame idle. At fast the phase drifts by about 150 ps a frame.
+The power figure leaves out the counters, prescaler and logic, which run as digital
+models. The convert deck holds 693 transistors against a 560 budget.
 
-The whole `.ci/run` of that commit took 34 minutes on 8 cores and 245 CPU-minutes,
-against a budget of 180 for the sign-off. In corner runs of each bench on the same
-design, convert took 33 to 34 CPU-minutes a corner, join 19 to 21, range 15, finebins 3,
-and every other bench under 2.5. The failures and their causes are in
-doc/failures.rst, and every row not met, with the parts of the specification not built
-yet, is listed with its reason in `signoff/pending`, which CI prints.
+The loop acquires lock on its own. Its Icarus model (`make acq_model`) locks in every one
+of 28 cases within 4.0 to 9.1 us, and transistor runs of the loop (`make loop`) lock from
+0 V in 7.5 us and from vdd in 6.2 us at typical; the run from 0 V at slow handed over at
+3.2 us but had not settled when it ended at 9 us. The details are in the note Frequency
+acquisition and lock, section Transistor lock runs. The sampled loop keeps at least 52.6 degrees of phase margin over
++-10% of R, C and pump current and a tuning gain of 330 to 390 MHz/V (`make margin`).
+
+The whole `.ci/run` of that commit took 26 minutes on 8 cores and 169 CPU-minutes,
+within the sign-off's budget of 180. By bench, in CPU-seconds at typical, slow and fast:
+
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| convert | 1215 | 1153 | 1332 |
+| join (2 samples) | 693 | 727 | 651 |
+| finebins (10 samples) | 409 | 405 | 448 |
+| range | 404 | 400 | 397 |
+| ring | 137 | 121 | 124 |
+| ramp | 103 | 130 | 109 |
+| psr | 75 | 76 | 74 |
+| ringstart | 75 | 72 | 70 |
+| comp | 70 | 71 | 79 |
+| th | 53 | 58 | 56 |
+| pump_gain | 8 | 10 | 10 |
+| pump (8 samples) | 4 | 4 | 3 |
+| logic | 134 | | |
+
+The command benches print their own cpu_s; a deck bench's figure is the wall time of its
+run, which runs on one core. The planted fault reran th at every corner in 49 s. The
+failures and their causes are in Design failures, and every row not met, with the parts
+of the specification not built yet, is listed with its reason in `signoff/pending`,
+which CI prints.
 
 ## Using it
 
-Two commands do everything on a fresh machine:
+These commands do everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make convert` | Runs the five-point conversion at typical and prints the codes. |
 | `make test` | Runs CI: lints and builds the logic, checks generated netlists, runs the Python tests and then `signoff run signoff/yelsa.toml` whole. |
+| `make acq_model` | Runs the acquisition logic in Icarus around a behavioural ring at three corners, both rails and several reference phases, and prints the hand-over and lock times. |
+| `make loop` | Runs the loop on transistors from each control rail at typical and from 0 V at slow (about an hour of CPU a run), outside CI. |
+| `make margin` | Prints the sampled and continuous phase margin of the loop over the spreads of R, C, pump current and tuning gain. |
 
 The project needs `signoff`, the sign-off command installed on the machine, with
 ngspice, Icarus Verilog, Verilator, Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`.
@@ -104,4 +133,4 @@ design is still being completed.
 | `yelsa/` | Measurement code used by the benches. |
 | `tests/` | pytest tests of the measurement code, planted faults in `tests/faults/`. |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list. |
-| `doc/` | Design review table and notes on design failures. |
+| `doc/` | Datasheet, design review table, notes on design failures, and the acquisition note. |

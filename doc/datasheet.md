@@ -49,7 +49,7 @@ supply.
 
 ## Performance
 
-Schematic figures from the `signoff run` of commit 6a7b403 (CI in a clean clone,
+Schematic figures from the `signoff run` of commit 11d9614 (CI in a clean clone,
 2026-12-22); the model figures (INL, DNL, missing codes, lock) come once the model is
 built. The full table of rows, with the ones not yet met, is in the README. Power leaves
 out the counters, prescaler and logic, which the whole-converter run simulates as
@@ -60,11 +60,20 @@ digital models.
 | Resolution | 10 | | | bit |
 | Conversion rate | 3 | | | MS/s |
 | LSB | 1.953 (306.4 ps) | | | mV |
-| Five-point INL (transistors) | 0.4 | 0.7 | 0.4 | LSB |
-| Power, both supplies, without counters, prescaler and logic | 4.61 | 3.93 | 5.56 | mW |
+| Five-point INL (transistors) | 0.8 | 0.4 | 0.0 | LSB |
+| Fine-bin DNL, worst of 10 mismatch samples | 0.229 | 0.285 | 0.211 | LSB |
+| Power, both supplies, without counters, prescaler and logic | 4.49 | 3.88 | 5.27 | mW |
 | Track-and-hold settling to 1 mV | 65.9 | 71.2 | 60.2 | ns |
 | OTA loop gain, smallest over the output swing | 74.6 | 74.4 | 73.6 | dB |
 | Comparator delay | 2.39 | 2.50 | 2.36 | ns |
-| Ring control voltage at lock | 0.621 | 0.759 | 0.401 | V |
+| Ring control voltage at lock | 0.679 | 0.821 | 0.487 | V |
+| Ring tuning gain at lock | 392 | 284 | 351 | MHz/V |
+| Phase pump current through the detector, 0.6 V on the filter | 9.90 | 9.47 | 10.52 | uA |
 | Reference span shift for vddh + 0.1 V | 0.095 | 0.059 | 0.088 | LSB |
 | Largest hv gate voltage (level shifter drivers and the switches they drive) | 3.46 | 3.13 | 3.78 | V |
+
+The loop filter is 76 kOhm in series with 23 pF, with 0.8 pF across, and the phase pump
+gives 10 uA. The acquisition pump gives about 92 uA at typical. The loop locks from
+either control rail at typical within 7.5 us on transistors (`make loop`), and its
+sampled phase margin stays at 52.6 degrees or more over +-10% of R, C and pump current
+(`make margin`, an analysis, not a simulation).
