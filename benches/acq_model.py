@@ -13,7 +13,7 @@ from yelsa.lock import handover_time, lock_time  # noqa: E402
 
 RUN = os.path.join(os.getcwd(), "build", "acq_model")
 RTL = ["rtl/yelsa_pkg.sv", "rtl/yelsa_ctrl.sv", "rtl/yelsa_acq.sv", "rtl/yelsa_prescaler.sv",
-       "benches/acq_tb.sv"]
+       "benches/frame_divider.v", "benches/acq_tb.sv"]
 CORNERS = {"typ": (0, 1.2), "slow": (1, 1.08), "fast": (2, 1.32)}
 PHASES = [0.0, 0.25, 0.5, 0.75]
 # a ring that stops below 0.35 V at slow, from 0 V, for the start path

@@ -41,13 +41,8 @@ module acq_tb;
                            .ref_select(ref_select), .start(start), .acq(acq), .locked(locked));
     yelsa_prescaler prescaler (.ring(ring), .last_state(last_state), .restart(restart),
                                .clk51(clk51), .p(p), .ramp_rst(ramp_rst));
-    yelsa_ctrl control (
-        .clk(clk51), .rst_n(rst_n), .restart(restart), .blank(1'b0), .locked(locked),
-        .ramp_rst(ramp_rst), .fine_a(4'd0), .fine_b(4'd0), .hold_a(1'b1), .hold_b(1'b1),
-        .count_a0(8'd0), .count_a1(8'd0), .count_b0(8'd0), .count_b1(8'd0),
-        .code(), .valid(), .div(div), .parity(), .last_state(last_state),
-        .track_a(), .track_b(), .conn_a(), .conn_b(), .cmp_reset(), .arm_a(), .arm_b(),
-        .clr_a(), .clr_b(), .trim(), .sel10(), .sel90());
+    frame_divider control (.clk51(clk51), .rst_n(rst_n), .restart(restart), .locked(locked),
+                           .ramp_rst(ramp_rst), .div(div), .last_state(last_state));
 
     // tuning curves of the ring with its tap converters, 0 to 1.3 V in 0.1 V steps
     // (transistor sweep at each corner); 0 MHz means the ring does not run

@@ -38,7 +38,7 @@ PHASE = float(os.environ.get("LOOP_PHASE", "0.25"))
 STOP = float(os.environ.get("LOOP_STOP_US", "11")) * 1e-6
 
 ASSEMBLIES = ["pfd", "pll"]
-RTL = ["rtl/yelsa_pkg.sv", "rtl/yelsa_ctrl.sv", "rtl/yelsa_acq.sv", "benches/loop_digital.v"]
+RTL = ["rtl/yelsa_pkg.sv", "rtl/yelsa_ctrl.sv", "rtl/yelsa_acq.sv", "benches/frame_divider.v", "benches/loop_digital.v"]
 RESET_RELEASE = 100e-9
 REF_EDGE = 200e-12
 # a kit flip-flop's clock-to-q, for the logic model's outputs

@@ -14,13 +14,8 @@ module loop_digital (
                            .ref_sync(ref_sync), .restart(restart), .pfd_clear(pfd_clear),
                            .ref_select(ref_select), .start(start), .acq(acq), .locked(locked));
 
-    yelsa_ctrl control (
-        .clk(clk51), .rst_n(rst_n), .restart(restart), .blank(1'b0), .locked(locked),
-        .ramp_rst(ramp_rst), .fine_a(4'd0), .fine_b(4'd0), .hold_a(1'b1), .hold_b(1'b1),
-        .count_a0(8'd0), .count_a1(8'd0), .count_b0(8'd0), .count_b1(8'd0),
-        .code(), .valid(), .div(div), .parity(), .last_state(last_state),
-        .track_a(), .track_b(), .conn_a(), .conn_b(), .cmp_reset(), .arm_a(), .arm_b(),
-        .clr_a(), .clr_b(), .trim(), .sel10(), .sel90());
+    frame_divider control (.clk51(clk51), .rst_n(rst_n), .restart(restart), .locked(locked),
+                           .ramp_rst(ramp_rst), .div(div), .last_state(last_state));
 
     // progress in the log, so that a run stopped early still shows how far the loop came
     always @(acquisition.acquiring)
