@@ -81,7 +81,10 @@ acquisition and lock, section Transistor lock runs. The sampled loop keeps at le
 +-10% of R, C and pump current and a tuning gain of 330 to 390 MHz/V (`make margin`).
 
 The whole `.ci/run` of that commit took 26 minutes on 8 cores and 169 CPU-minutes,
-within the sign-off's budget of 180. By bench, in CPU-seconds at typical, slow and fast:
+within the sign-off's budget of 180. A second `.ci/run`, on commit 67b599f, which changes
+no bench that CI runs, gave the same figures in 28 minutes and 192 CPU-minutes, so the
+machine alone moves the total by about 13% and the budget has no margin yet. By bench,
+in CPU-seconds at typical, slow and fast, from the first run:
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
