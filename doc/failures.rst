@@ -604,6 +604,25 @@ Acquisition pump shares charge with C1 on every phase pulse (open)
    to +0.7 fC at coincident edges at 0.6 V and up to 4.7 fC at 0.4 and 0.8 V. The
    acquisition pump needs its inner nodes held while acq is low.
 
+Lock search read the ring before the latches' bias settled
+   With the preamp latch the convert bench's lock search, which reads the time digitizer
+   alone from 10 to 28 ns, found 2451 ps, but the ring settles with about 8 ns to
+   2424.4 ps after 50 ns at typical. The main run's first frame was 1.1% short, the phase
+   at the detector reached 4.5 ns and five-point INL 4.8 LSB. The latches' bias line
+   settles from the operating point with the ring running. The search now runs 70 ns and
+   reads the ring after 45 ns.
+
+Larger steps in the join snapshot runs put taps outside the rails
+   With steps of up to 20 ps in the runs that store a snapshot, the grid points that
+   ngspice interpolates held taps at 1.9 V and -0.5 V, and the bank then armed from such a
+   snapshot never counted. The snapshot runs keep 10 ps steps.
+
+Latch outputs loaded unequally in the converter (open)
+   Each latch's qp drives a fine-bit input of the logic while qn carries only its 4 fF of
+   wire, and the convert bench gives the fine-bit bridges no pin load. The regeneration
+   stage then sees about one flip-flop input more on one side. A dummy gate on qn equal to
+   the logic's input is still to be added and the fine bins checked with it.
+
 Counters two counts apart at slow
    At slow the rising- and falling-edge counters of a bank ended 2 counts apart (75 and
    73, 130 and 128), which no ring can give, so some codes carried an extra 8 LSB and the
