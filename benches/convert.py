@@ -79,7 +79,8 @@ DIGITAL_IN = ["rst_n", "ph0", "ref", "up", "dn", "blank",
 # typical Liberty (clock 2.8 fF, data 1.4 fF, reset 5.1 fF)
 PIN_LOAD = {"ph0": 4 * 2.8e-15, "ref": 4 * 1.4e-15, "up": 1.4e-15, "dn": 1.4e-15,
             "cclk_a0": 2.8e-15, "cclk_a1": 2.8e-15, "cclk_b0": 2.8e-15, "cclk_b1": 2.8e-15,
-            "cclr_a": 2 * 8 * 5.1e-15, "cclr_b": 2 * 8 * 5.1e-15}
+            "cclr_a": 2 * 8 * 5.1e-15, "cclr_b": 2 * 8 * 5.1e-15,
+            **{f"f{bank}{tap}": 1.4e-15 for bank in "ab" for tap in range(4)}}
 DIGITAL_OUT = ["div", "arm_a", "arm_b", "clr_a", "clr_b", "ramp_rst", "cmp_reset",
                "track_a", "track_b", "conn_a", "conn_b", "sel10", "sel90", "acq",
                "trim0", "trim1", "trim2", "trim3", "trim4", "trim5",

@@ -31,6 +31,16 @@ Rcmp cmp_src cmp 200
 Xtdc vctrl cmp arm arm clr clr ph0 ca0 ca1 cb0 cb1 cra crb ha hb
 + fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3 vbn vddl 0 tdc
 
+* the logic's data pins on the fine bits (1.4 fF each in the typical Liberty)
+Cpfa0 fa0 0 1.4f
+Cpfa1 fa1 0 1.4f
+Cpfa2 fa2 0 1.4f
+Cpfa3 fa3 0 1.4f
+Cpfb0 fb0 0 1.4f
+Cpfb1 fb1 0 1.4f
+Cpfb2 fb2 0 1.4f
+Cpfb3 fb3 0 1.4f
+
 * counter and prescaler clock inputs, and the prescaler's clock wire
 Xlc0 nc0 ca0 vddl 0 sg13g2_inv_1
 Xlc1 nc1 ca1 vddl 0 sg13g2_inv_1

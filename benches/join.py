@@ -127,6 +127,23 @@ Cwqb0n qb0n 0 4f
 Cwqb1n qb1n 0 4f
 Cwqb2n qb2n 0 4f
 Cwqb3n qb3n 0 4f
+# the logic's data pins on the fine bits, and the equal dummy pins on qn
+Cpfa0 fa0 0 1.4f
+Cdqa0n qa0n 0 1.4f
+Cpfa1 fa1 0 1.4f
+Cdqa1n qa1n 0 1.4f
+Cpfa2 fa2 0 1.4f
+Cdqa2n qa2n 0 1.4f
+Cpfa3 fa3 0 1.4f
+Cdqa3n qa3n 0 1.4f
+Cpfb0 fb0 0 1.4f
+Cdqb0n qb0n 0 1.4f
+Cpfb1 fb1 0 1.4f
+Cdqb1n qb1n 0 1.4f
+Cpfb2 fb2 0 1.4f
+Cdqb2n qb2n 0 1.4f
+Cpfb3 fb3 0 1.4f
+Cdqb3n qb3n 0 1.4f
 
 Xst cmp ph0 arm_a arm_b clr_a clr_b lclk_a lclkb_a lclk_b lclkb_b
 + ca0 ca1 cb0 cb1 cra crb ha hb vddl 0 strobe

@@ -57,6 +57,8 @@ Cwph2 ph2 vss 20f
 Cwph3 ph3 vss 20f
 
 * latch outputs, equal wire on both sides
+* Each qp also drives one data pin of the logic (1.4 fF in the typical Liberty), so each qn gets
+* the same as a dummy pin load, to keep the regeneration stage balanced.
 Cwfa0 fa0 vss 4f
 Cwqa0n qa0n vss 4f
 Cwfa1 fa1 vss 4f
@@ -73,4 +75,12 @@ Cwfb2 fb2 vss 4f
 Cwqb2n qb2n vss 4f
 Cwfb3 fb3 vss 4f
 Cwqb3n qb3n vss 4f
+Cdqa0n qa0n vss 1.4f
+Cdqa1n qa1n vss 1.4f
+Cdqa2n qa2n vss 1.4f
+Cdqa3n qa3n vss 1.4f
+Cdqb0n qb0n vss 1.4f
+Cdqb1n qb1n vss 1.4f
+Cdqb2n qb2n vss 1.4f
+Cdqb3n qb3n vss 1.4f
 .ends tdc
