@@ -183,6 +183,10 @@ def ring_period(vctrl):
     return (rising[-1] - rising[0]) / (len(rising) - 1)
 
 
+# 3e-5 of the period is 10 ps of phase a frame, which the locked loop need not pull in
+PERIOD_TOLERANCE = 3e-5
+
+
 def find_vctrl():
     """Secant search on the ring period, from 0.6 V and a step of the nominal tuning gain."""
     low = 0.6
@@ -190,14 +194,14 @@ def find_vctrl():
     high = low + (1 / T_RING - 1 / period_low) / 350e6
     period_high = ring_period(high)
     for _ in range(5):
-        if abs(period_high - T_RING) < 1e-4 * T_RING:
+        if abs(period_high - T_RING) < PERIOD_TOLERANCE * T_RING:
             return high, period_high
         if period_high == period_low:
             raise MeasurementError(f"ring period does not move between {low} and {high} V")
         guess = high + (T_RING - period_high) * (high - low) / (period_high - period_low)
         guess = min(max(guess, 0.15), VDD)
         low, period_low, high, period_high = high, period_high, guess, ring_period(guess)
-    if abs(period_high - T_RING) < 1e-4 * T_RING:
+    if abs(period_high - T_RING) < PERIOD_TOLERANCE * T_RING:
         return high, period_high
     raise MeasurementError(f"no control voltage gives 408 MHz; last {high:.4f} V gave {period_high * 1e12:.2f} ps")
 
@@ -225,9 +229,12 @@ def pump_charge(vctrl, lead):
         "Vsense pout vctrl 0", "Vsense1 pc1 c1 0",
         "Xlf vctrl c1 0 loop_filter", "Cwvctrl vctrl 0 20f",
         f".ic v(vctrl)={vctrl} v(c1)={vctrl} v(upb)={VDD} v(dnb)={VDD}",
-        ".control", "set num_threads=1", "save i(Vsense) i(Vsense1) v(ref) v(div)", "tran 2p 8n",
-        "meas tran q0 integ i(Vsense) from=0 to=8n",
-        "meas tran q1 integ i(Vsense1) from=0 to=8n",
+        ".control", "set num_threads=1", "save i(Vsense) i(Vsense1) v(ref) v(div)",
+        # 40 ns takes in the phase pump's tail, 0.07 fC at fast after 8 ns and 0.05 fC more
+        # to the end of the reference period
+        "tran 2p 40n 0 50p",
+        "meas tran q0 integ i(Vsense) from=0 to=40n",
+        "meas tran q1 integ i(Vsense1) from=0 to=40n",
         f"meas tran tdiv when v(div)={VDD / 2} rise=1",
         f"meas tran tref when v(ref)={VDD / 2} rise=1",
         "let charge = q0 + q1",

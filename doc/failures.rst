@@ -493,6 +493,27 @@ The loop bench ran at reltol 1e-4
    slow against reltol 1e-4 with a 10 ps cap, at less than half the CPU time. A 50 ps
    cap moved it by 0.36% and saved nothing, so it is not used.
 
+The idle acquisition pump leaked into C1
+   In the convert bench at fast the phase at the detector drifted by about 150 ps a
+   comparison (-298, -308, -462, -615 and -751 ps), and at slow the phase step reached
+   640 ps. An operating point of the pump alone with acq and start low put 28.7 nA into
+   C1 at fast, 0.8 ns of static phase against the 10 uA pump, which the bench's 8 ns
+   balance run never saw. The start switch went straight from the source's drain at vddl
+   to C1 (23 nA), and the enable switches sat between the pulse switches and their
+   sources, so the inner nodes leaked towards the rails between comparisons and dumped
+   that charge into C1 on every locked pulse.
+
+   A first repair put the enables on C1's side, 0.3 um long, with the pulse and start
+   switches on the source side. The idle leak fell to 0.05 nA at fast, and the phase steps
+   to 60, 20 and 125 ps at typical, slow and fast. The pulse switches still swung the inner
+   nodes to the rails on every idle comparison, and those nodes then recharged from C1
+   through the enables for tens of nanoseconds (0.7 fC at fast, more than 8 ns of balance
+   run saw), so the balance point depended on the run's length. The detector's pulses now
+   reach the acquisition switches through a NAND and a NOR with acq, so the idle pump's
+   inner nodes stay still. The pump then puts under 0.001 fC into C1 in a comparison at
+   every corner and still gives 67.5 uA at slow (68.8 before). The balance run lasts 40 ns
+   to take in the phase pump's own tail.
+
 A locked loop read as not locked
    The transistor loop run at typical from 0 V ended with "not within tolerance at the
    end of the run", although the phase at the detector had settled near -500 ps and

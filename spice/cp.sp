@@ -82,22 +82,45 @@ Cwfm fm vss 3f
 Xcdm dummy vss cap_cmim w=25.8u l=25.8u
 Cwdm dummy vss 5f
 
-* acquisition pump, about 100 uA into C1, gated by acq in series with the phase detector's pulses
+* acquisition pump, about 100 uA into C1 while acq is high
 * The sources use l=0.5u: at l=2u the 80u source's channel charge added about 360 fC to every
 * pulse, more than one ring period of pumping. Its ratio to the l=2u mirror only sets the
 * acquisition gain, which need not match the phase pump.
+* Only the enables touch C1, 0.3u long, and the pulse switches see the detector only while
+* the pump is enabled. Switches on C1's side leaked 29 nA into C1 at fast, and inner nodes
+* that every idle pulse swung to a rail fed C1 after each comparison.
 Xapsrc aps pg vddl vddl sg13_lv_pmos w=20u l=0.5u ng=4 ad=3p as=3p pd=26u ps=26u
-Xapen apm acqb aps vddl sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.5p as=1.5p pd=13u ps=13u
-Xapsw outc1 upb apm vddl sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.5p as=1.5p pd=13u ps=13u
-Xansw outc1 dn anm vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
-Xanen anm acq ans vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
+Xapsw apm upg aps vddl sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.5p as=1.5p pd=13u ps=13u
+Xapen outc1 pidle apm vddl sg13_lv_pmos w=10u l=0.3u ng=2 ad=1.5p as=1.5p pd=13u ps=13u
+Xanen outc1 acq anm vss sg13_lv_nmos w=5u l=0.3u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
+Xansw anm dng ans vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
 Xansrc ans ng vss vss sg13_lv_nmos w=7u l=0.5u ng=2 ad=1.05p as=1.05p pd=9.4u ps=9.4u
-* start path, the same source into C1 while the ring is still
-Xapst outc1 startb aps vddl sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.5p as=1.5p pd=13u ps=13u
+* start path, the same source while the ring is still
+Xapst apm startb aps vddl sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.5p as=1.5p pd=13u ps=13u
 Cwaps aps vss 5f
 Cwapm apm vss 3f
 Cwanm anm vss 3f
 Cwans ans vss 5f
+
+* up enable, low while acquiring or starting
+Xnp1 pidlem acq vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xnp2 pidle start pidlem vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xnn1 pidle acq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+Xnn2 pidle start vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+
+* up pulse gate, NAND of up and acq
+Xugp1 upg up vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xugp2 upg acq vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xugn1 upg up ugm vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xugn2 ugm acq vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Cwupg upg vss 2f
+
+* down pulse gate, NOR of dnb and acqb
+Xdgp1 dgm dnb vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+Xdgp2 dng acqb dgm vddl sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+Xdgn1 dng dnb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+Xdgn2 dng acqb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+Cwdng dng vss 2f
 
 * acq and start complements
 Xaip acqb acq vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
