@@ -7,7 +7,7 @@ RTL     := rtl/yelsa_pkg.sv rtl/yelsa_ctrl.sv rtl/yelsa_acq.sv rtl/yelsa_counter
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl cells generated pytest margin convert acq_model loop signoff test clean
+.PHONY: all rtl cells generated pytest margin convert acq_model loop crossings signoff test clean
 
 all: rtl cells
 
@@ -72,6 +72,11 @@ loop: all
 		LOOP_START=$$start $(SIGNOFF) sim benches/loop.toml loop --corner $$corner \
 			--out build/loop_$${corner}_$$start || status=1; \
 	done; exit $${status:-0}
+
+# each block's shortest bench at the corner crossings, outside CI, two simulations at a time
+CROSSINGS_JOBS ?= 2
+crossings: cells
+	$(SIGNOFF) run benches/crossings.toml -j $(CROSSINGS_JOBS) --out build/crossings
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
