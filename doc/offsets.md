@@ -92,3 +92,13 @@ with no mismatch in the paths 0.009 LSB. Mismatch in the track and feedback swit
 LSB and in the hold capacitors 0.006 LSB. Exchanging the two paths' control drivers changes it
 by about 15%. A 0.5, 1 or 4 um wide output switch gives 0.22, 0.24 and 0.27 LSB, so width is
 not the lever. These runs were made at typical, sample 4, outside the bench.
+
+## Open: the tap 2 latches
+
+In every sample and corner of this bench, and in the finebins runs of the crossings, the
+decision offset of bank a's tap 2 latch comes out near -10 mV (-6 to -15 mV) and that of bank
+b's near +10 mV (+7 to +14 mV), while the other six latches scatter around zero as mismatch
+should make them. Without mismatch all eight are 0.04 mV, and starting the bisection from the
+other end gives the same values, so the search has no memory of its order. The cause is not
+found yet. It hardly moves the bank offset, because an offset shifts its tap's two edges in
+opposite directions, but it sets most of `bank_edge_lsb` and enters the fine-bin DNL.
