@@ -7,7 +7,7 @@ RTL     := rtl/yelsa_pkg.sv rtl/yelsa_ctrl.sv rtl/yelsa_acq.sv rtl/yelsa_counter
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl cells generated pytest margin convert acq_model loop signoff test clean
+.PHONY: all rtl cells generated pytest margin convert acq_model loop layout layout_png signoff test clean
 
 all: rtl cells
 
@@ -37,6 +37,14 @@ generated:
 	yosys -q -s scripts/synth_cells.ys
 	$(PYTHON) scripts/cells_to_spice.py build/acq.json --top yelsa_acq --subckt acq --rename ref_clk=ref -o build/generated/acq.sp
 	diff -u spice/acq.sp build/generated/acq.sp
+
+# drawn core cells, from the kit's PCells
+PYTHON_EXE ?= python3
+LAYOUT_CELLS := ring_stage d2s ring_vi latch
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/core.py
+	$(PYTHON_EXE) layout/core.py build/gds $*
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -19,5 +19,4 @@ Xm4 outp pbias vddl vddl sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.2p as=1.2p pd=8.6u p
 Xm5 outn outp vddl vddl sg13_lv_pmos w=1.2u l=0.2u ng=1 ad=0.36p as=0.36p pd=3u ps=3u
 Xm6 outp outn vddl vddl sg13_lv_pmos w=1.2u l=0.2u ng=1 ad=0.36p as=0.36p pd=3u ps=3u
 
-Cwtail tail vss 2f
 .ends ring_stage

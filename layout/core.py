@@ -1,0 +1,259 @@
+"""Drawn time digitizer core: ring_stage, d2s, ring_vi and latch from the kit's PCells.
+
+Every differential cell is drawn about its own vertical axis (x = 0): the p-side devices and wires
+are the mirror images of the n-side ones. Coordinates are in nm.
+Run under the kit's Python: $PYTHON_EXE layout/core.py OUTDIR [CELL ...]
+"""
+import os
+import sys
+
+PDK_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers library SG13_dev)
+
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+PSD = (14, 0)
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+TRACK = 200     # Metal2 and Metal3 wire width
+STRIP = 160     # PCell source and drain strips
+
+
+class Cell:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.masters = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def label(self, layer, name, x, y):
+        self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.Text(name, x, y))
+
+    # devices
+
+    def master(self, kind, **params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.masters:
+            self.masters[key] = self.layout.create_cell(kind, "SG13_dev", params)
+        return self.masters[key]
+
+    def place(self, master, x, y, rotate=0, mirror=False):
+        """Place a PCell with its active (or poly body) lower-left corner at (x, y).
+
+        mirror flips it about its own vertical centre line before it is moved.
+        """
+        trans = db.Trans(rotate, False, 0, 0)
+        if mirror:
+            trans = db.Trans(db.Trans.M90) * trans
+        body = self.region(master, ACTIV)
+        if body.is_empty():
+            body = self.region(master, POLY)
+        bbox = body.transformed(trans).bbox()
+        trans = db.Trans(db.Vector(x - bbox.left, y - bbox.bottom)) * trans
+        self.cell.insert(db.CellInstArray(master.cell_index(), trans))
+        return trans
+
+    def region(self, master, layer):
+        return db.Region(master.begin_shapes_rec(self.layout.layer(*layer)))
+
+    def mos(self, kind, w, l, x, y, rotate=0, mirror=False):
+        """A transistor; returns its strips (left to right, or bottom to top) and gate box."""
+        master = self.master(kind, w=w, l=l, ng="1")
+        trans = self.place(master, x, y, rotate, mirror)
+        strips = sorted((p.bbox() for p in self.region(master, METAL1).merged().transformed(trans).each()),
+                        key=lambda b: (b.left, b.bottom))
+        gate = self.region(master, POLY).transformed(trans).bbox()
+        active = self.region(master, ACTIV).transformed(trans).bbox()
+        if rotate % 2:
+            strips.sort(key=lambda b: b.bottom)
+        return Device(strips, gate, active)
+
+    def tap(self, kind, x, y, **params):
+        master = self.master(kind, **params)
+        self.place(master, x, y)
+        return self.region(master, ACTIV).moved(x, y).bbox()
+
+    # wires
+
+    def hwire(self, layer, y, x1, x2, width=TRACK):
+        self.box(layer, x1, y - width // 2, x2, y + width // 2)
+
+    def vwire(self, layer, x, y1, y2, width=TRACK):
+        self.box(layer, x - width // 2, y1, x + width // 2, y2)
+
+    def via1(self, x, y, vertical=True):
+        """Via1 with Metal1 and Metal2 landings; the Metal1 endcaps run along the strip."""
+        self.box(VIA1, x - 95, y - 95, x + 95, y + 95)
+        if vertical:
+            self.box(METAL1, x - 105, y - 145, x + 105, y + 145)
+        else:
+            self.box(METAL1, x - 145, y - 105, x + 145, y + 105)
+        self.box(METAL2, x - 145, y - 100, x + 145, y + 100)
+
+    def via2(self, x, y):
+        self.box(VIA2, x - 95, y - 95, x + 95, y + 95)
+        self.box(METAL2, x - 100, y - 145, x + 100, y + 145)
+        self.box(METAL3, x - 145, y - 100, x + 145, y + 100)
+
+    def poly_contact(self, x, y):
+        """Gate contact: a 300 nm poly pad and a Metal1 pad, returned as its box for extension."""
+        self.box(POLY, x - 150, y - 150, x + 150, y + 150)
+        self.box(CONT, x - 80, y - 80, x + 80, y + 80)
+        return db.Box(x - 105, y - 130, x + 105, y + 130)
+
+
+class Device:
+    def __init__(self, strips, gate, active):
+        self.strips = strips
+        self.gate = gate
+        self.active = active
+
+    def strip(self, index):
+        return self.strips[index]
+
+    @property
+    def gx(self):
+        return self.gate.center().x
+
+    @property
+    def gy(self):
+        return self.gate.center().y
+
+
+def sx(box):
+    return box.center().x
+
+
+def sy(box):
+    return box.center().y
+
+
+def gate_contact(c, dev, x, y, top):
+    """Poly from the gate's end to a contact at (x, y), which may sit beside the gate."""
+    end = dev.gate.top if top else dev.gate.bottom
+    c.box(POLY, min(dev.gate.left, x - 150), y + 150 if top else y - 150,
+          max(dev.gate.right, x + 150), end)
+    return c.poly_contact(x, y)
+
+
+def ring_stage(layout):
+    c = Cell(layout, "ring_stage")
+
+    # tail across the foot, turned so that its drain faces both halves equally
+    tail = c.mos("nmos", "8u", "1u", -4000, 800, rotate=1)
+    for side in (-1, 1):
+        x = side * 4330
+        c.poly_contact(x, tail.gy)
+        c.box(METAL1, x - 150, tail.gy - 150, x + 150, tail.gy + 150)
+    c.label(METAL1, "bias", -4330, tail.gy)
+
+    # input pair, drains outside
+    pair = [c.mos("nmos", "4u", "0.2u", -1030, 2780),
+            c.mos("nmos", "4u", "0.2u", 150, 2780, mirror=True)]
+    # loads and cross-coupled pair
+    cross = [c.mos("pmos", "1.2u", "0.2u", -1030, 8860),
+             c.mos("pmos", "1.2u", "0.2u", 150, 8860, mirror=True)]
+    load = [c.mos("pmos", "4u", "0.2u", -2210, 8860),
+            c.mos("pmos", "4u", "0.2u", 1330, 8860, mirror=True)]
+
+    for side, name in ((0, "inp"), (1, "inn")):
+        sign = 1 if side else -1
+        # pair source to the tail's drain strip
+        source = pair[side].strip(1 - side)
+        c.box(METAL1, source.left, tail.strip(1).top, source.right, source.bottom)
+
+        # input gate, jogged in toward the axis
+        gate_contact(c, pair[side], sign * 400, 7120, top=True)
+        c.box(METAL1, sign * 400 - 105, 6990, sign * 400 + 105, 7420)
+        c.label(METAL1, name, sign * 400, 7300)
+
+    # output columns: pair drain up to the cross-coupled drain
+    outputs = ("outn", "outp")
+    for side in (0, 1):
+        sign = 1 if side else -1
+        drain = pair[side].strip(side)
+        top = cross[side].strip(side)
+        c.box(METAL1, drain.left, drain.top, drain.right, top.bottom)
+        c.label(METAL1, outputs[side], sx(drain), 8300)
+
+        # load drain to the column over the pmos row
+        load_drain = load[side].strip(1 - side)
+        c.hwire(METAL2, 9460, sign * 1705, sign * 735)
+        c.via1(sx(load_drain), 9460)
+        c.via1(sx(top), 9460)
+
+        # sources up to the rail
+        for device in (load[side], cross[side]):
+            source = device.strip(1 - side) if device is cross[side] else device.strip(side)
+            c.box(METAL1, source.left, source.top, source.right, 13400)
+
+    # cross-coupled gates, each reaching over to the other side's column
+    # Both gate pads are drawn down to the lower track, so each track crosses one pad of the
+    # other net and the two outputs stay equally loaded.
+    for side in (0, 1):
+        sign = 1 if side else -1
+        gate_contact(c, cross[side], sign * 400, 8520, top=False)
+        c.box(METAL1, sign * 400 - 105, 7605, sign * 400 + 105, 8650)
+    c.hwire(METAL2, 8160, -545, 1025)
+    c.via1(-400, 8160)
+    c.via1(880, 8160)
+    c.hwire(METAL2, 7750, -1025, 545)
+    c.via1(400, 7750)
+    c.via1(-880, 7750)
+
+    # load gates on pbias, joined under the pair so that it stays clear of the output tracks
+    for device in load:
+        gate_contact(c, device, device.gx, 8520, top=False)
+        c.box(METAL1, device.gx - 105, 5855, device.gx + 105, 8650)
+        c.via1(device.gx, 6000)
+    c.hwire(METAL2, 6000, -1915, 1915)
+    c.label(METAL1, "pbias", -1770, 8000)
+
+    # substrate ties and ground rail
+    for k in range(-4, 5):
+        c.tap("ptap1", k * 1000 - 250, 0, w="0.5u", l="0.5u")
+    c.box(METAL1, -4700, 100, 4700, tail.strip(0).top)
+    c.label(METAL1, "vss", 0, 300)
+
+    # well ties and supply rail
+    c.tap("ntap1", -2200, 13300, w="4.4u", l="0.6u")
+    c.box(METAL1, -2600, 13330, 2600, 13870)
+    c.box(NWELL, -2520, 8550, 2520, 14140)
+    c.label(METAL1, "vddl", 0, 13600)
+    return c
+
+
+CELLS = {"ring_stage": ring_stage}
+
+
+def main(argv):
+    out = argv[1]
+    names = argv[2:] or list(CELLS)
+    os.makedirs(out, exist_ok=True)
+    for name in names:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        CELLS[name](layout)
+        top = layout.cell(name)
+        # keep the PCell masters as plain subcells of this one top cell
+        for cell in list(layout.each_cell()):
+            if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:
+                cell.delete()
+        layout.write(os.path.join(out, name + ".gds"))
+
+
+if __name__ == "__main__":
+    main(sys.argv)
