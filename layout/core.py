@@ -236,7 +236,71 @@ def ring_stage(layout):
     return c
 
 
-CELLS = {"ring_stage": ring_stage}
+def d2s(layout):
+    c = Cell(layout, "d2s")
+
+    # tail across the foot
+    tail = c.mos("nmos", "4.5u", "1u", -2250, 800, rotate=1)
+    for side in (-1, 1):
+        x = side * 2580
+        c.poly_contact(x, tail.gy)
+        c.box(METAL1, x - 150, tail.gy - 150, x + 150, tail.gy + 150)
+    c.label(METAL1, "ibias", -2580, tail.gy)
+
+    # input pair (inn drives the diode side) and mirror load
+    pair = [c.mos("nmos", "1.5u", "0.13u", -960, 2780),
+            c.mos("nmos", "1.5u", "0.13u", 150, 2780, mirror=True)]
+    mirror = [c.mos("pmos", "4u", "0.13u", -960, 5800),
+              c.mos("pmos", "4u", "0.13u", 150, 5800, mirror=True)]
+    for side, name in ((0, "inn"), (1, "inp")):
+        sign = 1 if side else -1
+        source = pair[side].strip(1 - side)
+        c.box(METAL1, source.left, tail.strip(1).top, source.right, source.bottom)
+        gate_contact(c, pair[side], sign * 400, 4620, top=True)
+        c.box(METAL1, sign * 400 - 105, 4490, sign * 400 + 105, 4920)
+        c.label(METAL1, name, sign * 400, 4800)
+
+        drain = pair[side].strip(side)
+        c.box(METAL1, drain.left, drain.top, drain.right, mirror[side].strip(side).bottom)
+        source = mirror[side].strip(1 - side)
+        c.box(METAL1, source.left, source.top, source.right, 10300)
+
+        # mirror gates on d1
+        gate_contact(c, mirror[side], sign * 400, 5460, top=False)
+        c.box(METAL1, sign * 400 - 105, 5160, sign * 400 + 105, 5590)
+        c.via1(sign * 400, 5460)
+    c.hwire(METAL2, 5460, -955, 545)
+    c.via1(-810, 5460)
+
+    # output inverter beside the pair, its gates joined by one Metal1 column
+    up = c.mos("pmos", "4u", "0.13u", 2900, 5800)
+    down = c.mos("nmos", "1u", "0.13u", 2900, 2780)
+    gate_contact(c, up, 3150, 5460, top=False)
+    gate_contact(c, down, 3150, 4120, top=True)
+    c.box(METAL1, 3045, 3990, 3255, 5590)
+    c.hwire(METAL2, 4900, 665, 3295)
+    c.via1(810, 4900)
+    c.via1(3150, 4900)
+    c.box(METAL1, down.strip(1).left, down.strip(1).top, down.strip(1).right, up.strip(1).bottom)
+    c.label(METAL1, "out", sx(up.strip(1)), 5000)
+    c.box(METAL1, up.strip(0).left, up.strip(0).top, up.strip(0).right, 10300)
+    c.box(METAL1, down.strip(0).left, 500, down.strip(0).right, down.strip(0).bottom)
+
+    # substrate ties and ground rail
+    for k in range(-2, 4):
+        c.tap("ptap1", k * 1000 - 250, 0, w="0.5u", l="0.5u")
+    c.box(METAL1, -2800, 100, 3400, tail.strip(0).top)
+    c.label(METAL1, "vss", 0, 300)
+
+    # well ties and supply rail
+    c.tap("ntap1", -900, 10200, w="4.6u", l="0.6u")
+    c.box(METAL1, -1000, 10230, 3800, 10770)
+    c.box(NWELL, -1270, 5490, 4020, 11040)
+    c.label(METAL1, "vddl", 0, 10500)
+    return c
+
+
+CELLS = {"ring_stage": ring_stage, "d2s": d2s}
 
 
 def main(argv):
