@@ -81,6 +81,14 @@ class Cell:
             strips.sort(key=lambda b: b.bottom)
         return Device(strips, gate, active)
 
+    def resistor(self, l, x, y):
+        """An rppd bar 0.5 um wide standing on (x, y); returns its bottom and top heads."""
+        master = self.master("rppd", w="0.5u", l=l, b="0")
+        trans = self.place(master, x, y)
+        heads = sorted((p.bbox() for p in self.region(master, METAL1).merged().transformed(trans).each()),
+                       key=lambda b: b.bottom)
+        return heads
+
     def tap(self, kind, x, y, **params):
         master = self.master(kind, **params)
         self.place(master, x, y)
@@ -300,7 +308,86 @@ def d2s(layout):
     return c
 
 
-CELLS = {"ring_stage": ring_stage, "d2s": d2s}
+def chain(c, bars, start_top):
+    """Join rppd bars in series, alternating the ends; returns the two free heads."""
+    top = start_top
+    for first, second in zip(bars, bars[1:]):
+        end = 1 if not top else 0
+        a, b = first[end], second[end]
+        c.box(METAL1, min(a.left, b.left), a.bottom, max(a.right, b.right), a.top)
+        top = not top
+    return bars[0][1 if start_top else 0], bars[-1][0 if top else 1]
+
+
+def ring_vi(layout):
+    c = Cell(layout, "ring_vi")
+
+    # transconductor (left) and tail replica (right), drains inside
+    gm = c.mos("nmos", "8u", "1u", -1830, 800)
+    replica = c.mos("nmos", "8u", "1u", 150, 800, mirror=True)
+    # load replica (left) and tail bias mirror (right)
+    diode = c.mos("pmos", "4u", "0.2u", -1030, 10300)
+    mirror = c.mos("pmos", "4u", "0.2u", 150, 10300, mirror=True)
+
+    for lower, upper, name in ((gm, diode, "pbias"), (replica, mirror, "bias")):
+        side = 0 if lower is gm else 1
+        drain = lower.strip(1 - side)
+        c.box(METAL1, drain.left, drain.top, drain.right, upper.strip(1 - side).bottom)
+        c.label(METAL1, name, sx(drain), 9800)
+        source = upper.strip(side)
+        c.box(METAL1, source.left, source.top, source.right, 14800)
+
+    # pmos gates on pbias, pads turned outward clear of the drain columns
+    for device, x in ((diode, -750), (mirror, 750)):
+        gate_contact(c, device, x, 9960, top=False)
+        c.box(METAL1, x - 105, 9660, x + 105, 10090)
+        c.via1(x, 9960)
+    c.hwire(METAL2, 9960, -895, 895)
+    c.via1(-300, 9960)
+
+    # nmos gates: vctrl, and the replica's diode
+    gate_contact(c, gm, gm.gx, 9140, top=True)
+    c.box(METAL1, gm.gx - 105, 9010, gm.gx + 105, 9440)
+    c.label(METAL1, "vctrl", gm.gx, 9300)
+    gate_contact(c, replica, replica.gx, 9140, top=True)
+    c.box(METAL1, replica.gx - 105, 9010, replica.gx + 105, 9440)
+    c.via1(replica.gx, 9140)
+    c.via1(300, 9140)
+    c.hwire(METAL2, 9140, 155, replica.gx + 145)
+
+    # source degeneration (3 x 14 um) and offset resistor (4 x 14.5 um), each in series bars
+    offset = [c.resistor("14.5u", -2900 - 800 * k, 1070) for k in range(4)]
+    degeneration = [c.resistor("14u", -6650 - 800 * k, 1070) for k in range(3)]
+    pbias_end, vss_end = chain(c, offset, start_top=False)
+    c.box(METAL1, vss_end.left, 200, vss_end.right, vss_end.top)
+    c.via1(sx(pbias_end), sy(pbias_end), vertical=False)
+    c.vwire(METAL2, sx(pbias_end), sy(pbias_end), 2000)
+    c.hwire(METAL2, 2000, sx(pbias_end) - 100, -155)
+    c.via1(-300, 2000)
+    s1_end, vss_end = chain(c, degeneration, start_top=True)
+    c.box(METAL1, vss_end.left, 200, vss_end.right, vss_end.top)
+    c.via1(sx(s1_end), sy(s1_end), vertical=False)
+    c.vwire(METAL2, sx(s1_end), 4800, sy(s1_end))
+    c.hwire(METAL2, 4800, sx(s1_end) - 100, sx(gm.strip(0)) + 145)
+    c.via1(sx(gm.strip(0)), 4800)
+
+    # substrate ties and ground rail
+    source = replica.strip(1)
+    c.box(METAL1, source.left, 200, source.right, source.bottom)
+    for k in range(-9, 2):
+        c.tap("ptap1", k * 1000 + 250, -100, w="0.5u", l="0.5u")
+    c.box(METAL1, -8900, 0, 2000, 300)
+    c.label(METAL1, "vss", 0, 150)
+
+    # well ties and supply rail
+    c.tap("ntap1", -1000, 14700, w="2u", l="0.6u")
+    c.box(METAL1, -1100, 14730, 1100, 15270)
+    c.box(NWELL, -1340, 9990, 1340, 15540)
+    c.label(METAL1, "vddl", 0, 15000)
+    return c
+
+
+CELLS = {"ring_stage": ring_stage, "d2s": d2s, "ring_vi": ring_vi}
 
 
 def main(argv):

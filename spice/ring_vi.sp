@@ -16,6 +16,4 @@ Xm2 pbias pbias vddl vddl sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.2p as=1.2p pd=8.6u 
 Xm3 bias pbias vddl vddl sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Xm4 bias bias vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.4p as=2.4p pd=16.6u ps=16.6u
 
-Cwbias bias vss 10f
-Cwpbias pbias vss 10f
 .ends ring_vi

@@ -43,6 +43,9 @@ Xst cmp ph0 arm_a arm_b clr_a clr_b lclk_a lclkb_a lclk_b lclkb_b
 + cclk_a0 cclk_a1 cclk_b0 cclk_b1 cclr_a cclr_b hold_a hold_b vddl vss strobe
 
 * wire loads
+* The bias lines run from ring_vi to the four stages outside the drawn cells.
+Cwbias bias vss 10f
+Cwpbias pbias vss 10f
 Cwt0p t0p vss 3f
 Cwt0n t0n vss 3f
 Cwt1p t1p vss 3f
