@@ -89,6 +89,11 @@ class Cell:
                        key=lambda b: b.bottom)
         return heads
 
+    def mos_pair(self, kind, w, l, x, y):
+        """Two transistors mirrored about x = 0, the left one with its active starting at x."""
+        width = self.region(self.master(kind, w=w, l=l, ng="1"), ACTIV).bbox().width()
+        return {-1: self.mos(kind, w, l, x, y), 1: self.mos(kind, w, l, -x - width, y, mirror=True)}
+
     def tap(self, kind, x, y, **params):
         master = self.master(kind, **params)
         self.place(master, x, y)
@@ -112,9 +117,10 @@ class Cell:
         self.box(METAL2, x - 145, y - 100, x + 145, y + 100)
 
     def via2(self, x, y):
+        """Via2 from a horizontal Metal2 track to a vertical Metal3 column."""
         self.box(VIA2, x - 95, y - 95, x + 95, y + 95)
-        self.box(METAL2, x - 100, y - 145, x + 100, y + 145)
-        self.box(METAL3, x - 145, y - 100, x + 145, y + 100)
+        self.box(METAL2, x - 145, y - 100, x + 145, y + 100)
+        self.box(METAL3, x - 100, y - 145, x + 100, y + 145)
 
     def poly_contact(self, x, y):
         """Gate contact: a 300 nm poly pad and a Metal1 pad, returned as its box for extension."""
@@ -387,7 +393,224 @@ def ring_vi(layout):
     return c
 
 
-CELLS = {"ring_stage": ring_stage, "d2s": d2s, "ring_vi": ring_vi}
+def outer(device, side):
+    return device.strip(0 if side < 0 else 1)
+
+
+def inner(device, side):
+    return device.strip(1 if side < 0 else 0)
+
+
+def latch(layout):
+    c = Cell(layout, "latch")
+    sides = (-1, 1)
+    names = {-1: ("dp", "an", "bp", "x1", "qp"), 1: ("dn", "ap", "bn", "x2", "qn")}
+
+    def tail(w, l, y, pad):
+        device = c.mos("nmos", w, l, -int(float(w[:-1]) * 500), y, rotate=1)
+        for side in sides:
+            c.poly_contact(side * pad, device.gy)
+            c.box(METAL1, side * pad - 150, device.gy - 150, side * pad + 150, device.gy + 150)
+        c.box(METAL1, -3000, device.strip(0).bottom, 3000, device.strip(0).top)
+        return device
+
+    def sources_down(pair, device):
+        for side in sides:
+            strip = inner(pair[side], side)
+            c.box(METAL1, strip.left, device.strip(1).top, strip.right, strip.bottom)
+
+    def link(x1, y, x2):
+        """Metal2 from a Metal1 pin at x1 to a Metal3 column at x2."""
+        c.via1(x1, y)
+        c.hwire(METAL2, y, min(x1, x2) - 145, max(x1, x2) + 145)
+        c.via2(x2, y)
+
+    # preamp: tail, pair with drains outside, neutralization devices beyond them
+    ta = tail("4u", "1u", 800, 2330)
+    c.label(METAL1, "ibias", -2330, ta.gy)
+    pre = c.mos_pair("nmos", "2u", "0.45u", -1280, 2780)
+    sources_down(pre, ta)
+    neutral = c.mos_pair("nmos", "1u", "0.13u", -2300, 2780)
+    for side in sides:
+        drain = outer(pre[side], side)
+        for x in (sx(neutral[side].strip(0)), sx(neutral[side].strip(1)), sx(drain)):
+            c.via1(x, 3280)
+        c.hwire(METAL2, 3280, side * 2295, side * 985)
+        c.via2(side * 1385, 3280)
+
+        gate_contact(c, pre[side], side * 400, 5120, top=True)
+        c.box(METAL1, side * 400 - 105, 4990, side * 400 + 105, 6055)
+        c.label(METAL1, names[side][0], side * 400, 5250)
+        gate_contact(c, neutral[side], neutral[side].gx, 4120, top=True)
+        c.box(METAL1, neutral[side].gx - 105, 3990, neutral[side].gx + 105, 6055)
+
+    # Each input reaches over to the other side's neutralization gate. Both gate columns of each side
+    # span both tracks, so each track crosses exactly one column of the other net.
+    for side, y in ((-1, 5500), (1, 5910)):
+        c.hwire(METAL2, y, side * 545, -side * (neutral[1].gx + 145))
+        c.via1(side * 400, y)
+        c.via1(-side * neutral[1].gx, y)
+
+    # second stage, gates on the preamp outputs of the far side
+    tb = tail("2u", "1u", 6500, 1330)
+    second = c.mos_pair("nmos", "2u", "0.5u", -1330, 8480)
+    sources_down(second, tb)
+    for side in sides:
+        # ibias from the preamp tail's pad
+        c.via1(side * 2330, ta.gy)
+        c.vwire(METAL2, side * 2330, ta.gy, 2040, width=290)
+        c.via2(side * 2330, 2040)
+        c.vwire(METAL3, side * 2330, 2040, 7340)
+        c.via2(side * 2330, 7340)
+        c.hwire(METAL2, 7340, min(side * 2330, side * 1330) - 145, max(side * 2330, side * 1330) + 145)
+        c.via1(side * 1330, 7340)
+
+        # preamp output column up to the second stage's gate
+        c.vwire(METAL3, side * 1385, 3280, 10820)
+        gate_contact(c, second[side], side * 400, 10820, top=True)
+        c.box(METAL1, side * 400 - 105, 10690, side * 400 + 105, 11120)
+        c.via2(side * 1385, 10820)
+        c.via1(side * 400, 10820)
+        c.hwire(METAL2, 10820, min(side * 1385, side * 400) - 145, max(side * 1385, side * 400) + 145)
+
+        # second stage output column
+        link(sx(outer(second[side], side)), 9480, side * 1800)
+        c.vwire(METAL3, side * 1800, 9000, 15320)
+
+    # input stage on clk, with its complementary gate loads outside
+    st = tail("0.5u", "1u", 11500, 580)
+    c.box(METAL1, -380, st.strip(1).bottom, 380, st.strip(1).top)
+    fire = c.mos_pair("nmos", "1.5u", "0.3u", -1130, 13480)
+    sources_down(fire, st)
+    dummy = c.mos_pair("nmos", "1.5u", "0.3u", -2320, 13480)
+    for side in sides:
+        c.via1(side * 580, st.gy)
+        gate_contact(c, fire[side], side * 400, 15320, top=True)
+        c.box(METAL1, side * 400 - 105, 15190, side * 400 + 105, 15620)
+        gate_contact(c, dummy[side], dummy[side].gx, 15320, top=True)
+        c.box(METAL1, dummy[side].gx - 105, 15190, dummy[side].gx + 105, 15620)
+        for x in (side * 400, dummy[side].gx):
+            c.via1(x, 15320)
+        c.hwire(METAL2, 15320, side * 255, side * (abs(dummy[side].gx) + 145))
+        c.via2(side * 1800, 15320)
+        for strip in dummy[side].strips:
+            c.via1(sx(strip), 14230)
+    c.hwire(METAL2, st.gy, -725, 725)
+    c.via2(0, st.gy)
+    c.hwire(METAL2, 14230, -3045, 3045)
+    c.via2(0, 14230)
+    c.label(METAL1, "clk", -580, st.gy)
+
+    # regeneration nmos: cross-coupled pair inside, x1 and x2 devices outside
+    c.box(METAL1, -3000, 15900, 3000, 16060)
+    cross = c.mos_pair("nmos", "2u", "0.26u", -1150, 16300)
+    kick = c.mos_pair("nmos", "1u", "0.26u", -2300, 16300)
+    for side in sides:
+        for device in (cross[side], kick[side]):
+            strip = inner(device, side) if device is cross[side] else outer(device, side)
+            c.box(METAL1, strip.left, 16060, strip.right, strip.bottom)
+        drain = outer(cross[side], side)
+        c.via1(sx(drain), 16800)
+        c.via1(sx(inner(kick[side], side)), 16800)
+        c.hwire(METAL2, 16800, min(sx(drain), sx(inner(kick[side], side))) - 145,
+                max(sx(drain), sx(inner(kick[side], side))) + 145)
+
+        # x1 and x2 from the input stage to the kick gates and the precharge drains
+        link(sx(outer(fire[side], side)), 14650, side * 2300)
+        c.vwire(METAL3, side * 2300, 14650, 20550)
+        gate_contact(c, kick[side], kick[side].gx, 17640, top=True)
+        c.box(METAL1, kick[side].gx - 105, 17510, kick[side].gx + 105, 17940)
+        c.via1(kick[side].gx, 17640)
+        c.hwire(METAL2, 17640, min(side * 2300, kick[side].gx) - 145, max(side * 2300, kick[side].gx) + 145)
+        c.via2(side * 2300, 17640)
+
+    # regeneration pmos over the nmos pair, its tail across the top
+    load = c.mos_pair("pmos", "2u", "0.13u", -1150, 20300)
+    precharge = c.mos_pair("pmos", "0.5u", "0.13u", -3600, 20300)
+    tp = c.mos("pmos", "4u", "0.13u", -2000, 22600, rotate=1)
+    for side in sides:
+        drain = outer(cross[side], side)
+        c.box(METAL1, drain.left, drain.top, drain.right, 20300)
+        c.label(METAL1, names[side][4], sx(drain), 19300)
+        strip = inner(load[side], side)
+        c.box(METAL1, strip.left, strip.top, strip.right, tp.strip(0).bottom)
+
+        # gates of each inverter joined by one column from the nmos pad to the pmos pad
+        gate_contact(c, cross[side], side * 400, 18640, top=True)
+        gate_contact(c, load[side], side * 400, 19960, top=False)
+        c.box(METAL1, side * 400 - 105, 18510, side * 400 + 105, 20090)
+
+        # precharge
+        gate_contact(c, precharge[side], precharge[side].gx, 19960, top=False)
+        c.box(METAL1, precharge[side].gx - 105, 19660, precharge[side].gx + 105, 20090)
+        c.via1(precharge[side].gx, 19960)
+        link(sx(inner(precharge[side], side)), 20550, side * 2300)
+        strip = outer(precharge[side], side)
+        c.box(METAL1, strip.left, strip.top, strip.right, 23900)
+
+        # tail pads on clkb
+        c.poly_contact(side * 2330, tp.gy)
+        c.box(METAL1, side * 2330 - 150, tp.gy - 150, side * 2330 + 150, tp.gy + 150)
+    c.label(METAL1, "clkb", -2330, tp.gy)
+
+    # Cross-coupling: like the preamp inputs, each track crosses one gate column of the other net.
+    for side, y in ((-1, 19100), (1, 19510)):
+        c.hwire(METAL2, y, side * (1000 + 145), -side * 545)
+        c.via1(side * 1000, y)
+        c.via1(-side * 400, y)
+    # clk reaches the precharge gates up the outside, clear of the qp and qn tracks
+    for side in sides:
+        c.vwire(METAL3, side * 2750, 14230, 19960)
+        c.via2(side * 2750, 14230)
+        c.via2(side * 2750, 19960)
+        c.hwire(METAL2, 19960, min(side * 2750, precharge[side].gx) - 145, max(side * 2750, precharge[side].gx) + 145)
+    c.vwire(METAL3, 0, st.gy, 14230)
+    c.box(METAL1, tp.strip(1).left, tp.strip(1).bottom, tp.strip(1).right, 23900)
+    c.box(METAL1, -200, tp.strip(1).top, 200, 23900)
+
+    # load resistors: 2 x 15 um on the preamp, 4 x 15 um on the second stage, each side
+    for side in sides:
+        bars = []
+        for k in range(6):
+            x = -4200 - 800 * k
+            if side > 0:
+                x = -x - 500
+            bars.append(c.resistor("15u", x, 1070))
+        preamp_end, top = chain(c, bars[:2], start_top=True)
+        second_end, top2 = chain(c, bars[2:], start_top=True)
+        for head in (top, top2):
+            c.box(METAL1, sx(head) - 150, head.top, sx(head) + 150, 23900)
+        for head, x, y, column in ((preamp_end, side * 3450, 4400, side * 1385),
+                                   (second_end, side * 5050, 9000, side * 1800)):
+            c.via1(sx(head), sy(head), vertical=False)
+            c.hwire(METAL2, sy(head), min(sx(head), x) - 145, max(sx(head), x) + 145)
+            c.via2(x, sy(head))
+            c.vwire(METAL3, x, y, sy(head))
+            c.via2(x, y)
+            c.hwire(METAL2, y, min(x, column) - 145, max(x, column) + 145)
+            c.via2(column, y)
+        c.vwire(METAL3, side * 1385, 3280, 10820)
+        c.vwire(METAL3, side * 1800, 9000, 15320)
+
+    # substrate ties and ground rails
+    for k in range(-3, 4):
+        c.tap("ptap1", k * 1000 - 250, 0, w="0.5u", l="0.5u")
+    c.box(METAL1, -3000, 100, 3000, 400)
+    for side in sides:
+        c.box(METAL1, side * 2700, 100, side * 3000, 16060)
+        for y in (3000, 6000, 9000, 12000, 14800):
+            c.tap("ptap1", side * 2850 - 250, y - 250, w="0.5u", l="0.5u")
+    c.label(METAL1, "vss", 0, 250)
+
+    # well ties and supply rail
+    c.tap("ntap1", -3400, 23800, w="6.8u", l="0.6u")
+    c.box(METAL1, -8400, 23830, 8400, 24370)
+    c.box(NWELL, -3910, 19990, 3910, 24640)
+    c.label(METAL1, "vddl", 0, 24100)
+    return c
+
+
+CELLS = {"ring_stage": ring_stage, "d2s": d2s, "ring_vi": ring_vi, "latch": latch}
 
 
 def main(argv):

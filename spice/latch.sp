@@ -55,11 +55,4 @@ Xm14 qn qp tp vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6
 Xm15 qp x1 vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Xm16 qn x2 vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
-Cwta ta vss 1f
-Cwan an vss 1f
-Cwap ap vss 1f
-Cwtb tb vss 1f
-Cwbn bn vss 1f
-Cwbp bp vss 1f
-Cwst st vss 1f
 .ends latch
