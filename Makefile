@@ -46,6 +46,12 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/core.py
 	$(PYTHON_EXE) layout/core.py build/gds $*
 
+# picture of the drawn cells side by side
+layout_png: doc/layout.png
+
+doc/layout.png: layout/picture.py $(LAYOUT_CELLS:%=build/gds/%.gds)
+	$(PYTHON_EXE) layout/picture.py build/gds $@
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 

@@ -1,9 +1,4 @@
-"""Drawn time digitizer core: ring_stage, d2s, ring_vi and latch from the kit's PCells.
-
-Every differential cell is drawn about its own vertical axis (x = 0): the p-side devices and wires
-are the mirror images of the n-side ones. Coordinates are in nm.
-Run under the kit's Python: $PYTHON_EXE layout/core.py OUTDIR [CELL ...]
-"""
+"""Drawn core cells from the kit's PCells, each mirrored about x = 0; units are nm."""
 import os
 import sys
 
@@ -22,11 +17,9 @@ METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
-PSD = (14, 0)
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
-TRACK = 200     # Metal2 and Metal3 wire width
-STRIP = 160     # PCell source and drain strips
+TRACK = 200
 
 
 class Cell:
@@ -76,18 +69,20 @@ class Cell:
         strips = sorted((p.bbox() for p in self.region(master, METAL1).merged().transformed(trans).each()),
                         key=lambda b: (b.left, b.bottom))
         gate = self.region(master, POLY).transformed(trans).bbox()
-        active = self.region(master, ACTIV).transformed(trans).bbox()
         if rotate % 2:
             strips.sort(key=lambda b: b.bottom)
-        return Device(strips, gate, active)
+        return Device(strips, gate)
 
-    def resistor(self, l, x, y):
-        """An rppd bar 0.5 um wide standing on (x, y); returns its bottom and top heads."""
-        master = self.master("rppd", w="0.5u", l=l, b="0")
-        trans = self.place(master, x, y)
-        heads = sorted((p.bbox() for p in self.region(master, METAL1).merged().transformed(trans).each()),
-                       key=lambda b: b.bottom)
-        return heads
+    def resistor(self, l, x, y, flip=False, mirror=False):
+        """An rppd folded once, its poly's lower-left corner at (x, y); returns its heads, left first."""
+        master = self.master("rppd", w="0.5u", l=l, b="1")
+        trans = self.place(master, x, y, rotate=2 if flip else 0, mirror=mirror)
+        return sorted((p.bbox() for p in self.region(master, METAL1).merged().transformed(trans).each()),
+                      key=lambda b: b.left)
+
+    def resistor_size(self, l):
+        box = self.region(self.master("rppd", w="0.5u", l=l, b="1"), POLY).bbox()
+        return box.width(), box.height()
 
     def mos_pair(self, kind, w, l, x, y):
         """Two transistors mirrored about x = 0, the left one with its active starting at x."""
@@ -123,17 +118,15 @@ class Cell:
         self.box(METAL3, x - 100, y - 145, x + 100, y + 145)
 
     def poly_contact(self, x, y):
-        """Gate contact: a 300 nm poly pad and a Metal1 pad, returned as its box for extension."""
+        """Poly pad and contact; the caller draws the Metal1 over it."""
         self.box(POLY, x - 150, y - 150, x + 150, y + 150)
         self.box(CONT, x - 80, y - 80, x + 80, y + 80)
-        return db.Box(x - 105, y - 130, x + 105, y + 130)
 
 
 class Device:
-    def __init__(self, strips, gate, active):
+    def __init__(self, strips, gate):
         self.strips = strips
         self.gate = gate
-        self.active = active
 
     def strip(self, index):
         return self.strips[index]
@@ -160,7 +153,7 @@ def gate_contact(c, dev, x, y, top):
     end = dev.gate.top if top else dev.gate.bottom
     c.box(POLY, min(dev.gate.left, x - 150), y + 150 if top else y - 150,
           max(dev.gate.right, x + 150), end)
-    return c.poly_contact(x, y)
+    c.poly_contact(x, y)
 
 
 def ring_stage(layout):
@@ -314,17 +307,6 @@ def d2s(layout):
     return c
 
 
-def chain(c, bars, start_top):
-    """Join rppd bars in series, alternating the ends; returns the two free heads."""
-    top = start_top
-    for first, second in zip(bars, bars[1:]):
-        end = 1 if not top else 0
-        a, b = first[end], second[end]
-        c.box(METAL1, min(a.left, b.left), a.bottom, max(a.right, b.right), a.top)
-        top = not top
-    return bars[0][1 if start_top else 0], bars[-1][0 if top else 1]
-
-
 def ring_vi(layout):
     c = Cell(layout, "ring_vi")
 
@@ -361,17 +343,18 @@ def ring_vi(layout):
     c.via1(300, 9140)
     c.hwire(METAL2, 9140, 155, replica.gx + 145)
 
-    # source degeneration (3 x 14 um) and offset resistor (4 x 14.5 um), each in series bars
-    offset = [c.resistor("14.5u", -2900 - 800 * k, 1070) for k in range(4)]
-    degeneration = [c.resistor("14u", -6650 - 800 * k, 1070) for k in range(3)]
-    pbias_end, vss_end = chain(c, offset, start_top=False)
-    c.box(METAL1, vss_end.left, 200, vss_end.right, vss_end.top)
+    # offset (58 um) and degeneration (42 um) resistors, each folded once, heads down on the rail
+    # The folded length is chosen so that the kit's LVS length (2 l + 1.18 um) lies within 1 % of the
+    # schematic's and the model's own length (2 l + 0.73 um) within 0.2 %.
+    offset = c.resistor("28.68u", -4080, 1070)
+    degeneration = c.resistor("20.6u", -6100, 1070)
+    for heads in (offset, degeneration):
+        c.box(METAL1, heads[0].left, 200, heads[0].right, heads[0].top)
+    pbias_end, s1_end = offset[1], degeneration[1]
     c.via1(sx(pbias_end), sy(pbias_end), vertical=False)
     c.vwire(METAL2, sx(pbias_end), sy(pbias_end), 2000)
     c.hwire(METAL2, 2000, sx(pbias_end) - 100, -155)
     c.via1(-300, 2000)
-    s1_end, vss_end = chain(c, degeneration, start_top=True)
-    c.box(METAL1, vss_end.left, 200, vss_end.right, vss_end.top)
     c.via1(sx(s1_end), sy(s1_end), vertical=False)
     c.vwire(METAL2, sx(s1_end), 4800, sy(s1_end))
     c.hwire(METAL2, 4800, sx(s1_end) - 100, sx(gm.strip(0)) + 145)
@@ -380,9 +363,9 @@ def ring_vi(layout):
     # substrate ties and ground rail
     source = replica.strip(1)
     c.box(METAL1, source.left, 200, source.right, source.bottom)
-    for k in range(-9, 2):
+    for k in range(-6, 2):
         c.tap("ptap1", k * 1000 + 250, -100, w="0.5u", l="0.5u")
-    c.box(METAL1, -8900, 0, 2000, 300)
+    c.box(METAL1, -6200, 0, 2000, 300)
     c.label(METAL1, "vss", 0, 150)
 
     # well ties and supply rail
@@ -568,24 +551,24 @@ def latch(layout):
     c.box(METAL1, tp.strip(1).left, tp.strip(1).bottom, tp.strip(1).right, 23900)
     c.box(METAL1, -200, tp.strip(1).top, 200, 23900)
 
-    # load resistors: 2 x 15 um on the preamp, 4 x 15 um on the second stage, each side
+    # load resistors folded once, heads up by the supply rail: 30 um on the preamp, 60 um on the second
+    # stage (folded lengths as in ring_vi)
     for side in sides:
-        bars = []
-        for k in range(6):
-            x = -4200 - 800 * k
-            if side > 0:
-                x = -x - 500
-            bars.append(c.resistor("15u", x, 1070))
-        preamp_end, top = chain(c, bars[:2], start_top=True)
-        second_end, top2 = chain(c, bars[2:], start_top=True)
-        for head in (top, top2):
-            c.box(METAL1, sx(head) - 150, head.top, sx(head) + 150, 23900)
-        for head, x, y, column in ((preamp_end, side * 3450, 4400, side * 1385),
-                                   (second_end, side * 5050, 9000, side * 1800)):
-            c.via1(sx(head), sy(head), vertical=False)
-            c.hwire(METAL2, sy(head), min(sx(head), x) - 145, max(sx(head), x) + 145)
-            c.via2(x, sy(head))
-            c.vwire(METAL3, x, y, sy(head))
+        x = 4400
+        loads = []
+        for l in ("14.55u", "29.65u"):
+            width, height = c.resistor_size(l)
+            heads = c.resistor(l, -x - width if side < 0 else x, 23300 - height, flip=True)
+            loads.append(heads if side < 0 else heads[::-1])
+            x += width + 840
+        between = side * (4400 + c.resistor_size("14.55u")[0] + 420)
+        for (outer_head, inner_head), x, y, column in ((loads[0], side * 3450, 4400, side * 1385),
+                                                      (loads[1], between, 9000, side * 1800)):
+            c.box(METAL1, sx(outer_head) - 150, outer_head.top, sx(outer_head) + 150, 23900)
+            c.via1(sx(inner_head), sy(inner_head), vertical=False)
+            c.hwire(METAL2, sy(inner_head), min(sx(inner_head), x) - 145, max(sx(inner_head), x) + 145)
+            c.via2(x, sy(inner_head))
+            c.vwire(METAL3, x, y, sy(inner_head))
             c.via2(x, y)
             c.hwire(METAL2, y, min(x, column) - 145, max(x, column) + 145)
             c.via2(column, y)
