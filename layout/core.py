@@ -74,7 +74,11 @@ class Cell:
         return Device(strips, gate)
 
     def resistor(self, l, x, y, flip=False, mirror=False):
-        """An rppd folded once, its poly's lower-left corner at (x, y); returns its heads, left first."""
+        """An rppd folded once, its poly's lower-left corner at (x, y); returns its heads, left first.
+
+        Each resistor is one device because Magic extracts every rppd body as a floating net of its
+        own, and a bench with one such net per series bar ran twice as long.
+        """
         master = self.master("rppd", w="0.5u", l=l, b="1")
         trans = self.place(master, x, y, rotate=2 if flip else 0, mirror=mirror)
         return sorted((p.bbox() for p in self.region(master, METAL1).merged().transformed(trans).each()),
@@ -541,12 +545,14 @@ def latch(layout):
         c.hwire(METAL2, y, side * (1000 + 145), -side * 545)
         c.via1(side * 1000, y)
         c.via1(-side * 400, y)
+
     # clk reaches the precharge gates up the outside, clear of the qp and qn tracks
     for side in sides:
         c.vwire(METAL3, side * 2750, 14230, 19960)
         c.via2(side * 2750, 14230)
         c.via2(side * 2750, 19960)
-        c.hwire(METAL2, 19960, min(side * 2750, precharge[side].gx) - 145, max(side * 2750, precharge[side].gx) + 145)
+        c.hwire(METAL2, 19960, min(side * 2750, precharge[side].gx) - 145,
+                max(side * 2750, precharge[side].gx) + 145)
     c.vwire(METAL3, 0, st.gy, 14230)
     c.box(METAL1, tp.strip(1).left, tp.strip(1).bottom, tp.strip(1).right, 23900)
     c.box(METAL1, -200, tp.strip(1).top, 200, 23900)

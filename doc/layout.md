@@ -97,6 +97,18 @@ tests/faults/ring_stage_well_tie.patch, a ring stage drawn without its well tie,
 catch. signoff/yelsa.toml gives the same cells their layouts, so every bench there simulates them
 extracted.
 
+The row, run corner by corner with `signoff sim signoff/yelsa_core.toml finebins --corner C`:
+
+| Corner | Worst of 10 samples | Samples met | CPU time |
+|---|---|---|---|
+| typ | 0.204 LSB | 10 | 444 s |
+| slow | 0.270 LSB | 9 | 456 s |
+| fast | 0.164 LSB | 10 | 500 s |
+
+At slow, sample 6 gives no value. Its ring reaches only 401 MHz at 1.08 V of control, so the lock
+search leaves the control range before it finds 408 MHz. This is the slow lock point described
+below, widened by mismatch.
+
 `signoff run signoff/yelsa_core.toml --only drc,lvs,pex` finds zero errors in the kit's
 KLayout deck and an LVS match for all four cells. `signoff extract signoff/yelsa_core.toml CELL`
 writes the extracted netlist in about a second and is the quickest check while drawing.
@@ -119,5 +131,6 @@ schematics as they stood before the cells were drawn, with their estimated wire 
 
 The drawn cells add about 6 fF of wiring to each tap (2.5 fF in the ring stage's own outputs,
 1.4 fF on each latch input, 0.3 fF in the converter and 0.4 fF on the next stage's input), so the
-ring runs 2.7 % slower at the same control voltage. At slow the lock point rises above the
-0.85 V limit, which stands in signoff/pending.
+ring runs 2.7 % slower at the same control voltage. At slow the schematic already locks at
+0.853 V with 211 MHz/V, and the extracted ring locks at 0.862 V with 194 MHz/V, above the
+0.85 V limit. Both stand in the pending list.
