@@ -107,7 +107,9 @@ The row, run corner by corner with `signoff sim signoff/yelsa_core.toml finebins
 
 At slow, sample 6 gives no value. Its ring reaches only 401 MHz at 1.08 V of control, so the lock
 search leaves the control range before it finds 408 MHz. This is the slow lock point described
-below, widened by mismatch.
+below, widened by mismatch. On the schematics the same sample locks at 0.85 V, and all ten give
+at most 0.284 LSB at slow. The sign-off's own fine-DNL row, which now simulates the same
+extracted cells, gives the same figures.
 
 `signoff run signoff/yelsa_core.toml --only drc,lvs,pex` finds zero errors in the kit's
 KLayout deck and an LVS match for all four cells. `signoff extract signoff/yelsa_core.toml CELL`
