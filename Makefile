@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all rtl cells generated pytest margin convert acq_model loop layout layout_png signoff test clean
 
-all: rtl cells
+all: rtl cells layout
 
 # logic: lint and an Icarus build of every module
 rtl: build/rtl/lint.ok
