@@ -7,9 +7,9 @@ RTL     := rtl/yelsa_pkg.sv rtl/yelsa_ctrl.sv rtl/yelsa_acq.sv rtl/yelsa_counter
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl cells generated pytest margin convert acq_model loop crossings signoff test clean
+.PHONY: all rtl cells generated pytest margin convert acq_model loop crossings layout layout_png signoff test clean
 
-all: rtl cells
+all: rtl cells layout
 
 # logic: lint and an Icarus build of every module
 rtl: build/rtl/lint.ok
@@ -37,6 +37,20 @@ generated:
 	yosys -q -s scripts/synth_cells.ys
 	$(PYTHON) scripts/cells_to_spice.py build/acq.json --top yelsa_acq --subckt acq --rename ref_clk=ref -o build/generated/acq.sp
 	diff -u spice/acq.sp build/generated/acq.sp
+
+# drawn core cells, from the kit's PCells
+PYTHON_EXE ?= python3
+LAYOUT_CELLS := ring_stage d2s ring_vi latch
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/core.py
+	$(PYTHON_EXE) layout/core.py build/gds $*
+
+# picture of the drawn cells side by side
+layout_png: doc/layout.png
+
+doc/layout.png: layout/picture.py $(LAYOUT_CELLS:%=build/gds/%.gds)
+	$(PYTHON_EXE) layout/picture.py build/gds $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests
