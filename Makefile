@@ -56,7 +56,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # phase loop margin over R, C and Icp 10% off and the corners' Kvco
-LOOP_KVCO := 330e6 360e6 390e6
+LOOP_KVCO := 320e6 350e6 390e6
 LOOP_ICP  := 10e-6
 LOOP_R    := 76e3
 LOOP_C1   := 23e-12

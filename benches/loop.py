@@ -75,6 +75,7 @@ def deck(vstart, stop):
         "Xr1 t0p t0n t1p t1n bias pbias vddl 0 ring_stage",
         "Xr2 t1p t1n t2p t2n bias pbias vddl 0 ring_stage",
         "Xr3 t2p t2n t3p t3n bias pbias vddl 0 ring_stage",
+        "Cwbias bias 0 10f", "Cwpbias pbias 0 10f",
     ] + [f"Cwt{tap}{side} t{tap}{side} 0 3f" for tap in range(4) for side in "pn"] + [
         f"Xs{tap} t{tap}p t{tap}n ph{tap} vbn vddl 0 d2s" for tap in range(4)
     ] + [f"Cwph{tap} ph{tap} 0 10f" for tap in range(4)] + [

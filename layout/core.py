@@ -350,7 +350,7 @@ def ring_vi(layout):
     # offset (58 um) and degeneration (42 um) resistors, each folded once, heads down on the rail
     # The folded length is chosen so that the kit's LVS length (2 l + 1.18 um) lies within 1 % of the
     # schematic's and the model's own length (2 l + 0.73 um) within 0.2 %.
-    offset = c.resistor("28.68u", -4080, 1070)
+    offset = c.resistor("24.64u", -4080, 1070)
     degeneration = c.resistor("20.6u", -6100, 1070)
     for heads in (offset, degeneration):
         c.box(METAL1, heads[0].left, 200, heads[0].right, heads[0].top)

@@ -7,7 +7,7 @@ Xr1 s1 vss vss rppd w=0.5u l=42u b=0
 
 * offset current
 * sets the lock point, 0.6 V at typ
-Xr2 pbias vss vss rppd w=0.5u l=58u b=0
+Xr2 pbias vss vss rppd w=0.5u l=50u b=0
 
 * load diode, a replica of the stage loads
 Xm2 pbias pbias vddl vddl sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
