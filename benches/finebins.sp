@@ -241,6 +241,7 @@ set cm3 = "$&cm3"
 * 3 ns and read 1.9 ns after the strobe. At slow a latch needs 1.1 ns from its clock for 0.1 uV at its
 * taps. Each latch's offset is bisected from +-60 mV to 0.94 mV (2 ps of tap edge), the banks in turn
 * since they share the taps. Latches 0 to 3 are bank a's, 4 to 7 bank b's.
+* The search runs at reltol 1e-3, which gave the same brackets as 1e-4 for 40 % of the CPU.
 alter rf0p = 1e-3
 alter rf0n = 1e-3
 alter rf1p = 1e-3
@@ -253,6 +254,7 @@ let vs = vsupply
 alter @vclr[pulse] = [ 0 $&vs 0 100p 100p 300p 3n ]
 alter @varm[pulse] = [ 0 $&vs 0.5n 100p 100p 2.3n 3n ]
 alter @vcmp[pulse] = [ 0 $&vs 1.0n 100p 100p 1.8n 3n ]
+option reltol=1e-3
 let vp = cm0 + 0.03
 let vn = cm0 - 0.03
 alter vf0p dc = $&vp
