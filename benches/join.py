@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """join: time digitizer and kit-cell counters strobed across every phase-0 edge."""
+import math
 import os
 import re
 import resource
 import subprocess
 import sys
 from array import array
-from bisect import bisect_left
+from bisect import bisect_right
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -21,7 +22,11 @@ VDDH = float(os.environ.get("SIGNOFF_VDDH", "3.3"))
 
 SPAN_PS = 20
 STEP_PS = 2
-SEARCH_STEPS = 9
+# search bounds around a ring edge (before, after, bisection steps), each to about 2.4 ps
+# The flip lay within 30 ps of the edge at typical and slow, so the narrow bounds come first, and
+# the wide ones, which leave out the other edge's flip half a period away, where they miss it.
+NARROW = (0.25e-9, 0.35e-9, 8)
+WIDE = (0.7e-9, 0.55e-9, 9)
 MISSING = -999
 
 # the ring runs from its kick with bank a cleared for two periods, so every enable latch has seen both phases
@@ -32,15 +37,20 @@ PREFIX_NS = 19.0
 # ring period at lock, for measure windows only
 RING_PERIOD = 1 / 408e6
 
-# Runs that store a snapshot keep 10 ps steps: with larger steps the interpolated grid points
-# put taps at 1.9 V and -0.5 V. The other runs take steps of up to 20 ps at reltol 1e-3, which
-# moves the strobe timings by under 8 ps against 10 ps steps at 1e-4, for half the CPU.
+# Every run takes steps of up to 20 ps at reltol 1e-3, which moves the strobe timings by under
+# 8 ps against 10 ps steps at 1e-4, for half the CPU. A snapshot holds the nodes at a point the
+# run computed: points interpolated onto a grid put taps at 1.9 V and -0.5 V.
 GRID = 10e-12
 STEP_CAP = 20e-12
 LEAD = 0.1e-9
-# the latch decides 0.1 uV at the taps within 1.15 ns at slow, and an undecided one reads 0
+# A conversion is read early, at twice the strobe-to-latch-clock delay after the latch clock
+# (0.43 ns at typical, 0.63 ns at slow), and a search probe 0.6 ns after it. Where a bit there is
+# not yet within 10 % of a rail, the strobe runs again and is read at 1.5 ns, by which the latch
+# has decided 0.1 uV at the taps even at slow; an undecided one reads 0.
+EARLY = 0.6e-9
 SETTLE = 1.5e-9
-SEARCH_TAIL = SETTLE + 0.4e-9
+RAIL = 0.4
+STROBE_TO_CLOCK = 0.4e-9
 
 # back-to-back fine states, and where bank a is armed again, in ring periods from a rising tap-0 crossing
 PAIRS = ((5, 1), (1, 5))
@@ -244,28 +254,28 @@ def crossings(times, values, level, rising):
     return found
 
 
-def snapshot_ic(names, columns, when):
-    """.ic lines holding every circuit node at one stored time point."""
+def snapshot(names, columns, when):
+    """The last stored point at or before a time: its time, and .ic lines holding every circuit node there."""
     times = columns[0]
-    index = bisect_left(times, when - GRID / 2)
-    if index >= len(times) or abs(times[index] - when) > GRID / 4:
-        sys.exit(f"no stored point at {when:.4e} s for a snapshot")
+    index = bisect_right(times, when + 1e-15) - 1
+    if index < 0 or when - times[index] > 2 * STEP_CAP:
+        sys.exit(f"no stored point within {2 * STEP_CAP:.0e} s before {when:.4e} s for a snapshot")
     lines = []
     for name, column in zip(names[1:], columns[1:]):
         node = name[2:-1] if name.startswith("v(") else name
         if "#" in node or "(" in node or node.endswith("_src"):
             continue
         lines.append(f".ic v({node})={column[index]:.6g}")
-    return "\n".join(lines)
+    return times[index], "\n".join(lines)
 
 
-def on_grid(time):
-    return round(time / GRID) * GRID
+def tran(stop):
+    return f"tran {GRID:.0e} {stop:.6e} 0 {STEP_CAP:.0e}"
 
 
 def prefix():
     """Ring from its kick, bank a cleared then armed, every node stored for the snapshots."""
-    runs = "\n".join(["option interp", f"tran {GRID:.0e} {PREFIX_NS}n {CLEAR_NS}n", "write join_prefix.raw",
+    runs = "\n".join([f"tran {GRID:.0e} {PREFIX_NS}n {CLEAR_NS}n {STEP_CAP:.0e}", "write join_prefix.raw",
                       setup_block("prefix", ARM_NS * 1e-9, RING_PERIOD)])
     out = run_deck("join_prefix", runs, f".ic {KICK}", "prefix")
     names, columns = read_raw(WORK / "join_prefix.raw")
@@ -282,8 +292,7 @@ def prefix():
     return out, names, columns, first, later[0], min(f for f in falls if f > first), later[1] - later[0]
 
 
-def read_block(tag, first, lsb, after=None):
-    """Measures of one conversion and its CONV line; a measure that fails leaves MISSING in the line."""
+def conversion_measures(first, lsb, after, settle):
     lines = [f"let {name} = {MISSING}" for name in READ_NAMES]
     if after is None:
         lines += [f"let tfirst = {first:.6e}", f"let tnext = {first + 8 * lsb:.6e}"]
@@ -295,9 +304,24 @@ def read_block(tag, first, lsb, after=None):
                   "meas tran tfirst when vd=0 rise=1 td=tw",
                   "meas tran tnext when vd=0 rise=2 td=tw"]
     lines += [f"meas tran tlatch when v(lclk_a)=v(lclkb_a) rise=1",
-              f"let tr = tlatch + {SETTLE:.2e}"]
+              f"let tr = tlatch + {settle:.2e}"]
     lines += [f"meas tran f{k} find v(fa{k}) at=tr" for k in range(4)]
     lines += [f"meas tran {prefix}{bit}v find v({prefix}{bit}) at=tr" for prefix in "rs" for bit in range(8)]
+    return lines
+
+
+def read_block(tag, first, lsb, after=None, rerun=None, early=EARLY):
+    """Measures of one conversion and its CONV line; a measure that fails leaves MISSING in the line.
+
+    With rerun, the tran that reaches the late read, the bank is read early first, and the
+    strobe runs again only where a bit is not yet near a rail."""
+    lines = conversion_measures(first, lsb, after, early if rerun else SETTLE)
+    if rerun:
+        lines.append("let late = 0")
+        for name in READ_NAMES[3:]:
+            lines += [f"if abs({name} - {VDD / 2}) < {RAIL * VDD}", "let late = 1", "end"]
+        lines += ["if late > 0", rerun] + conversion_measures(first, lsb, after, SETTLE)
+        lines += [f"echo \"LATE {tag}\"", "end"]
     lines.append(f"echo \"CONV {tag} " + " ".join(f"$&{name}" for name in READ_NAMES) + "\"")
     lines += [f"let tstrobe = {MISSING}", f"let thold = {MISSING}",
               f"meas tran tstrobe when v(cmp)={VDD / 2} rise=1",
@@ -361,25 +385,29 @@ def pwl(rise, vdd=VDD):
     return f"[ 0 0 {rise:.6e} 0 {rise + 100e-12:.6e} {vdd} 200n {vdd} 200.1n 0 230n 0 230.1n {vdd} ]"
 
 
-def search_runs(edge, low, high):
+def search_runs(edge, low, high, steps):
     """Bisection on the strobe time where tap 0's fine bit flips, in the deck's own time.
 
     The bounds live in shell variables because every tran starts a plot of its own."""
     lines = ["save v(lclk_a) v(lclkb_a) v(fa0)", f"set low = {low:.6e}", f"set high = {high:.6e}"]
 
-    def probe(time):
-        return [f"let rise = ${time} + 100p", f"let stop = ${time} + {SEARCH_TAIL:.2e}",
-                f"alter @vcmp[pwl] = [ 0 0 ${time} 0 $&rise {VDD} 200n {VDD} 200.1n 0 230n 0 230.1n {VDD} ]",
+    def reach(time, settle):
+        return [f"let stop = ${time} + {settle + STROBE_TO_CLOCK:.2e}",
                 f"tran {GRID:.0e} $&stop 0 {STEP_CAP:.0e}",
                 f"let tlatch = {MISSING}", f"let q = {MISSING}",
                 "meas tran tlatch when v(lclk_a)=v(lclkb_a) rise=1",
-                f"let tr = tlatch + {SETTLE:.2e}",
+                f"let tr = tlatch + {settle:.2e}",
                 f"let bit = v(fa0) - {VDD / 2}",
-                "meas tran q find bit at=tr",
-                f"echo \"SEARCH {edge} ${time} $&tlatch $&q\""]
+                "meas tran q find bit at=tr"]
+
+    def probe(time):
+        return ([f"let rise = ${time} + 100p",
+                 f"alter @vcmp[pwl] = [ 0 0 ${time} 0 $&rise {VDD} 200n {VDD} 200.1n 0 230n 0 230.1n {VDD} ]"]
+                + reach(time, EARLY) + [f"if abs(q) < {RAIL * VDD}"] + reach(time, SETTLE)
+                + [f"echo \"LATE {edge} ${time}\"", "end", f"echo \"SEARCH {edge} ${time} $&tlatch $&q\""])
 
     lines += probe("low") + ["set qlow = \"$&q\""] + probe("high") + ["set qhigh = \"$&q\""]
-    for _ in range(SEARCH_STEPS):
+    for _ in range(steps):
         lines += ["let middle = ($low + $high) / 2", "set middle = \"$&middle\""] + probe("middle")
         lines += ["if q * $qlow > 0", "set low = \"$middle\"", "else", "set high = \"$middle\"", "end"]
     lines.append(f"echo \"FLIP {edge} $low $high $qlow $qhigh\"")
@@ -388,69 +416,82 @@ def search_runs(edge, low, high):
 
 def search(edge, time, names, columns):
     """Strobe time where the fine state flips at one ring edge, and the strobe-to-latch-clock delay."""
-    # The fine bit can flip for strobes up to 0.4 ns after the ring edge (at fast, or at slow with a
-    # latch offset), and the bounds must still leave out the flip of the other edge half a period away.
-    start = on_grid(time - 0.8e-9)
-    out = run_deck(f"join_search_{edge}", search_runs(edge, time - 0.7e-9 - start, time + 0.55e-9 - start),
-                   snapshot_ic(names, columns, start))
-    flip = re.search(rf"^FLIP {edge} (\S+) (\S+) (\S+) (\S+)$", out, re.M)
-    probes = re.findall(rf"^SEARCH {edge} (\S+) (\S+) (\S+)$", out, re.M)
-    if not flip or len(probes) != SEARCH_STEPS + 2:
-        sys.exit(f"the {edge} edge search printed {len(probes)} probes and no flip")
-    low, high, qlow, qhigh = (float(v) for v in flip.groups())
-    values = [float(v) for probe in probes for v in probe]
-    if MISSING in values or qlow * qhigh >= 0:
-        sys.exit(f"the {edge} edge search found no flip of tap 0's fine bit between its bounds")
-    delay = max(float(latch) - float(strobe) for strobe, latch, _ in probes)
-    return start + (low + high) / 2, delay
+    for before, after, steps in (NARROW, WIDE):
+        start, ic = snapshot(names, columns, time - before - LEAD)
+        out = run_deck(f"join_search_{edge}", search_runs(edge, time - before - start, time + after - start, steps), ic)
+        flip = re.search(rf"^FLIP {edge} (\S+) (\S+) (\S+) (\S+)$", out, re.M)
+        probes = re.findall(rf"^SEARCH {edge} (\S+) (\S+) (\S+)$", out, re.M)
+        if not flip or len(probes) != steps + 2:
+            sys.exit(f"the {edge} edge search printed {len(probes)} probes and no flip")
+        low, high, qlow, qhigh = (float(v) for v in flip.groups())
+        values = [float(v) for probe in probes for v in probe]
+        if MISSING in values:
+            sys.exit(f"a probe of the {edge} edge search failed")
+        if qlow * qhigh < 0:
+            delay = max(float(latch) - float(strobe) for strobe, latch, _ in probes)
+            return start + (low + high) / 2, delay
+        print(f"join: no flip of tap 0's fine bit within {-before * 1e9:.2f} to {after * 1e9:.2f} ns of the {edge} edge")
+    sys.exit(f"the {edge} edge search found no flip of tap 0's fine bit between its bounds")
+
+
+def strobe_runs(tcmp, delay):
+    """The tran to a strobe's early read, and the one to its late read."""
+    return tran(tcmp + 3 * delay + 50e-12), tran(tcmp + delay + SETTLE + 50e-12)
 
 
 def sweep(edge, center, delay, first, lsb, names, columns):
     """Strobes in 2 ps steps across one counter edge, started from a snapshot just ahead of the first."""
-    start = on_grid(center - SPAN_PS * 1e-12 - LEAD)
+    start, ic = snapshot(names, columns, center - SPAN_PS * 1e-12 - LEAD)
     runs = [SAVE]
     for step in range(-SPAN_PS, SPAN_PS + 1, STEP_PS):
         tcmp = center + step * 1e-12 - start
-        runs += [f"alter @vcmp[pwl] = {pwl(tcmp)}", f"tran {GRID:.0e} {tcmp + delay + SETTLE + 50e-12:.6e} 0 {STEP_CAP:.0e}",
-                 read_block(f"{edge}{step:+d}", first - start, lsb)]
-    return run_deck(f"join_{edge}", "\n".join(runs), snapshot_ic(names, columns, start))
+        early, late = strobe_runs(tcmp, delay)
+        runs += [f"alter @vcmp[pwl] = {pwl(tcmp)}", early,
+                 read_block(f"{edge}{step:+d}", first - start, lsb, rerun=late, early=2 * delay)]
+    return run_deck(f"join_{edge}", "\n".join(runs), ic)
 
 
 def first_conversion(order, fine, center, edge, first, lsb, period, names, columns):
-    """Bank a converts, holds, is cleared, and stops before it is armed again; its raw file is the next snapshot."""
+    """Bank a converts, holds and is cleared, then runs on idle to just before the earliest opening;
+    its raw file is the snapshot of every opening."""
     tcmp = center + (fine + 0.5) * lsb
-    start = on_grid(tcmp - LEAD)
+    start, ic = snapshot(names, columns, tcmp - LEAD)
     tcmpoff = tcmp + 1.6e-9
     tclr2 = tcmpoff + period + 0.3e-9
-    stop = on_grid(tclr2 + 0.8e-9)
+    stop = tclr2 + 0.8e-9
+    # the rise that the openings are placed around, from the prefix run's ring edges
+    rise = edge + period * math.ceil((stop + 0.6 * period - edge) / period)
+    end = rise + min(OPENINGS) * period - LEAD
     runs = [f"alterparam tcmp = {tcmp - start:.6e}", f"alterparam tcmpoff = {tcmpoff - start:.6e}",
-            f"alterparam tclr2 = {tclr2 - start:.6e}", "reset", "option interp",
-            f"tran {GRID:.0e} {stop - start:.6e}", f"write join_b2b{order}.raw",
+            f"alterparam tclr2 = {tclr2 - start:.6e}", "reset",
+            tran(end - start), f"write join_b2b{order}.raw",
             read_block(f"b2b{order}a", first - start, lsb)]
-    out = run_deck(f"join_b2b{order}", "\n".join(runs), snapshot_ic(names, columns, start))
-    return out, start, stop
+    out = run_deck(f"join_b2b{order}", "\n".join(runs), ic)
+    return out, start, stop, end
 
 
-def openings(order, fine, center, edge, start, stop, period, lsb, delay):
+def openings(order, fine, center, edge, start, stop, end, period, lsb, delay):
     """Bank a armed again at phases across one ring period, then strobed in a given fine state."""
     names, columns = read_raw(WORK / f"join_b2b{order}.raw")
     column = dict(zip(names, columns))
     tap = [p - n for p, n in zip(column["v(t0p)"], column["v(t0n)"])]
     last = crossings(columns[0], tap, 0.0, True)[-1] + start
     rise = last + period * (1 + int((stop + 0.6 * period - last) / period))
+    base, ic = snapshot(names, [[t + start for t in columns[0]]] + columns[1:], end)
     runs = [OPEN_SAVE]
     for step, offset in enumerate(OPENINGS):
         opening = rise + offset * period
+        if opening < base + LEAD / 2:
+            sys.exit(f"opening {step} of pair {order} comes {(opening - base) * 1e12:.0f} ps after its snapshot")
         # Arm is taken on the next rise of phase 0 and the gates open at the fall after it, so the
         # first counted edge is the second phase 0 rise after the opening. The strobe comes one period
         # later still, whichever rise took an opening close to it.
         counted = rise + period * (2 if offset < 0 else 3)
         tcmp = counted + (center - edge) + (fine + 0.5) * lsb
-        runs += [f"alter @varm[pwl] = {pwl(opening - stop)}", f"alter @vcmp[pwl] = {pwl(tcmp - stop)}",
-                 f"tran {GRID:.0e} {tcmp - stop + delay + SETTLE + 50e-12:.6e} 0 {STEP_CAP:.0e}",
-                 read_block(f"b2b{order}{step}b", 0, lsb, after=opening - stop),
-                 setup_block(f"b2b{order}{step}b", opening - stop, period)]
-    ic = snapshot_ic(names, [[t + start for t in columns[0]]] + columns[1:], stop)
+        early, late = strobe_runs(tcmp - base, delay)
+        runs += [f"alter @varm[pwl] = {pwl(opening - base)}", f"alter @vcmp[pwl] = {pwl(tcmp - base)}", early,
+                 read_block(f"b2b{order}{step}b", 0, lsb, after=opening - base, rerun=late, early=2 * delay),
+                 setup_block(f"b2b{order}{step}b", opening - base, period)]
     return run_deck(f"join_open{order}", "\n".join(runs), ic, opening=1e-9)
 
 
@@ -526,8 +567,8 @@ def main():
 
     # back-to-back pairs, the second armed at several phases
     for order, (fine, again) in enumerate(PAIRS):
-        out, start, stop = first_conversion(order, fine, center, second, first, lsb, period, names, columns)
-        outputs += [out, openings(order, again, center, second, start, stop, period, lsb, delay)]
+        out, start, stop, end = first_conversion(order, fine, center, second, first, lsb, period, names, columns)
+        outputs += [out, openings(order, again, center, second, start, stop, end, period, lsb, delay)]
 
     lines = [l for out in outputs for l in out.splitlines() if l.startswith("CONV ")]
     expected = len(edges) * (2 * SPAN_PS // STEP_PS + 1) + len(PAIRS) * (1 + len(OPENINGS))
@@ -553,6 +594,7 @@ def main():
         if step is None:
             sys.exit(f"the {edge} sweep holds no code transition")
         offsets[edge] = step - 0.5
+    late = sum(1 for out in outputs for l in out.splitlines() if l.startswith("LATE "))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"lsb_ps = {lsb * 1e12:.2f}")
     print(f"aperture_ps = {aperture * 1e12:.1f}")
@@ -562,6 +604,7 @@ def main():
     print(f"strobe_to_hold_ps = {hold_delay * 1e12:.1f}")
     print(f"setup_margin_ps = {margin * 1e12:.1f}")
     print(f"conversions = {len(lines)}")
+    print(f"late_reads = {late}")
     print(f"errors = {errors}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 

@@ -115,9 +115,16 @@ def test_raw_file_and_snapshot(tmp_path):
     assert list(columns[1]) == pytest.approx([row[1] for row in rows])
     assert join.crossings(columns[0], columns[4], 0.6, True) == pytest.approx([25e-12])
     assert join.crossings(columns[0], columns[4], 0.6, False) == []
-    assert join.snapshot_ic(read_names, columns, 30e-12).splitlines() == [".ic v(xtdc.t0p)=0.63", ".ic v(ca0)=1.2"]
+    when, ic = join.snapshot(read_names, columns, 30e-12)
+    assert when == pytest.approx(30e-12)
+    assert ic.splitlines() == [".ic v(xtdc.t0p)=0.63", ".ic v(ca0)=1.2"]
+    # between points, the one before; never one after, and never one far back
+    when, ic = join.snapshot(read_names, columns, 38e-12)
+    assert when == pytest.approx(30e-12) and ic.splitlines()[0] == ".ic v(xtdc.t0p)=0.63"
     with pytest.raises(SystemExit):
-        join.snapshot_ic(read_names, columns, 33e-12)
+        join.snapshot(read_names, columns, -1e-12)
+    with pytest.raises(SystemExit):
+        join.snapshot(read_names, columns, 50e-12 + 2 * join.STEP_CAP + 1e-12)
 
 
 def test_cut_raw_file_fails(tmp_path):
@@ -193,9 +200,11 @@ def test_setup_measures_reach_both_enables():
 
 
 def test_search_and_strobe_sources():
-    runs = join.search_runs("rise", 2e-10, 1e-9)
-    assert runs.count("\ntran ") == join.SEARCH_STEPS + 2
-    assert runs.count("echo \"SEARCH rise") == join.SEARCH_STEPS + 2
+    runs = join.search_runs("rise", 2e-10, 1e-9, 9)
+    # each probe reads early, and runs on to the late read only where the bit is not near a rail
+    assert runs.count("\ntran ") == 2 * (9 + 2)
+    assert runs.count(f"\nif abs(q) < {join.RAIL * 1.2}\n") == 9 + 2
+    assert runs.count("echo \"SEARCH rise") == 9 + 2
     assert runs.rstrip().endswith('echo "FLIP rise $low $high $qlow $qhigh"')
     values = join.pwl(3e-10, 1.2).strip("[] ").split()
     assert len(values) == 14 and values[2:5] == ["3.000000e-10", "0", "4.000000e-10"]
@@ -214,3 +223,23 @@ def test_simulator_trouble_fails_the_run(tmp_path, monkeypatch, output):
     monkeypatch.setattr(join.subprocess, "run", lambda *args, **kwargs: Result())
     with pytest.raises(SystemExit):
         join.run_deck("join_test", "tran 10p 1n", "")
+
+
+def test_conversion_read_early_then_late():
+    late_run = "tran 1e-11 3.000000e-09 0 2e-11"
+    lines = join.read_block("a", 1e-9, 3e-10, rerun=late_run, early=4e-10).splitlines()
+    assert "let tr = tlatch + 4.00e-10" in lines and "let tr = tlatch + 1.50e-09" in lines
+    # a rail check on every fine and counter bit, then the late run in its own branch
+    assert lines.count("let late = 1") == 20
+    assert f"if abs(f3 - 0.6) < {join.RAIL * 1.2}" in lines and f"if abs(s7v - 0.6) < {join.RAIL * 1.2}" in lines
+    branch = lines.index("if late > 0")
+    assert lines[branch + 1] == late_run
+    assert lines.index("let tr = tlatch + 1.50e-09") > branch
+    conv = next(k for k, line in enumerate(lines) if line.startswith('echo "CONV a '))
+    assert lines.index("end", branch) < conv
+
+
+def test_conversion_read_without_rerun_is_late_only():
+    lines = join.read_block("a", 1e-9, 3e-10).splitlines()
+    assert "let tr = tlatch + 1.50e-09" in lines
+    assert not any(line.startswith("if ") or line.startswith("tran ") for line in lines)
