@@ -43,6 +43,9 @@ RTL = ["rtl/yelsa_pkg.sv", "rtl/yelsa_counter.sv", "benches/range_digital.v"]
 # The frame runs hold most of the bench's CPU time. At reltol 1e-3 they read the same codes
 # and delays within a few ps of 1e-4.
 CHAIN_RELTOL = "1e-3"
+# Steps of up to 100 ps in place of 50 ps cut the search runs by 40 % and the frame runs by 20 %,
+# and moved comparator edges and strobe delays by under 5 ps; 200 ps moved the edges by 37 ps.
+STEP_CAP = "100p"
 
 # (pixel volts, what must happen): strobe = strobes with the steady delay and reads its code,
 # closed = code clamps to 0, open = code clamps to 1023
@@ -210,7 +213,7 @@ def trim_span(trim):
     name = f"search_{trim:02d}"
     run_ngspice(name, common(trim) + cmp_load() + controls + [
         ".control", "set num_threads=1", "save v(cmp)",
-        f"tran 10p {stop} 0 50p",
+        f"tran 10p {stop} 0 {STEP_CAP}",
         f"wrdata {RUN}/{name}.txt v(cmp)",
         ".endc",
     ])
@@ -245,7 +248,7 @@ def chain_run(name, trim, frames, offset):
     log = run_ngspice(name, common(trim) + [f".option reltol={CHAIN_RELTOL}"] + strobe_and_logic() + controls + [
         ".control", "set num_threads=1",
         "save v(rampp) v(rampn) v(inp) v(inn) v(hold_a) v(hold_b)",
-        f"tran 10p {stop} 0 50p",
+        f"tran 10p {stop} 0 {STEP_CAP}",
         f"wrdata {RUN}/{name}.txt v(rampp) v(rampn) v(inp) v(inn) v(hold_a) v(hold_b)",
         ".endc",
     ])
