@@ -22,11 +22,15 @@ VDDH = float(os.environ.get("SIGNOFF_VDDH", "3.3"))
 
 SPAN_PS = 20
 STEP_PS = 2
-# search bounds around a ring edge (before, after, bisection steps), each to about 2.4 ps
-# The flip lay within 30 ps of the edge at typical and slow, so the narrow bounds come first, and
-# the wide ones, which leave out the other edge's flip half a period away, where they miss it.
-NARROW = (0.25e-9, 0.35e-9, 8)
-WIDE = (0.7e-9, 0.55e-9, 9)
+# search bounds from a ring edge (earliest, latest, bisection steps), each to 2.4 ps or better
+# The flip lay 20 ps before to 140 ps after the edge at every corner, so the narrow bounds come
+# first, and the wide ones, which leave out the other edge's flip half a period away, where they
+# miss it. The falling edge's flip lay within 30 ps of where the rising edge's put it, so its
+# search starts +-60 ps around that.
+NARROW = (-0.25e-9, 0.35e-9, 8)
+WIDE = (-0.7e-9, 0.55e-9, 9)
+GUESS = 60e-12
+GUESS_STEPS = 6
 MISSING = -999
 
 # the ring runs from its kick with bank a cleared for two periods, so every enable latch has seen both phases
@@ -414,11 +418,16 @@ def search_runs(edge, low, high, steps):
     return "\n".join(lines)
 
 
-def search(edge, time, names, columns):
-    """Strobe time where the fine state flips at one ring edge, and the strobe-to-latch-clock delay."""
-    for before, after, steps in (NARROW, WIDE):
-        start, ic = snapshot(names, columns, time - before - LEAD)
-        out = run_deck(f"join_search_{edge}", search_runs(edge, time - before - start, time + after - start, steps), ic)
+def search(edge, time, names, columns, lag=None):
+    """Strobe time where the fine state flips at one ring edge, and the strobe-to-latch-clock delay.
+
+    lag, the flip's time after another edge, narrows the first bounds."""
+    bounds = [NARROW, WIDE]
+    if lag is not None:
+        bounds.insert(0, (lag - GUESS, lag + GUESS, GUESS_STEPS))
+    for earliest, latest, steps in bounds:
+        start, ic = snapshot(names, columns, time + earliest - LEAD)
+        out = run_deck(f"join_search_{edge}", search_runs(edge, time + earliest - start, time + latest - start, steps), ic)
         flip = re.search(rf"^FLIP {edge} (\S+) (\S+) (\S+) (\S+)$", out, re.M)
         probes = re.findall(rf"^SEARCH {edge} (\S+) (\S+) (\S+)$", out, re.M)
         if not flip or len(probes) != steps + 2:
@@ -430,7 +439,7 @@ def search(edge, time, names, columns):
         if qlow * qhigh < 0:
             delay = max(float(latch) - float(strobe) for strobe, latch, _ in probes)
             return start + (low + high) / 2, delay
-        print(f"join: no flip of tap 0's fine bit within {-before * 1e9:.2f} to {after * 1e9:.2f} ns of the {edge} edge")
+        print(f"join: no flip of tap 0's fine bit within {earliest * 1e9:.2f} to {latest * 1e9:.2f} ns of the {edge} edge")
     sys.exit(f"the {edge} edge search found no flip of tap 0's fine bit between its bounds")
 
 
@@ -558,7 +567,8 @@ def main():
 
     # decision points from the circuit
     edges = {"rise": second, "fall": fall}
-    found = {edge: search(edge, edges[edge], names, columns) for edge in edges}
+    found = {"rise": search("rise", second, names, columns)}
+    found["fall"] = search("fall", fall, names, columns, found["rise"][0] - second)
     delay = max(d for _, d in found.values())
 
     # sweeps

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from array import array
 from pathlib import Path
 
@@ -243,3 +244,40 @@ def test_conversion_read_without_rerun_is_late_only():
     lines = join.read_block("a", 1e-9, 3e-10).splitlines()
     assert "let tr = tlatch + 1.50e-09" in lines
     assert not any(line.startswith("if ") or line.startswith("tran ") for line in lines)
+
+
+def fake_search(monkeypatch, flips):
+    """Searches answered by a deck whose flip lies at `flips` after the snapshot, or nowhere."""
+    calls = []
+
+    def run_deck(name, runs, ic):
+        low = float(re.search(r"^set low = (\S+)$", runs, re.M).group(1))
+        high = float(re.search(r"^set high = (\S+)$", runs, re.M).group(1))
+        steps = runs.count("let middle =")
+        calls.append((low, high, steps))
+        flip = flips.pop(0)
+        qlow, qhigh = (-0.6, 0.6) if flip is not None and low < flip < high else (-0.6, -0.6)
+        probes = [f"SEARCH rise {low:e} {low + 2e-10:e} {qlow}"] * (steps + 2)
+        return "\n".join(probes + [f"FLIP rise {low:e} {high:e} {qlow} {qhigh}"])
+
+    monkeypatch.setattr(join, "run_deck", run_deck)
+    monkeypatch.setattr(join, "snapshot", lambda names, columns, when: (when, ""))
+    return calls
+
+
+def test_search_takes_the_guess_first(monkeypatch):
+    calls = fake_search(monkeypatch, [0.16e-9])
+    when, delay = join.search("rise", 10e-9, [], [], lag=0.1e-9)
+    start = 10e-9 + 0.1e-9 - join.GUESS - join.LEAD
+    assert calls == [pytest.approx((join.LEAD, join.LEAD + 2 * join.GUESS, join.GUESS_STEPS))]
+    assert when == pytest.approx(start + join.LEAD + join.GUESS)
+    assert delay == pytest.approx(2e-10)
+
+
+def test_search_widens_where_the_bounds_miss(monkeypatch):
+    calls = fake_search(monkeypatch, [None, None, 0.5e-9])
+    join.search("rise", 10e-9, [], [], lag=0.1e-9)
+    assert [steps for _, _, steps in calls] == [join.GUESS_STEPS, join.NARROW[2], join.WIDE[2]]
+    calls = fake_search(monkeypatch, [None, None])
+    with pytest.raises(SystemExit):
+        join.search("rise", 10e-9, [], [])
