@@ -241,7 +241,8 @@ set cm3 = "$&cm3"
 * 3 ns and read 1.9 ns after the strobe. At slow a latch needs 1.1 ns from its clock for 0.1 uV at its
 * taps. Each latch's offset is bisected from +-60 mV to 0.94 mV (2 ps of tap edge), the banks in turn
 * since they share the taps. Latches 0 to 3 are bank a's, 4 to 7 bank b's.
-* The search runs at reltol 1e-3, which gave the same brackets as 1e-4 for 40 % of the CPU.
+* The search runs at reltol 1e-3, for 40 % of the CPU at 1e-4. Its steps are capped at 100 ps, because
+* with 200 ps two of ten samples at slow stopped on 'timestep too small' as a latch decided.
 alter rf0p = 1e-3
 alter rf0n = 1e-3
 alter rf1p = 1e-3
@@ -273,7 +274,7 @@ alter vf3p dc = $&vp
 alter vf3n dc = $&vn
 delete all
 stop when time > 2.9n
-tran 10p 60n 0 200p
+tran 10p 60n 0 100p
 set searchplot = "$curplot"
 let cm = vector(4)
 let cm[0] = $cm0

@@ -23,7 +23,7 @@ VDDH = float(os.environ.get("SIGNOFF_VDDH", "3.3"))
 SPAN_PS = 20
 STEP_PS = 2
 # search bounds from a ring edge (earliest, latest, bisection steps), each to 2.4 ps or better
-# The flip lay 20 ps before to 140 ps after the edge at every corner, so the narrow bounds come
+# The flip lay 30 ps before to 140 ps after the edge at every corner, so the narrow bounds come
 # first, and the wide ones, which leave out the other edge's flip half a period away, where they
 # miss it. The falling edge's flip lay within 30 ps of where the rising edge's put it, so its
 # search starts +-60 ps around that.
