@@ -241,8 +241,6 @@ set cm3 = "$&cm3"
 * 3 ns and read 1.9 ns after the strobe. At slow a latch needs 1.1 ns from its clock for 0.1 uV at its
 * taps. Each latch's offset is bisected from +-60 mV to 0.94 mV (2 ps of tap edge), the banks in turn
 * since they share the taps. Latches 0 to 3 are bank a's, 4 to 7 bank b's.
-* The search runs at reltol 1e-3, for 40 % of the CPU at 1e-4. Its steps are capped at 100 ps, because
-* with 200 ps two of ten samples at slow stopped on 'timestep too small' as a latch decided.
 alter rf0p = 1e-3
 alter rf0n = 1e-3
 alter rf1p = 1e-3
@@ -255,7 +253,6 @@ let vs = vsupply
 alter @vclr[pulse] = [ 0 $&vs 0 100p 100p 300p 3n ]
 alter @varm[pulse] = [ 0 $&vs 0.5n 100p 100p 2.3n 3n ]
 alter @vcmp[pulse] = [ 0 $&vs 1.0n 100p 100p 1.8n 3n ]
-option reltol=1e-3
 let vp = cm0 + 0.03
 let vn = cm0 - 0.03
 alter vf0p dc = $&vp
@@ -274,7 +271,7 @@ alter vf3p dc = $&vp
 alter vf3n dc = $&vn
 delete all
 stop when time > 2.9n
-tran 10p 60n 0 100p
+tran 10p 60n 0 200p
 set searchplot = "$curplot"
 let cm = vector(4)
 let cm[0] = $cm0
