@@ -48,7 +48,7 @@ GRID = 10e-12
 STEP_CAP = 20e-12
 LEAD = 0.1e-9
 # A conversion is read early, at twice the strobe-to-latch-clock delay after the latch clock
-# (0.43 ns at typical, 0.63 ns at slow), and a search probe 0.6 ns after it. Where a bit there is
+# (0.43 ns at typical, 0.64 ns at slow), and a search probe 0.6 ns after it. Where a bit there is
 # not yet within 10 % of a rail, the strobe runs again and is read at 1.5 ns, by which the latch
 # has decided 0.1 uV at the taps even at slow; an undecided one reads 0.
 EARLY = 0.6e-9
