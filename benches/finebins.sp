@@ -347,6 +347,11 @@ while probe < 16
     end
   end
 
+  * the last probe's decisions are in, so no further strobe is run
+  if probe = 15
+    break
+  end
+
   * next drive: -60 mV, then the middle of bank a's or bank b's brackets in turn
   let bank = 4*(probe - 2*floor(probe/2))
   let k = 0
