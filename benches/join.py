@@ -109,6 +109,8 @@ Xr0 t3n t3p t0p t0n bias pbias vddl 0 ring_stage
 Xr1 t0p t0n t1p t1n bias pbias vddl 0 ring_stage
 Xr2 t1p t1n t2p t2n bias pbias vddl 0 ring_stage
 Xr3 t2p t2n t3p t3n bias pbias vddl 0 ring_stage
+Cwbias bias 0 10f
+Cwpbias pbias 0 10f
 
 * tap converters
 Xs0 t0p t0n ph0 vbn vddl 0 d2s
