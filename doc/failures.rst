@@ -674,3 +674,212 @@ Sign-off over its CPU budget
    reltol 1e-3 (906 to 383 CPU-s at typical, same codes, delays within 2 ps) and their top
    end to two pixels, and the join sweeps to 2 ps steps. The lock search of the convert
    bench uses the main run's options, so both see the same ring frequency.
+
+Sign-off time (join, finebins, range)
+--------------------------------------
+
+join still over its share of the budget
+   The join bench took 341 CPU-s a sample at typical. Snapshots at computed points with
+   20 ps steps, early reads, narrow edge searches and openings from one idle run brought it
+   to about 200, against the 150 a sample that 300 a corner needs. What is left is the
+   simulated time the coverage sets (42 sweep strobes, 8 openings of 2 to 3 ring periods
+   each, two searches) at about 1.1 CPU-s a simulated ns, plus about 0.4 s of operating
+   point and start-up steps for each of some 70 runs. The mean step is 12 ps against the
+   20 ps cap, at 3.4 Newton iterations a point, most of it in device evaluation.
+
+join snapshots needed 10 ps steps
+   The prefix and pair runs wrote their raw files through ``option interp`` onto a 10 ps grid,
+   because interpolated points at larger steps put taps at 1.9 V and -0.5 V. A snapshot is now
+   taken at the last point the run computed before the wanted time, so those runs take 20 ps
+   steps like the rest. The prefix run went from 38 to 19 CPU-s, and the ring period moved
+   by 0.08% (lsb_ps 331.19 to 331.47 at typical, sample 1).
+
+join read every strobe 1.5 ns after the latch clock
+   Most of each strobe run was the wait for the read, sized for a latch resolving 0.1 uV at
+   slow. The bank is now read at twice the strobe-to-latch-clock delay (0.43 ns at typical,
+   0.64 ns at slow), and the strobe runs again to the 1.5 ns read only where a fine or counter
+   bit is not within 10% of a rail. A fixed 0.4 ns early read was rejected: at slow 13 of 21
+   sweep reads were not yet at a rail there, against 2 of 21 at 0.6 ns.
+
+join searched each edge over 1.25 ns
+   The flips lay 30 ps before to 140 ps after the ring edge at every corner, so the search
+   now tries -0.25 to +0.35 ns first (8 steps), and the falling edge +-60 ps around the lag
+   the rising edge gave (6 steps). The wide bounds stay as the fallback.
+
+join: counter stages that never toggle cost a third of the time step
+   Stages 2 to 7 of both counters (about 340 of some 950 transistors) never toggle in a
+   conversion of at most three counted edges. They were kept, because the bench holds the
+   counter cell as drawn.
+
+join: looser tolerances
+   vntol=1e-4 saved nothing on a sweep deck. abstol=1e-10 saved 9% of the points; it was
+   not taken, because the strobe timings were not compared.
+
+finebins offset search at reltol 1e-3 stopped on timestep too small
+   The latch offset search (16 strobes of 3 ns) takes about 27 of 39 CPU-s a sample. At
+   reltol 1e-3 it took 40% of the CPU, and the DNL of the samples that ran stayed within
+   0.004 LSB at typical and slow, but with 200 ps steps 2 of 10 samples at slow stopped on
+   'timestep too small' (node vddl) as a latch decided, and with 100 ps steps one sample at
+   slow and one at typical still did. At reltol 3e-4 the two failed samples passed, for only 15% less CPU. The search
+   stays at reltol 1e-4. The only cut taken is the strobe cycle the search used to run after
+   its last probe, whose decisions were never read (one of 17 cycles, with the same offsets
+   and DNL).
+
+finebins lock run at reltol 1e-3
+   It saved 0.7 of 8.3 CPU-s and moved bin widths by 0.1 ps, so it stays at 1e-4.
+
+finebins lock search hunts
+   About 2.4 passes a sample are needed at typical and 2.5 at slow, against one where the
+   first guess lands within 0.5%. The frequency measured 3 ns after an upward step of the
+   control voltage reads 2 to 3 MHz above where it settles, so the next step overshoots
+   back. Each extra pass costs about 4.5 CPU-s. It was left alone, because a change moves
+   the lock point and with it the DNL figures.
+
+finebins offset brackets narrower than +-60 mV
+   Offsets reached 20 mV at typical and 28.6 mV at fast, so +-30 mV would have needed a
+   fallback often and saved only 2 of 16 strobes.
+
+range step cap
+   At reltol 1e-3 a 100 ps cap in place of 50 ps cut the first 560 ns of the frame run by 21%
+   at typical, with the same reads and hold delays within 5 ps, and 200 ps saved only 2% more
+   while moving the hold delay by 14 ps. The search runs at reltol 1e-4 and 100 ps moved
+   comparator edges by 4 ps for 43% less CPU; at reltol 1e-3 and 100 ps they moved by 13 ps,
+   and at 200 ps by 37 ps, which changed codes. Over the whole bench the frame run got 17%
+   faster at typical and slow but not at fast (257 to 279 CPU-s, on a loaded machine), so
+   range went from 401 to 306 CPU-s at typical, 392 to 320 at slow and 359 to 357 at fast,
+   against 250. The 12-frame run holds most of it, and its steps are set by the phase 0
+   edges, with about 20% of points rejected.
+
+Drawn core (layout)
+-------------------
+
+Ring stage: pbias track beside one output track
+   Symptom: outn carried 0.51 fF to pbias and outp only 0.18 fF in the extracted ring stage.
+   Cause: the pbias track ran 0.21 um below the lower of the two crossing output tracks, so only
+   outn had it as a neighbour.
+   Fix: pbias is joined under the input pair, away from both output tracks (0.25 and 0.22 fF now).
+
+Ring stage: three small well ties
+   Symptom: NBL.a and NBL.b errors in the kit's DRC deck.
+   Cause: each ntap1 PCell draws its own nBuLay, and three 1 um ties 0.7 um apart left nBuLay
+   notches under 1.5 um and pieces under 1 um wide.
+   Fix: one ntap1 across the whole row.
+
+Ring bias: resistor bars at 1 um pitch
+   Symptom: pSD.b, EXTB.b/c and Sal.b errors between the series bars, Sal.d/e at the end of the
+   shorter resistor.
+   Cause: the bars' implant and salicide-block layers were closer than their spacing rules but
+   did not overlap.
+   Fix: bars at 0.8 um pitch so that pSD, EXTBlock and SalBlock merge, and 0.85 um of poly gap
+   between resistors of different length (later replaced by folded resistors, below).
+
+Latch: input-stage gate track drawn across the axis
+   Symptom: LVS found bp and bn as one net.
+   Cause: a sign slip in the Metal2 track joining the input-stage gate to its complementary gate
+   load made the left track reach the right side's pad.
+   Fix: the track runs from the axis outward on its own side only.
+
+Latch: precharge clock beside the qn crossing track
+   Symptom: qn had 0.40 fF to clk and qp 0.14 fF (2.47 against 2.23 fF in all).
+   Cause: the clk track to the precharge gates ran 0.25 um above the upper of the two crossing
+   tracks of the regeneration stage, which belongs to qn.
+   Fix: clk reaches the precharge gates on Metal3 columns up the outside of the cell; qp and qn
+   now carry 2.16 fF each and 0.02 fF to clk.
+
+Resistor bodies as floating nets
+   Symptom: finebins on the extracted core took about 112 CPU-s a sample at typ, against 40 on
+   the schematics; the ring bench alone was not slower.
+   Cause: Magic extracts each rppd body as a net of its own with coupling capacitors, and signoff
+   ties it to ground through 1e15 Ohm. With the loads drawn as series bars (12 a latch, 7 in
+   ring_vi, 103 in the bench) ngspice needed twice the time per point; the same deck with those
+   nets removed took 52 s and gave the same DNL to five digits.
+   Fix: every resistor is one rppd folded once (b = 1), 4 body nets a latch and 2 in ring_vi.
+   The folded length is chosen so that the kit's LVS length, 2 l + 1.18 um, is within 1 % of the
+   schematic's and the model's own length, 2 l + 0.73 um, within 0.6 %.
+
+Extracted ring slower than the schematic
+   Symptom: ring at 0.6 V and typ, 377.3 MHz on the schematics and 367.0 MHz extracted; lock point
+   0.679 V against 0.706 V at typ, and 0.853 V against 0.862 V at slow, above the 0.85 V limit,
+   with 211 and 194 MHz/V of tuning gain there. In one of ten mismatch samples at slow the ring
+   reaches only 401 MHz at 1.08 V, so finebins finds no lock (on the schematics the same sample
+   locks at 0.85 V and all ten give at most 0.284 LSB).
+   Cause: the drawn cells add about 6 fF of wiring on each tap (2.5 fF in the ring stage's own
+   outputs, 1.4 fF on each latch input, 0.3 fF in the converter, 0.4 fF on the next stage's
+   input), which the schematics did not estimate; at slow the ring's tuning curve flattens near
+   the top of the control range, where the schematic already sits.
+   Fix: the ring bias's offset resistor went from 58 to 50 um, which adds about 3 uA of offset
+   current to every tail. The extracted ring now locks at 0.611, 0.763 and 0.383 V with 378,
+   369 and 327 MHz/V at typ, slow and fast, and all ten slow finebins samples lock (worst
+   0.270 LSB). The ring and start-up benches and the loop and join decks now carry the bias
+   lines' 10 fF each, which moved out of ring_vi into the time digitizer. That did not
+   explain the schematics' own move at slow, from 0.821 V with the cells' estimated wire
+   loads to 0.853 V without them (0.853 V again with the bias-line loads); its cause was not
+   traced.
+
+Latch: neutralization devices moved beside their own input
+   Symptom: an attempt to take the input crossing off the taps cut the dp-dn coupling from 0.43
+   to 0.07 fF, but dp-an rose from 0.05 to 0.23 fF and dp-ap fell from 0.18 to 0.03 fF.
+   Cause: with the preamp's gain near 3, coupling to the own output counts about four times and
+   coupling to the far output cancels about twice, so the estimated input load rose from 1.4 to
+   1.6 fF.
+   Fix: reverted; the crossing of the inputs stays.
+
+Path and bank offsets
+---------------------
+
+Offset search read as a failed run
+   The decision-offset search steps by ``stop`` and ``resume``, and every step logs
+   "simulation interrupted", which the shared watched runner takes for a failure. The
+   offsets bench runs that deck through its own check instead: a non-zero exit (the
+   search's own checks quit 1), a transient operating point or a timestep too small fail it.
+
+Held values measured on a vector that did not exist
+   ``meas tran ... avg v(outp,outn)`` failed with "no such vector". The held difference is
+   now a vector made with ``let`` before the measures, and every held value is echoed
+   under its own name, so a failed measure leaves a missing figure that stops the bench.
+
+Path difference depended on the track time
+   The first sequence let path a track from the operating point and path b from the rail
+   that the open OTA runs to, for 40 ns each. The difference between the paths moved by
+   30 uV between 160 ns and 326 ns of tracking. Each path now tracks for the frame's 133
+   ring periods, and both read samples start from the OTA's rail, as in the frame.
+
+Held values read 0 V with a 5 ns step cap
+   A trial of the track-and-hold deck with a 5 ns step cap in place of 1 ns gave every held
+   value as exactly 0 V, and the early-window measures failed as out of interval. The cause
+   was not looked into. The deck keeps the 1 ns cap, and the bench refuses a path gain that
+   is not near 1, which such a run would give.
+
+Path residue misses 0.1 LSB (open)
+   After the per-parity offset, path a and path b still differ by 0.10 to 0.27 LSB at
+   +full scale at every corner and sample (row path_residue). Both paths hold the same value
+   within 0.1 uV until they connect to the comparator. With mismatch on the output switches
+   alone the residue is 0.13 LSB at typical, and with none in the paths 0.009 LSB. A 0.5, 1
+   or 4 um wide output switch gives 0.22, 0.24 and 0.27 LSB, so width is not the lever. It
+   stays pending with its figure.
+
+Corner crossings
+----------------
+
+Ring tuning gain outside 300 to 400 MHz/V at the crossings (open)
+   With the ring bias offset resistor at 58 um the tuning gain was 463 MHz/V at ss, -20 C
+   and low supply with typical passives, 428 at ff, 85 C and low supply, and 415 at typical
+   transistors with best-case passives. The gain follows the rppd degeneration resistor of
+   the ring's voltage-to-current converter. With the offset resistor at 50 um and the drawn
+   cells, the ring bench at the crossings gives 446 and 402 MHz/V at the first two and 354
+   to 394 at the other three. Listed in the pending file, not mended.
+
+Ramp reset and comparator recovery at ss, 85 C and low supply (open)
+   The ramp resets to 0.1 mV in 7.06 ns against 7, and the comparator recovers in 5.07 ns
+   against 5, the slowest case for the hv devices. Neither has a change small enough to
+   leave the other corners alone. Listed in the pending file, not mended.
+
+Tap 2 latches with opposite offsets in the two banks (open, cause not found)
+   In every mismatch sample and corner of the offsets bench, and in the finebins runs of
+   the crossings, bank a's tap 2 latch reads about -10 mV (-6 to -15 mV) and bank b's about
+   +10 mV (+7 to +14 mV), while the other latches scatter around zero. Without mismatch
+   all eight read 0.04 mV, and a bisection started from -40 mV gives the same values as one
+   started from +40 mV. Exchanging the two instances in the netlist order (Xla2 wired to
+   bank b) exchanges the offsets, so they follow the third and seventh latch instances in
+   draw order, not the banks: some mismatch draw of those instances seems to repeat from
+   seed to seed. It enters the fine-bin DNL and the largest bank edge difference.
