@@ -2,6 +2,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/yelsa.toml
+CORE    := signoff/yelsa_core.toml
 STDLIB  := /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL     := rtl/yelsa_pkg.sv rtl/yelsa_ctrl.sv rtl/yelsa_acq.sv rtl/yelsa_counter.sv rtl/yelsa_prescaler.sv
 
@@ -92,8 +93,11 @@ CROSSINGS_JOBS ?= 2
 crossings: cells
 	$(SIGNOFF) run benches/crossings.toml -j $(CROSSINGS_JOBS) --out build/crossings
 
+# every configuration in signoff/, the drawn core first; either one failing fails the target
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	for config in $(CORE) $(CONFIG); do $(SIGNOFF) run $$config || status=1; done; \
+	exit $$status
 
 test: all generated pytest signoff
 

@@ -54,7 +54,8 @@ LEAD = 0.1e-9
 EARLY = 0.6e-9
 SETTLE = 1.5e-9
 RAIL = 0.4
-STROBE_TO_CLOCK = 0.4e-9
+# longest strobe-to-latch-clock delay that a search run waits for; 408 ps at slow
+STROBE_TO_CLOCK = 0.6e-9
 
 # back-to-back fine states, and where bank a is armed again, in ring periods from a rising tap-0 crossing
 PAIRS = ((5, 1), (1, 5))

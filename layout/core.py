@@ -347,7 +347,7 @@ def ring_vi(layout):
     c.via1(300, 9140)
     c.hwire(METAL2, 9140, 155, replica.gx + 145)
 
-    # offset (58 um) and degeneration (42 um) resistors, each folded once, heads down on the rail
+    # offset (50 um) and degeneration (42 um) resistors, each folded once, heads down on the rail
     # The folded length is chosen so that the kit's LVS length (2 l + 1.18 um) lies within 1 % of the
     # schematic's and the model's own length (2 l + 0.73 um) within 0.2 %.
     offset = c.resistor("24.64u", -4080, 1070)
