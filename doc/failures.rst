@@ -687,6 +687,12 @@ join still over its share of the budget
    point and start-up steps for each of some 70 runs. The mean step is 12 ps against the
    20 ps cap, at 3.4 Newton iterations a point, most of it in device evaluation.
 
+join edge search read after its run had ended
+   After the ring bias change the join bench at slow stopped with "out of interval" in its
+   first edge search. Each search probe ran 0.4 ns past the strobe plus the read delay and
+   read the fine bit that long after the latch clock, but the strobe-to-latch-clock delay at
+   slow was 408 ps. The probes now run 0.6 ns past the strobe plus the read delay.
+
 join snapshots needed 10 ps steps
    The prefix and pair runs wrote their raw files through ``option interp`` onto a 10 ps grid,
    because interpolated points at larger steps put taps at 1.9 V and -0.5 V. A snapshot is now
