@@ -148,7 +148,9 @@ gate capacitance. The rows below are the serious findings.
        neutralization, a second gain stage, and a double-tail sense amplifier whose
        regeneration stage holds the decision at full swing while the bank holds. The
        latch outputs drive the fine bits directly, each with an equal load.
-     - ``finebins`` bench with 10 samples at every corner (row ``fine_dnl``).
+     - ``finebins`` bench with 10 samples at every corner on the drawn and extracted ring,
+       converters and latches (row ``fine_dnl``), and the drawn core's own configuration
+       (row ``fine_dnl_extracted``).
    * - 14
      - The fine-bin bench held the control voltage at 0.6 V, so slow samples ran at 296
        to 324 MHz, and edges out of order gave no figure.
