@@ -889,3 +889,64 @@ Tap 2 latches with opposite offsets in the two banks (open, cause not found)
    bank b) exchanges the offsets, so they follow the third and seventh latch instances in
    draw order, not the banks: some mismatch draw of those instances seems to repeat from
    seed to seed. It enters the fine-bin DNL and the largest bank edge difference.
+
+Range bench on the hold paths
+-----------------------------
+
+These notes come from a version of the range bench that holds every pixel on the real
+track-and-hold paths behind their level shifters. That version is not in the sign-off yet,
+because of the two open findings below and its CPU time; the sign-off's range bench still
+drives the comparator from sources through 200 Ohm.
+
+Top pixel no longer strobes at fast (open)
+   With every pixel on the real hold paths, the +1.000 V pixel reads 1023 without a strobe
+   at fast, so range_clamp counts one error there (typical and slow still strobe). The
+   held value reaches the comparator 3.4% low at fast (see below), and the trim search
+   makes up that gain by slowing the ramp. The ramp's start levels do not move, so the
+   ramp now crosses the top pixel's 971 mV at ring period 132.2, and with the comparator
+   delay the strobe would come after the bank is disarmed at period 133. At typical the
+   crossing is at period 131.5 and the strobe just makes it. Removing the connection loss
+   below, or giving the ramp more overrun, would bring the top pixel back; both lie
+   outside the bench.
+
+Held pixel loses 2.7 to 3.6% when its path connects (open)
+   On the hold paths, the comparator sees 2.65% less than the held value for positive
+   pixels and 2.82 to 2.85% less for negative ones at typical (26.6 mV and 28.5 mV at
+   1.0 V differential), and 3.37% and 3.55% less at fast. The logic raises conn as it
+   drops cmp_reset, both on the ramp reset's falling edge, and the level shifter is slow
+   to release its output on a falling input. At typical the connect switch is on 0.49 ns
+   after the edge and the input reset is off 0.96 ns after it (0.40 and 0.91 ns at fast),
+   so for about half a nanosecond the hold capacitor is tied to vcm through both
+   switches. In a short deck with the comparator on fixed ramp levels, the loss was 2.2%
+   with the logic's timing and 0.8% with conn raised 1.5 ns after cmp_reset falls, so the
+   overlap is about two thirds of it and charge sharing with the comparator input the
+   rest. The common part is a gain error that the trim removes (trim 30 to 25 at typical,
+   51 to 47 at slow, 9 to 3 at fast, and the stored offset up by 11 to 20 codes). The
+   difference between the two signs is not removed by a line through the 10% and 90%
+   references. By a straight-line estimate it leaves about 0.35 LSB of bow at mid-scale.
+
+Short frames left the hold paths unsettled (fixed in that version)
+   The range bench shortens frames whose pixel strobes early, to 16 to 19 ring periods.
+   With the pixels on the real hold paths, the path of the next pixel tracks only during
+   such a frame. Through the 1 kOhm OTA stand-in and the track switch, a 1 V step a side
+   was still 13 mV off after 16 periods at typical and 32 mV off at slow, so frames 4, 7,
+   9 and 10 (and the search's 90% reference) would have converted a different pixel from
+   the one named. A frame during which a path has to move by more than 50 mV now runs at
+   least 40 periods (the step settles to 1 mV in 34 periods at slow), and the search's
+   lead and 10% frames run 40 periods each. That lengthens frames 3, 6, 8 and 9 and adds
+   90 periods to the frame run.
+
+Ramp feedthrough on the held node (noted)
+   While the ramp runs, the comparator input drifts by about +0.03 mV a ring period
+   (+2.8 mV at mid-scale and +4.1 mV at the top at typical) through the preamp's input
+   pair onto the hold node. It acts as a 0.2% gain error, which the trim takes up.
+
+CPU over its allowance (open)
+   The hold paths and their five level shifters add 64 transistors to the frame and
+   offset runs (242 to 306) and to the search runs (94 to 158), and the tracking frames
+   add 90 periods to the frame run and 24 to each search run. Trapezoidal steps (reltol
+   1e-3 in the frame runs, 1e-4 in the search) cut the frame run's time points by 16%,
+   with the same codes and delays within 4 ps. Run side by side with the previous bench on
+   this machine, the bench takes 26% more CPU at typical (336 to 422 CPU-s), 30% more at
+   slow (353 to 458) and 17% more at fast (377 to 442), against the 20% allowed. The search runs grew most (about
+   60%), because the hold paths and level shifters add two thirds to their transistors.

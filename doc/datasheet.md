@@ -49,8 +49,9 @@ supply.
 
 ## Performance
 
-Schematic figures from the `signoff run` of commit 11d9614 (CI in a clean clone,
-2026-12-22); the model figures (INL, DNL, missing codes, lock) come once the model is
+Figures from the `signoff run` of commit 1b82c6a (CI in a clean clone, 2026-12-23), with the
+ring stage, tap converter, ring bias and latch drawn and extracted and the rest schematic; the
+model figures (INL, DNL, missing codes, lock) come once the model is
 built. The full table of rows, with the ones not yet met, is in the README. Power leaves
 out the counters, prescaler and logic, which the whole-converter run simulates as
 digital models.
@@ -60,15 +61,15 @@ digital models.
 | Resolution | 10 | | | bit |
 | Conversion rate | 3 | | | MS/s |
 | LSB | 1.953 (306.4 ps) | | | mV |
-| Five-point INL (transistors) | 0.8 | 0.4 | 0.0 | LSB |
-| Fine-bin DNL, worst of 10 mismatch samples | 0.229 | 0.285 | 0.211 | LSB |
+| Five-point INL (transistors) | 0.4 | 0.6 | 0.7 | LSB |
+| Fine-bin DNL, worst of 10 mismatch samples, drawn cells extracted | 0.204 | 0.270 | 0.161 | LSB |
 | Power, both supplies, without counters, prescaler and logic | 4.49 | 3.88 | 5.27 | mW |
 | Track-and-hold settling to 1 mV | 65.9 | 71.2 | 60.2 | ns |
 | OTA loop gain, smallest over the output swing | 74.6 | 74.4 | 73.6 | dB |
 | Comparator delay | 2.39 | 2.50 | 2.36 | ns |
-| Ring control voltage at lock | 0.679 | 0.821 | 0.487 | V |
-| Ring tuning gain at lock | 392 | 284 | 351 | MHz/V |
-| Phase pump current through the detector, 0.6 V on the filter | 9.90 | 9.47 | 10.52 | uA |
+| Ring control voltage at lock | 0.611 | 0.763 | 0.383 | V |
+| Ring tuning gain at lock | 378 | 369 | 327 | MHz/V |
+| Phase pump current through the detector, 0.6 V on the filter | 9.87 | 9.37 | 10.57 | uA |
 | Reference span shift for vddh + 0.1 V | 0.095 | 0.059 | 0.088 | LSB |
 | Largest hv gate voltage (level shifter drivers and the switches they drive) | 3.46 | 3.13 | 3.78 | V |
 
