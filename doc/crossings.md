@@ -49,6 +49,16 @@ mismatch samples are given as min to max; a failed row is marked with its limit.
 
 Every block worked at every crossing: each bench ran to its end and printed its figures.
 
+After that run the ring stage, converter, ring bias and latch were drawn, and the ring bias's
+offset resistor went from 58 to 50 um. The ring bench alone was run again at the crossings on
+the extracted cells (`signoff sim benches/crossings.toml ring --corner C`); the other benches
+were not, and finebins in particular still shows the earlier ring.
+
+| Row (bench) | Limit | ss_cold_low_typres | ff_hot_low | ss_hot_low | tt_passives_wcs | tt_passives_bcs |
+|---|---|---|---|---|---|---|
+| ring_lock_point (ring), V | 0.35 to 0.85 | 0.653 | 0.419 | 0.665 | 0.740 | 0.477 |
+| ring_tuning_gain (ring), MHz/V | 300 to 400 | **446, missed** | **402, missed** | 394 | 354 | 392 |
+
 ## Rows missed at the crossings
 
 All three are listed in `signoff/pending` under the configuration's name and stay rows of
@@ -57,10 +67,11 @@ the other corners alone.
 
 The ring's tuning gain is set mainly by the rppd degeneration resistor of its
 voltage-to-current converter, so it follows the resistor corner. With typical passives at ss
-and cold it reaches 463 MHz/V, and with best-case passives at typical transistors 415 MHz/V,
-while the sign-off's slow corner already gives 284 MHz/V with worst-case ones. That spread
-(1.63 to 1) is wider than the 300 to 400 MHz/V window (1.33 to 1), so no centring of the
-converter holds the window. The loop's margin must either be shown over 280 to 470 MHz/V, or
+and cold it reached 463 MHz/V, and with best-case passives at typical transistors 415 MHz/V,
+while the sign-off's slow corner gave 284 MHz/V with worst-case ones. That spread (1.63 to 1)
+was wider than the 300 to 400 MHz/V window (1.33 to 1). With the 50 um offset resistor and the
+drawn cells the crossings give 354 to 446 MHz/V and the sign-off corners 327 to 378, so two
+crossings still miss. The loop's margin must either be shown over 280 to 470 MHz/V, or
 the converter needs a gain that does not follow the resistor.
 
 The ramp's reset to 0.1 mV (7.06 ns) and the comparator's recovery (5.07 ns) miss by about 1%
