@@ -106,6 +106,11 @@ comparisons later than listed.
 | typ | 1.2 V | 180, 162, 135, 135 | 2.533 us | -529 ps | 6.183 us | about 72 min |
 | slow | 0 V | 72, 82, 112, 137, 135 | 3.199 us | not settled | not established | 51 min |
 
+These runs were made before the acquisition pump's pulses were gated by acq and before the
+ring bias's offset resistor went from 58 to 50 um. The runs of the present design, with the
+drawn cells extracted, hand over at 3.197 us from 0 V and 3.197 us from vdd at typical and at
+3.864 us from 0 V at slow (13 us run). Their lock times are not recorded yet.
+
 The slow run stopped at 9 us with the phase still moving by about 43 ps a comparison (-47,
 -91, -134 and -176 ps at 7.85 to 8.85 us), so its settled phase and lock time are not known.
 About zero it stays within 306 ps from 6.52 us. A longer run at slow is still needed.
