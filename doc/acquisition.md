@@ -108,8 +108,19 @@ comparisons later than listed.
 
 These runs were made before the acquisition pump's pulses were gated by acq and before the
 ring bias's offset resistor went from 58 to 50 um. The runs of the present design, with the
-drawn cells extracted, hand over at 3.197 us from 0 V and 3.197 us from vdd at typical and at
-3.864 us from 0 V at slow (13 us run). Their lock times are not recorded yet.
+drawn ring stage, converter, ring bias and latch extracted, were made with
+`LOOP_START=low LOOP_STOP_US=13 signoff sim benches/loop.toml loop --corner slow` and the same
+at typical with `LOOP_STOP_US=10` (and `LOOP_START=high`):
+
+| Corner | Start | Measured periods | Hand-over | Settled phase | Lock | CPU |
+|---|---|---|---|---|---|---|
+| typ | 0 V | 88, 101, 128, 137, 137 | 3.197 us | -177 ps | 6.850 us | 95 min |
+| slow | 0 V | 75, 79, 105, 130, 136, 136 | 3.864 us | 92 ps | 8.184 us | 108 min |
+| typ | 1.2 V | | 3.197 us | | not finished | |
+
+At slow the phase after the hand-over decays from 1.40 ns to 89 ps by 12.85 us (358 ps at 8.18
+us, 100 ps at 12 us), so the settled phase may still lie a few picoseconds further in. The run
+from vdd at typical had handed over but not finished when these notes were written.
 
 The slow run stopped at 9 us with the phase still moving by about 43 ps a comparison (-47,
 -91, -134 and -176 ps at 7.85 to 8.85 us), so its settled phase and lock time are not known.
