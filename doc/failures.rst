@@ -693,6 +693,19 @@ join edge search read after its run had ended
    read the fine bit that long after the latch clock, but the strobe-to-latch-clock delay at
    slow was 408 ps. The probes now run 0.6 ns past the strobe plus the read delay.
 
+Sign-off over its CPU budget with the drawn core (open)
+   The CI run of the drawn core took 210 CPU-minutes against 180, with three transistor loop
+   runs and two range runs beside it, which made the command benches 15 to 20% dearer than in
+   lighter runs. The drawn core's own finebins row, the offsets bench and the extracted cells
+   added more than the join and range cuts saved. On two cores of a machine three times
+   slower it would not finish in 120 minutes.
+
+Offsets bench without a figure at slow (open)
+   In the CI run after the ring bias change, slow sample 2 of the offsets bench stopped with
+   "no crossing of 15.62 mV within 150 ps of the zero crossing" in its bank measurement, so
+   that sample gave no path residue or parity offset. Its tap-crossing window was set on the
+   ring before the change and has not been widened yet.
+
 join snapshots needed 10 ps steps
    The prefix and pair runs wrote their raw files through ``option interp`` onto a 10 ps grid,
    because interpolated points at larger steps put taps at 1.9 V and -0.5 V. A snapshot is now

@@ -103,12 +103,14 @@ Cwanm anm vss 3f
 Cwans ans vss 5f
 
 * up enable, low while acquiring or starting
+* minimum gates: it switches only at the hand-over and on a stalled ring
 Xnp1 pidlem acq vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Xnp2 pidle start pidlem vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Xnn1 pidle acq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 Xnn2 pidle start vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
 * up pulse gate, NAND of up and acq
+* 2u NMOS, since two in series pull the 10u switch's gate down; the 1u PMOS only release it
 Xugp1 upg up vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Xugp2 upg acq vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Xugn1 upg up ugm vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -116,6 +118,7 @@ Xugn2 ugm acq vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=
 Cwupg upg vss 2f
 
 * down pulse gate, NOR of dnb and acqb
+* 4u PMOS, since two in series drive the 5u switch's gate up; the 0.5u NMOS only release it
 Xdgp1 dgm dnb vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Xdgp2 dng acqb dgm vddl sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Xdgn1 dng dnb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u

@@ -6,7 +6,8 @@ Xm1 pbias vctrl s1 vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.4p as=2.4p pd=16.6u ps=1
 Xr1 s1 vss vss rppd w=0.5u l=42u b=0
 
 * offset current
-* sets the lock point, 0.6 V at typ
+* sets the lock point: 50u puts it at 0.61 V at typ and 0.76 V at slow with the drawn taps,
+* below the flat top of the slow tuning curve
 Xr2 pbias vss vss rppd w=0.5u l=50u b=0
 
 * load diode, a replica of the stage loads
