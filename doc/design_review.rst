@@ -128,8 +128,8 @@ gate capacitance. The rows below are the serious findings.
      - Icarus model of the acquisition logic around a behavioural ring (``make
        acq_model``, 28 cases over corners, rails and reference phases) and the transistor
        loop runs (``make loop``), which lock from 0 V in 6.85 us at typical and 8.18 us
-       at slow. The run from vdd of the present design is still open (``acquisition`` on
-       ``signoff/pending``), and the model's lock rows come with the model.
+       at slow, and from vdd in 5.18 us at typical. The model's lock rows come with the
+       model.
    * - 12
      - The counter clear was NOR(enable, hold), so a bank that never strobed cleared its
        counts when it was disarmed, and a pixel above full scale read 0.

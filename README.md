@@ -80,8 +80,7 @@ which run as digital models. The convert deck holds 705 transistors against a 56
 
 The loop acquires lock on its own in its Icarus model (`make acq_model`, 28 cases within 4.0
 to 9.1 us). Transistor runs of the loop with the present design lock within one fine LSB from
-0 V in 6.85 us at typical and 8.18 us at slow; the run from vdd at typical handed over at 3.2 us
-but had not finished (see `signoff/pending`, acquisition). The sampled loop keeps at least 52.6 degrees of phase margin
+0 V in 6.85 us at typical and 8.18 us at slow, and from vdd in 5.18 us at typical. The sampled loop keeps at least 52.6 degrees of phase margin
 over +-10% of R, C and pump current and a tuning gain of 320 to 390 MHz/V (`make margin`).
 
 The whole `.ci/run` took 44 minutes on 8 cores and 210 CPU-minutes, over the sign-off's budget

@@ -116,12 +116,10 @@ at typical with `LOOP_STOP_US=10` (and `LOOP_START=high`):
 |---|---|---|---|---|---|---|
 | typ | 0 V | 88, 101, 128, 137, 137 | 3.197 us | -177 ps | 6.850 us | 95 min |
 | slow | 0 V | 75, 79, 105, 130, 136, 136 | 3.864 us | 92 ps | 8.184 us | 108 min |
-| typ | 1.2 V | | 3.197 us | | not finished | |
+| typ | 1.2 V | 178, 159, 131, 137, 136 | 3.197 us | -153 ps | 5.183 us | 96 min |
 
 At slow the phase after the hand-over decays from 1.40 ns to 89 ps by 12.85 us (358 ps at 8.18
-us, 100 ps at 12 us), so the settled phase may still lie a few picoseconds further in. The run
-from vdd at typical had handed over but not finished when these notes were written.
-
+us, 100 ps at 12 us), so the settled phase may still lie a few picoseconds further in. 
 The slow run stopped at 9 us with the phase still moving by about 43 ps a comparison (-47,
 -91, -134 and -176 ps at 7.85 to 8.85 us), so its settled phase and lock time are not known.
 About zero it stays within 306 ps from 6.52 us. A longer run at slow is still needed.
