@@ -4,9 +4,11 @@
 .include spice/comp.sp
 
 .param dvh=0 lsb=306.4p edge=100p
-.param ts1=110n ts2=223n tr1=226n tr2=295n tstop=720n
+.param ts1=110n ts2=223n tr1=226n te1=287n tr2=295n tstop=720n
 .csparam vsupply = {vdd}
+.csparam vhalf = {vddh/2}
 .csparam tr1 = {tr1}
+.csparam te1 = {te1}
 .csparam tr2 = {tr2}
 .csparam lsb = {lsb}
 .csparam tstop = {tstop}
@@ -37,13 +39,15 @@ Rpixp pixp vinp 500
 Vpixn pixn 0 1.1
 Rpixn pixn vinn 500
 
-* frame controls from 1.2 V logic: path a takes the 10% reference, path b the 90% one,
-* then each is converted on its own ramp
+* frame controls from 1.2 V logic through x1 kit cells, as the logic drives them:
+* path a takes the 10% reference, path b the 90% one, then each is converted on its own ramp
 .subckt logic_drive out vddl
 + t1=1 t2=2 t3=3 t4=4 start=0
 V src 0 pwl(0 {start*vdd} {t1} {start*vdd} {t1+100p} {(1-start)*vdd} {t2} {(1-start)*vdd}
 + {t2+100p} {start*vdd} {t3} {start*vdd} {t3+100p} {(1-start)*vdd} {t4} {(1-start)*vdd} {t4+100p} {start*vdd})
-R src out 200
+R src in 200
+Xbuf out in vddl 0 sg13g2_buf_1
+Cw out 0 5f
 .ends logic_drive
 Xd_sel10 sel10 vddl logic_drive start=1 t1=110.5n t2=1u t3=2u t4=3u
 Xd_sel90 sel90 vddl logic_drive start=0 t1=111n t2=223.5n t3=2u t4=3u
@@ -52,7 +56,16 @@ Xd_trb trb vddl logic_drive start=0 t1=112n t2=223n t3=2u t4=3u
 Xd_cna cna vddl logic_drive start=0 t1=224n t2=287n t3=2u t4=3u
 Xd_cnb cnb vddl logic_drive start=0 t1=294n t2=1u t3=2u t4=3u
 Xd_crst crst vddl logic_drive start=1 t1=223.5n t2=287.5n t3=293.5n t4=3u
-Xd_rst rst vddl logic_drive start=1 t1=226n t2=287n t3=295n t4=3u
+
+* ramp reset from a flip-flop of the prescaler, clocked by ring edges at the frame events
+Vrst_d rst_ds 0 pwl(0 {vdd} 224n {vdd} 224.1n 0 285n 0 285.1n {vdd} 293n {vdd} 293.1n 0)
+Rrst_d rst_ds rst_d 200
+Vrst_clk rst_clks 0 pwl(0 0 1n 0 1.1n {vdd} 2n {vdd} 2.1n 0
++ 225.8n 0 225.9n {vdd} 226.8n {vdd} 226.9n 0 286.8n 0 286.9n {vdd} 287.8n {vdd} 287.9n 0
++ 294.8n 0 294.9n {vdd} 295.8n {vdd} 295.9n 0)
+Rrst_clk rst_clks rst_clk 200
+Xrst_ff rst rst_qn rst_clk rst_d vddl vddl 0 sg13g2_dfrbp_1
+Cwrst rst 0 5f
 Vtrim_hi trim_hi 0 {vdd}
 
 * level shifters into the track-and-hold
@@ -92,8 +105,9 @@ Xload cmp_load cmp vddl vddl 0 sg13g2_nand2_1
 .option rshunt=1e12
 .control
 set num_threads=1
-save v(cmp) v(rst) i(Vmotap) i(Vmotan) i(Vmramp) i(Vmpre) i(Vmhyst) i(Vmvbn)
+save v(cmp) v(rst) v(xramp.rsth) i(Vmotap) i(Vmotan) i(Vmramp) i(Vmpre) i(Vmhyst) i(Vmvbn)
 let spans = vector(2)
+let releases = vector(2)
 let k = 0
 while k < 2
   if k = 1
@@ -103,7 +117,7 @@ while k < 2
   tran 50p $&tstop
   meas tran start1 when v(rst)=$&vsupply/2 fall=1
   meas tran start2 when v(rst)=$&vsupply/2 fall=2
-  meas tran hit1 when v(cmp)=$&vsupply/2 rise=1 from=$&tr1
+  meas tran hit1 when v(cmp)=$&vsupply/2 rise=1 from=$&tr1 to=$&te1
   meas tran hit2 when v(cmp)=$&vsupply/2 rise=1 from=$&tr2
   if k = 0
     meas tran ib_otap find i(Vmotap) at=100n
@@ -126,11 +140,25 @@ while k < 2
     echo "vbn_unit_ua = $&vbn_unit_ua"
   end
   let span = ((hit2 - start2) - (hit1 - start1)) / lsb
+
+  * ramp reset release: from the prescaler's ramp_rst to the reset switches' gate
+  meas tran release1 when v(xramp.rsth)=$&vhalf fall=1
+  meas tran release2 when v(xramp.rsth)=$&vhalf fall=2
+  let release = (release1 - start1) * 1e9
+  let release_2 = (release2 - start2) * 1e9
+  if release_2 > release
+    let release = release_2
+  end
+  let releases[k] = release
+  echo "ramp_release_ns_$&k = $&release"
+
   let spans[k] = span
   echo "span_lsb_$&k = $&span"
   let k = k + 1
 end
 let span_shift_lsb = abs(spans[1] - spans[0])
 echo "span_shift_lsb = $&span_shift_lsb"
+let ramp_release_ns = vecmax(releases)
+echo "ramp_release_ns = $&ramp_release_ns"
 .endc
 .end

@@ -22,9 +22,19 @@ Rrl vrls vrl 50
 Vrh vrhs 0 1.6234
 Rrh vrhs vrh 50
 
-* reset, high for 3 ring periods at the start of each 333.33 ns frame
-Vrst rsts 0 PULSE({vdd} 0 7.35n 0.15n 0.15n 325.83n 333.33n)
-Rrst rsts rst 200
+* reset from a flip-flop of the prescaler, high for 3 ring periods at the start of each
+* 333.33 ns frame, clocked by ring edges at the frame events
+* Q_N drives it, so the flip-flop's own reset starts the bench in ramp reset. Its output
+* stage is the same as Q's, which drives ramp_rst in the product.
+Vrst_rb rst_rbs 0 pwl(0 0 0.5n 0 0.6n {vdd})
+Rrst_rb rst_rbs rst_rb 200
+Vrst_d rst_ds 0 pwl(0 0 4n 0 4.1n {vdd} 330n {vdd} 330.1n 0 337n 0 337.1n {vdd})
+Rrst_d rst_ds rst_d 200
+Vrst_clk rst_clks 0 pwl(0 0 7.1n 0 7.2n {vdd} 8.1n {vdd} 8.2n 0
++ 333.1n 0 333.2n {vdd} 334.1n {vdd} 334.2n 0 340.4n 0 340.5n {vdd} 341.4n {vdd} 341.5n 0)
+Rrst_clk rst_clks rst_clk 200
+Xrst_ff rst_q rst rst_clk rst_d rst_rb vddl 0 sg13g2_dfrbp_1
+Cwrst rst 0 5f
 
 * trim, mid code 32
 Vt0 t0s 0 0

@@ -218,3 +218,10 @@ gate capacitance. The rows below are the serious findings.
        a short run of the main deck gives.
      - ``convert`` bench, own row ``loop_phase_step`` (at most 80 ps between consecutive
        comparisons) at every corner.
+   * - 22
+     - Behind a kit x1 cell the level shifter released 20.7 ns late at slow, and never
+       with vddh at 3.6 V.
+     - critical
+     - Latch pull-downs gated by lv inverters.
+     - ``psr`` with kit-cell drivers, rows ``ramp_release``, ``ramp_release_vddh_high``
+       and ``supply_span_vddh_high``.

@@ -123,6 +123,26 @@ Ramp start depends on the previous frame (open)
    and offset runs with a frame that is not read, and prints the codes of strobing frames
    without judging them to a tolerance.
 
+Level shifter released only behind a strong driver
+   Behind a kit x1 cell, lvl_up took 20.7 ns to release at slow and never released at slow
+   with vddh at 3.6 V (the level shifter alone into 50 fF). Its pull-down XNb had its gate
+   on vddl and its source on the input, so the logic cell had to sink the latch PMOS
+   current at almost 0 V, and the cell's own output drop came off XNb's 1.08 V of gate
+   drive. With ramp_rst from the prescaler's flip-flop, the psr bench's ramp reset released
+   20.4 ns late at slow and its first conversion never strobed, and at slow with vddh at
+   3.6 V the second ramp never started. Every bench had driven the level shifters from
+   ideal sources through 200 or 500 Ohm, where the release took 1.1 ns. The input now
+   drives two lv inverters, and both latch pull-downs take their gates from them with their
+   sources on vss. They are 16u wide, so the rising edge is no slower than before on 1.08 V
+   of gate drive. Into 50 fF behind an x1 cell the release now takes 0.94 ns at typical,
+   1.16 ns at slow and 1.05 ns at slow with vddh at 3.6 V, and into 200 fF at slow it is
+   1.33 ns behind an x1 cell, a flip-flop or an ideal source through 200 Ohm alike. The psr
+   bench now drives the frame controls through sg13g2_buf_1 and ramp_rst from a dfrbp_1,
+   and the ramp bench its reset from a dfrbp_1. With the old level shifter the psr bench
+   had printed a span shift of 0.0003 LSB at slow, because its search found the second
+   conversion's strobe for both conversions, so the first strobe must now fall before the
+   next reset.
+
 Time digitizer
 --------------
 

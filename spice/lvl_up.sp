@@ -1,10 +1,23 @@
 * lvl_up: 1.2 V logic to vddh logic
 .subckt lvl_up in out outb vddh vddl vss
 
+* input inverters on vddl
+* Both latch pull-downs take their gates from these, so the logic driver sees one small
+* inverter and never has to sink the latch's PMOS current.
+* 3u/1.5u: turns XNb on 75 ps after the input at slow
+XIp inb in vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u
+XIn inb in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u
+* 4u/2u: turns XNa on 110 ps after XNb at slow
+XJp inbd inb vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XJn inbd inb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Cwinb inb vss 1f
+Cwinbd inbd vss 1f
+
 * cross-coupled latch
-* XNb is driven at its source, so the input's own driver sinks nb and no lv inverter is needed
-XNa na in vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.2p as=2.4p pd=9.2u ps=18.4u
-XNb nb vddl in vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.2p as=2.4p pd=9.2u ps=18.4u
+* 16u: on only 1.08 V of gate drive at slow the latch still flips within 0.8 ns into 200 fF
+XNa na inbd vss vss sg13_hv_nmos w=16u l=0.45u ng=4 ad=2.4p as=3.6p pd=18.4u ps=27.6u
+XNb nb inb vss vss sg13_hv_nmos w=16u l=0.45u ng=4 ad=2.4p as=3.6p pd=18.4u ps=27.6u
+* weak, so the pull-downs on 1.08 V win against PMOS gates at 3.6 V
 XPa na nb vddh vddh sg13_hv_pmos w=1u l=0.6u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XPb nb na vddh vddh sg13_hv_pmos w=1u l=0.6u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Cwna na vss 2f

@@ -59,6 +59,14 @@ were not, and finebins in particular still shows the earlier ring.
 | ring_lock_point (ring), V | 0.35 to 0.85 | 0.653 | 0.419 | 0.665 | 0.740 | 0.477 |
 | ring_tuning_gain (ring), MHz/V | 300 to 400 | **446, missed** | **402, missed** | 394 | 354 | 392 |
 
+The level shifter was then changed so that its release no longer depends on the logic cell
+that drives it, and the psr and ramp benches now drive the level shifters from kit cells
+(Design failures, Level shifter released only behind a strong driver). Only psr and ramp were
+run again, and only at ss_hot_low (`signoff sim benches/crossings.toml BENCH --corner
+ss_hot_low`): ramp_release 1.54 ns (max 2.45), supply_span 0.112 LSB, ramp_reset **7.03 ns,
+missed**, ramp_output_resistance 40.2 MOhm, ramp_supply_shift 0.011% and ramp_trim_margin 3.99
+to 7.32%.
+
 ## Rows missed at the crossings
 
 All three are listed in `signoff/pending` under the configuration's name and stay rows of
@@ -74,6 +82,6 @@ drawn cells the crossings give 354 to 446 MHz/V and the sign-off corners 327 to 
 crossings still miss. The loop's margin must either be shown over 280 to 470 MHz/V, or
 the converter needs a gain that does not follow the resistor.
 
-The ramp's reset to 0.1 mV (7.06 ns) and the comparator's recovery (5.07 ns) miss by about 1%
+The ramp's reset to 0.1 mV (7.03 ns) and the comparator's recovery (5.07 ns) miss by about 1%
 at ss, 85 C and low supply, where the hv devices are slowest. Both rows come from the design
 review's budget for the reset state and are not eased here.
