@@ -141,7 +141,9 @@ Level shifter released only behind a strong driver
    and the ramp bench its reset from a dfrbp_1. With the old level shifter the psr bench
    had printed a span shift of 0.0003 LSB at slow, because its search found the second
    conversion's strobe for both conversions, so the first strobe must now fall before the
-   next reset.
+   next reset. The offsets bench's path residue moved with the change (worst 0.290, 0.252
+   and 0.304 LSB at typical, slow and fast, against 0.235, 0.271 and 0.259), since the held
+   value depends on how the reset's release overlaps the path's connection.
 
 Time digitizer
 --------------

@@ -26,7 +26,7 @@ settled and always agrees with the fine state.
 
 ## Results
 
-All figures come from `signoff run` of commit 1b82c6a, run by `.ci/run` in a clean clone on
+All figures come from `signoff run` of commit 3f8f8dd, run by `.ci/run` in a clean clone on
 2026-12-23. The ring stage, tap converter, ring bias and latch are drawn and every bench
 simulates them extracted, with capacitance only (see the note Drawn time digitizer core);
 everything else is the schematic with estimated wire loads and junction areas. The sign-off's
@@ -35,32 +35,35 @@ real-number model is not built, so the model rows have no figure.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| Five-point INL, transistors (convert) | 3 LSB | 0.4 | 0.6 | 0.7 | met |
+| Five-point INL, transistors (convert) | 3 LSB | 0.4 | 0.7 | 0.7 | met |
 | Five-point codes rising (convert) | 1 | 1 | 1 | 1 | met |
 | Power, both supplies, typ (convert) | 14 mW | 4.49 | | | met |
-| Phase change between comparisons while converting (convert) | 80 ps | 40 | 40 | 19.5 | met |
-| Track-and-hold settling to 1 mV (th) | 250 ns | 65.9 | 71.2 | 60.2 | met |
+| Phase change between comparisons while converting (convert) | 80 ps | 40 | 0 | 19.3 | met |
+| Track-and-hold settling to 1 mV (th) | 250 ns | 65.8 | 71.0 | 60.1 | met |
 | OTA loop phase margin (th) | 60 deg | 75.6 | 75.9 | 74.7 | met |
 | OTA loop gain, smallest over 0.6 to 1.6 V (th) | 70 dB | 74.6 | 74.4 | 73.6 | met |
-| Reference span shift, vddh + 0.1 V (psr) | 0.5 LSB | 0.095 | 0.059 | 0.088 | met |
+| Reference span shift, vddh + 0.1 V (psr) | 0.5 LSB | 0.091 | 0.072 | 0.073 | met |
+| Reference span shift from vddh = 3.6 V, at slow (psr) | 0.5 LSB | | 0.130 | | met |
+| Ramp reset release after the prescaler's flip-flop (psr) | 2.45 ns | 1.04 | 1.27 | 0.95 | met |
+| Ramp reset release with vddh = 3.6 V, at slow (psr) | 2.45 ns | | 1.16 | | met |
 | Ramp current shift, vddh + 0.1 V (ramp) | 0.06% | 0.012 | 0.016 | 0.012 | met |
-| Ramp trim margin, worst of 4 mismatch samples (ramp) | 1.4% | 11.6 | 3.74 | 2.31 | met |
+| Ramp trim margin, worst of 4 mismatch samples (ramp) | 1.4% | 12.2 | 3.88 | 2.79 | met |
 | Fine-bin DNL, worst of 10 mismatch samples, drawn cells extracted (finebins) | 0.3 LSB | 0.204 | 0.270 | 0.161 | met |
 | Fine-bin DNL, drawn core's own row, worst of 4 samples (finebins, yelsa_core) | 0.3 LSB | | 0.270 | | met |
 | Ring start from a supply ramp (ringstart) | 100 ns | 35.0 | 46.7 | 35.2 | met |
 | Join: codes that disagree with their strobe time, 2 samples (join) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| Range: strobe delay spread at the ends (range) | 60 ps | 25.6 | 23.2 | 23.1 | met |
+| Range: strobe delay spread at the ends (range) | 60 ps | 28.0 | 22.4 | 23.4 | met |
 | Range: wrong clamps at the ends, through counters and read-out (range) | 0 | 0 | 0 | 0 | met |
 | Comparator delay (comp) | 3 ns | 2.39 | 2.50 | 2.36 | met |
-| Comparator recovery (comp) | 5 ns | 3.50 | 4.39 | 3.27 | met |
-| Comparator delay spread over the input range (comp) | 60 ps | 8.3 | 6.3 | 12.0 | met |
+| Comparator recovery (comp) | 5 ns | 3.49 | 4.32 | 3.27 | met |
+| Comparator delay spread over the input range (comp) | 60 ps | 8.3 | 6.2 | 11.8 | met |
 | Ramp output resistance, smallest over the swing (ramp) | 35 MOhm min | 59.4 | 56.0 | 46.1 | met |
-| Ramp reset to 0.1 mV (ramp) | 7 ns | 6.61 | 6.88 | 6.53 | met |
+| Ramp reset to 0.1 mV (ramp) | 7 ns | 6.58 | 6.87 | 6.49 | met |
 | Ring lock point (ring) | 0.35 to 0.85 V | 0.611 | 0.763 | 0.383 | met |
 | Ring tuning gain at lock (ring) | 300 to 400 MHz/V | 378 | 369 | 327 | met |
 | Phase pump mismatch, worst of 8 samples over 0.4 to 0.8 V (pump) | 5% | 2.48 | 2.68 | 3.38 | met |
 | Phase pump gain through the detector at 0.6, 0.4 and 0.8 V (pump_gain) | 9 to 11 uA | 9.87, 10.25, 9.94 | 9.37, 9.38, 9.03 | 10.57, 10.59, 10.25 | met |
-| Path residue at +full scale after per-parity offsets, 4 samples (offsets) | 0.1 LSB | | | | missed (pending), slow sample 2 gave no figure |
+| Path residue at +full scale after per-parity offsets, worst of 4 samples (offsets) | 0.1 LSB | 0.290 | 0.252 | 0.304 | missed (pending), slow sample 2 gave no figure |
 | Logic reset and sequence, failures and unknown outputs (logic, Icarus and transistors) | 0 | 0, 0 | | | met |
 | Lock time, loop margin, model INL, DNL, missing codes, model agreement | | | | | model not built |
 | Logic flow slack and violations | | | | | flow not built |
@@ -76,29 +79,35 @@ into C1 and to dump charge on every locked comparison, which made the phase drif
 pulses now reach it only while acq is high (Design failures, The idle acquisition pump
 leaked into C1). The phase figures come from waveforms with steps of up to 20 ps and move in
 steps of about that size. The power figure leaves out the counters, prescaler and logic,
-which run as digital models. The convert deck holds 705 transistors against a 560 budget.
+which run as digital models. The convert deck holds 737 transistors against a 560 budget.
+
+The psr bench drives the frame controls through sg13g2_buf_1 cells and the ramp reset from a
+sg13g2_dfrbp_1, as the logic and the prescaler drive them in the product, and it opens the
+comparator-input reset 0.5 ns before it connects the path. The ramp bench takes its reset from
+a dfrbp_1 as well. The other benches drive the level shifters from ideal sources through 200
+or 500 Ohm, which now gives the level shifters the same edges as a kit cell, within 30 ps on
+the level shifter alone (Design failures, Level shifter released only behind a strong driver).
 
 The loop acquires lock on its own in its Icarus model (`make acq_model`, 28 cases within 4.0
 to 9.1 us). Transistor runs of the loop with the present design lock within one fine LSB from
 0 V in 6.85 us at typical and 8.18 us at slow, and from vdd in 5.18 us at typical. The sampled loop keeps at least 52.6 degrees of phase margin
 over +-10% of R, C and pump current and a tuning gain of 320 to 390 MHz/V (`make margin`).
 
-The whole `.ci/run` took 44 minutes on 8 cores and 210 CPU-minutes, over the sign-off's budget
-of 180. Three transistor loop runs and two range bench runs ran beside it all along, and the
-command benches took 15 to 20% more CPU here than in runs with fewer simulations beside them
-(convert 1449 CPU-s at typical against 1214). On a quiet machine the whole run is estimated
-near 180 CPU-minutes, with no margin, and that estimate has not been measured. The command benches' own cpu_s in this run:
+The whole `.ci/run` took 30 minutes on 8 cores and 213 CPU-minutes (user time), with nothing
+else running on the machine, over the sign-off's budget of 180. The command benches' own cpu_s
+in this run:
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
-| convert | 1449 | 1379 | 1581 |
-| join (2 samples) | 544 | 632 | 503 |
-| range | 378 | 387 | 379 |
-| offsets (4 samples) | 134 | 145 | 130 |
-| logic | 136 | | |
+| convert | 1472 | 1416 | 1554 |
+| join (2 samples) | 452 | 566 | 495 |
+| range | 353 | 359 | 360 |
+| offsets (4 samples) | 121 | 88 | 113 |
+| logic | 141 | | |
 
-The deck benches have no own CPU figure; finebins (10 samples) ran 959, 877 and 1213 s of
-wall time on the loaded machine and the drawn core's finebins (4 samples) 452, 446 and 306 s.
+The deck benches print no CPU figure of their own. The offsets figure at slow leaves out
+sample 2, which stopped without a figure.
+
 The failures and their causes are in Design failures, and every row not met, with the parts
 of the specification not built yet, is listed with its reason in `signoff/pending`, which CI
 prints.

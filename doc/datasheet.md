@@ -2,8 +2,9 @@
 
 YELSA is a 10-bit, 3 MS/s single-slope ADC for a 352x288 image sensor at 25 frames per
 second, on IHP SG13G2. Every figure here names the run that made it and whether it comes
-from the schematic, an extracted layout or the model. Nothing is drawn yet, so every
-circuit figure is from the schematic with estimated wire loads and junction areas.
+from the schematic, an extracted layout or the model. The ring stage, tap converter, ring
+bias and latch are drawn and simulated extracted; every other circuit figure is from the
+schematic with estimated wire loads and junction areas.
 
 ## Operating conditions
 
@@ -31,7 +32,7 @@ thick-oxide devices, and the level shifters' outputs swing the full vddh. The
 specification's supply range requires it, so the stress is stated here rather than
 designed out. The convert bench prints the largest gate-to-source or gate-to-drain
 voltage of the level shifters' output drivers and of the switches they drive as
-`hv_gate_v`: 3.46 V at typical and 3.78 V at fast, where switching edges overshoot the
+`hv_gate_v`: 3.50 V at typical and 3.81 V at fast, where switching edges overshoot the
 supply.
 
 ## Pins
@@ -49,7 +50,7 @@ supply.
 
 ## Performance
 
-Figures from the `signoff run` of commit 1b82c6a (CI in a clean clone, 2026-12-23), with the
+Figures from the `signoff run` of commit 3f8f8dd (CI in a clean clone, 2026-12-23), with the
 ring stage, tap converter, ring bias and latch drawn and extracted and the rest schematic; the
 model figures (INL, DNL, missing codes, lock) come once the model is
 built. The full table of rows, with the ones not yet met, is in the README. Power leaves
@@ -61,17 +62,18 @@ digital models.
 | Resolution | 10 | | | bit |
 | Conversion rate | 3 | | | MS/s |
 | LSB | 1.953 (306.4 ps) | | | mV |
-| Five-point INL (transistors) | 0.4 | 0.6 | 0.7 | LSB |
+| Five-point INL (transistors) | 0.4 | 0.7 | 0.7 | LSB |
 | Fine-bin DNL, worst of 10 mismatch samples, drawn cells extracted | 0.204 | 0.270 | 0.161 | LSB |
 | Power, both supplies, without counters, prescaler and logic | 4.49 | 3.88 | 5.27 | mW |
-| Track-and-hold settling to 1 mV | 65.9 | 71.2 | 60.2 | ns |
+| Track-and-hold settling to 1 mV | 65.8 | 71.0 | 60.1 | ns |
 | OTA loop gain, smallest over the output swing | 74.6 | 74.4 | 73.6 | dB |
 | Comparator delay | 2.39 | 2.50 | 2.36 | ns |
 | Ring control voltage at lock | 0.611 | 0.763 | 0.383 | V |
 | Ring tuning gain at lock | 378 | 369 | 327 | MHz/V |
 | Phase pump current through the detector, 0.6 V on the filter | 9.87 | 9.37 | 10.57 | uA |
-| Reference span shift for vddh + 0.1 V | 0.095 | 0.059 | 0.088 | LSB |
-| Largest hv gate voltage (level shifter drivers and the switches they drive) | 3.46 | 3.13 | 3.78 | V |
+| Reference span shift for vddh + 0.1 V | 0.091 | 0.072 | 0.073 | LSB |
+| Ramp start after ramp_rst falls (reset switches' gate at half vddh) | 1.04 | 1.27 | 0.95 | ns |
+| Largest hv gate voltage (level shifter drivers and the switches they drive) | 3.50 | 3.18 | 3.81 | V |
 
 The loop filter is 76 kOhm in series with 23 pF, with 0.8 pF across, and the phase pump
 gives 10 uA. The acquisition pump gives about 92 uA at typical. The loop locks from

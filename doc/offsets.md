@@ -64,7 +64,14 @@ samples at each corner, on 2026-12-23 (figures as min to max over the samples).
 | Path residue at +full scale (LSB) | 0.102 to 0.235 | 0.137 to 0.271 | 0.119 to 0.259 |
 | CPU time a run (s) | 27 to 31 | 25 to 30 | 26 to 30 |
 
-The twelve runs took 331 CPU-seconds in all. The path offset dominates the parity offset
+The table above was run before the level shifter change (Design failures, Level shifter
+released only behind a strong driver). In the CI run of commit 3f8f8dd the path residue reads
+0.056 to 0.290 LSB at typical, 0.175 to 0.252 at slow and 0.008 to 0.304 at fast, and the
+parity offset's size reaches 0.172 LSB; slow sample 2 again gave no figure. The held value
+depends on how the comparator-input reset's release overlaps the path's connection, and the
+release moved by a few tens of picoseconds with the change.
+
+The twelve runs of the table took 331 CPU-seconds in all. The path offset dominates the parity offset
 with a spread of about 0.1 LSB rms, and the banks add at most 0.018 LSB.
 
 ## Decision: one offset a parity, with four fraction bits
