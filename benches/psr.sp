@@ -3,10 +3,11 @@
 .include spice/ramp_gen.sp
 .include spice/comp.sp
 
-.param dvh=0 lsb=306.4p edge=100p
+.param dvh=0 dvstep=0.1 lsb=306.4p edge=100p
 .param ts1=110n ts2=223n tr1=226n te1=287n tr2=295n tstop=720n
 .csparam vsupply = {vdd}
 .csparam vhalf = {vddh/2}
+.csparam dvstep = {dvstep}
 .csparam tr1 = {tr1}
 .csparam te1 = {te1}
 .csparam tr2 = {tr2}
@@ -111,7 +112,7 @@ let releases = vector(2)
 let k = 0
 while k < 2
   if k = 1
-    alterparam dvh = 0.1
+    alterparam dvh = $&dvstep
     reset
   end
   tran 50p $&tstop
@@ -141,9 +142,11 @@ while k < 2
   end
   let span = ((hit2 - start2) - (hit1 - start1)) / lsb
 
-  * ramp reset release: from the prescaler's ramp_rst to the reset switches' gate
-  meas tran release1 when v(xramp.rsth)=$&vhalf fall=1
-  meas tran release2 when v(xramp.rsth)=$&vhalf fall=2
+  * ramp reset release: from the prescaler's ramp_rst to the reset switches' gate at half
+  * of this run's vddh
+  let vth = vhalf + k*dvstep/2
+  meas tran release1 when v(xramp.rsth)=$&vth fall=1
+  meas tran release2 when v(xramp.rsth)=$&vth fall=2
   let release = (release1 - start1) * 1e9
   let release_2 = (release2 - start2) * 1e9
   if release_2 > release

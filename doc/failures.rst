@@ -143,7 +143,13 @@ Level shifter released only behind a strong driver
    conversion's strobe for both conversions, so the first strobe must now fall before the
    next reset. The offsets bench's path residue moved with the change (worst 0.290, 0.252
    and 0.304 LSB at typical, slow and fast, against 0.235, 0.271 and 0.259), since the held
-   value depends on how the reset's release overlaps the path's connection.
+   value depends on how the reset's release overlaps the path's connection. Two first tries
+   at the benches failed. A ramp start taken by extrapolating the ramp back to its reset
+   level read 0.2 to 0.56 ns before ramp_rst fell, because the reset switches kick the ramp
+   by about 8 mV as they open, so the row now times the switches' gate instead. A flip-flop
+   that took its first state from a clock edge at 1 ns left the ramp bench out of reset at
+   the start, and the reset measurement started from its first edge and read 338.9 ns; the
+   bench now clears the flip-flop at the start and drives the reset from Q_N.
 
 Time digitizer
 --------------

@@ -25,6 +25,7 @@ Cwnb nb vss 2f
 
 * output drivers for the reset switch gates
 * outb follows out rather than nb, because nb rises only through its weak PMOS
+* 12u/6u: the ramp's 40u reset switches are the largest load, and their reset must settle in 7 ns
 XOp out na vddh vddh sg13_hv_pmos w=12u l=0.45u ng=2 ad=1.8p as=3.6p pd=13.2u ps=26.4u
 XOn out na vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ad=1.8p as=1.8p pd=12.6u ps=12.6u
 XObp outb out vddh vddh sg13_hv_pmos w=12u l=0.45u ng=2 ad=1.8p as=3.6p pd=13.2u ps=26.4u

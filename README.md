@@ -94,19 +94,31 @@ to 9.1 us). Transistor runs of the loop with the present design lock within one 
 over +-10% of R, C and pump current and a tuning gain of 320 to 390 MHz/V (`make margin`).
 
 The whole `.ci/run` took 30 minutes on 8 cores and 213 CPU-minutes (user time), with nothing
-else running on the machine, over the sign-off's budget of 180. The command benches' own cpu_s
-in this run:
+else running on the machine. That is over the sign-off's budget of 180, and on a two-core machine
+up to three times slower it would not finish in CI's 120 minutes. The time of each bench and
+corner in that run, as cpu_s for the command benches and as the wall time of each ngspice run
+for the decks (eight single-thread runs at once on eight cores, so close to their CPU time),
+summed over the samples:
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
 | convert | 1472 | 1416 | 1554 |
 | join (2 samples) | 452 | 566 | 495 |
+| finebins (10 samples) | 642 | 550 | 735 |
 | range | 353 | 359 | 360 |
-| offsets (4 samples) | 121 | 88 | 113 |
+| psr (slow also at vddh = 3.6 V: 130) | 173 | 155 | 148 |
+| finebins, drawn core (4 samples) | 218 | 239 | 303 |
+| ramp (nominal and 4 samples) | 139 | 173 | 142 |
+| ring | 151 | 151 | 140 |
+| offsets (4 samples; slow without sample 2) | 121 | 88 | 113 |
+| ringstart | 87 | 112 | 87 |
+| comp | 90 | 85 | 88 |
+| th | 79 | 78 | 63 |
+| pump_gain | 9 | 18 | 13 |
+| pump (8 samples) | 6 | 8 | 5 |
 | logic | 141 | | |
 
-The deck benches print no CPU figure of their own. The offsets figure at slow leaves out
-sample 2, which stopped without a figure.
+The planted th fault's rerun took 57 s.
 
 The failures and their causes are in Design failures, and every row not met, with the parts
 of the specification not built yet, is listed with its reason in `signoff/pending`, which CI
