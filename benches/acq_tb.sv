@@ -40,7 +40,7 @@ module acq_tb;
                            .ref_sync(ref_sync), .restart(restart), .pfd_clear(pfd_clear),
                            .ref_select(ref_select), .start(start), .acq(acq), .locked(locked));
     yelsa_prescaler prescaler (.ring(ring), .last_state(last_state), .restart(restart),
-                               .clk51(clk51), .p(p), .ramp_rst(ramp_rst));
+                               .clk51(clk51), .p(p), .ramp_rst(ramp_rst), .cmp_reset());
     frame_divider control (.clk51(clk51), .rst_n(rst_n), .restart(restart), .locked(locked),
                            .ramp_rst(ramp_rst), .div(div), .last_state(last_state));
 

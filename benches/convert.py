@@ -77,7 +77,7 @@ DIGITAL_IN = ["rst_n", "ph0", "ref", "up", "dn", "blank",
               "cclk_a0", "cclk_a1", "cclk_b0", "cclk_b1", "cclr_a", "cclr_b"]
 # what each bridge input stands for in the logic: kit flip-flop pins, in farads from the
 # typical Liberty (clock 2.8 fF, data 1.4 fF, reset 5.1 fF)
-PIN_LOAD = {"ph0": 4 * 2.8e-15, "ref": 4 * 1.4e-15, "up": 1.4e-15, "dn": 1.4e-15,
+PIN_LOAD = {"ph0": 5 * 2.8e-15, "ref": 4 * 1.4e-15, "up": 1.4e-15, "dn": 1.4e-15,
             "cclk_a0": 2.8e-15, "cclk_a1": 2.8e-15, "cclk_b0": 2.8e-15, "cclk_b1": 2.8e-15,
             "cclr_a": 2 * 8 * 5.1e-15, "cclr_b": 2 * 8 * 5.1e-15,
             **{f"f{bank}{tap}": 1.4e-15 for bank in "ab" for tap in range(4)}}

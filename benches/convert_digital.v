@@ -30,7 +30,8 @@ module convert_digital (
     yelsa_counter counter_b1 (.clk(cclk_b1), .clr(cclr_b), .q(count_b1));
 
     yelsa_prescaler prescaler (.ring(ring), .last_state(last_state), .restart(restart),
-                               .clk51(clk51), .p(p), .ramp_rst(ramp_rst));
+                               .clk51(clk51), .p(p), .ramp_rst(ramp_rst),
+                               .cmp_reset(cmp_reset));
 
     // the loop starts locked, so the acquisition state is preset instead of reset
     yelsa_acq acquisition (.ring(ring), .rst_n(1'b1), .ref_clk(ref_clk), .up(up), .dn(dn),
@@ -45,6 +46,7 @@ module convert_digital (
     initial begin
         prescaler.p          = 3'd4;
         prescaler.ramp_rst   = 1'b0;
+        prescaler.cmp_reset  = 1'b0;
 
         // handed over and past the blind comparisons: the detector on the raw reference,
         // no clear, no restart and no pumping, with the reference low
@@ -102,7 +104,7 @@ module convert_digital (
         .count_a0(count_a0), .count_a1(count_a1), .count_b0(count_b0), .count_b1(count_b1),
         .code(code), .valid(valid), .div(div), .parity(parity), .last_state(last_state),
         .track_a(track_a), .track_b(track_b), .conn_a(conn_a), .conn_b(conn_b),
-        .cmp_reset(cmp_reset), .arm_a(arm_a), .arm_b(arm_b), .clr_a(clr_a), .clr_b(clr_b),
+        .arm_a(arm_a), .arm_b(arm_b), .clr_a(clr_a), .clr_b(clr_b),
         .trim(trim), .sel10(sel10), .sel90(sel90));
 
     assign {trim5, trim4, trim3, trim2, trim1, trim0} = trim;

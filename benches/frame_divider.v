@@ -14,6 +14,6 @@ module frame_divider (
         .ramp_rst(ramp_rst), .fine_a(4'd0), .fine_b(4'd0), .hold_a(1'b1), .hold_b(1'b1),
         .count_a0(8'd0), .count_a1(8'd0), .count_b0(8'd0), .count_b1(8'd0),
         .code(), .valid(), .div(div), .parity(), .last_state(last_state),
-        .track_a(), .track_b(), .conn_a(), .conn_b(), .cmp_reset(), .arm_a(), .arm_b(),
+        .track_a(), .track_b(), .conn_a(), .conn_b(), .arm_a(), .arm_b(),
         .clr_a(), .clr_b(), .trim(), .sel10(), .sel90());
 endmodule

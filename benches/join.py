@@ -175,6 +175,7 @@ Xlp0 np0 ph0 vddl 0 sg13g2_inv_1
 Xlp1 np1 ph0 vddl 0 sg13g2_inv_1
 Xlp2 np2 ph0 vddl 0 sg13g2_inv_1
 Xlp3 np3 ph0 vddl 0 sg13g2_inv_1
+Xlp4 np4 ph0 vddl 0 sg13g2_inv_1
 
 * wire loads
 Cwt0p t0p 0 3f

@@ -16,14 +16,14 @@ module logic_tb;
 
     // the prescaler is held in its restart while the logic is in reset
     yelsa_prescaler prescaler (.ring(ring), .last_state(last_state), .restart(restart || !rst_n),
-                               .clk51(clk51), .p(p), .ramp_rst(ramp_rst));
+                               .clk51(clk51), .p(p), .ramp_rst(ramp_rst), .cmp_reset(cmp_reset));
     yelsa_ctrl #(.OFFSET_A(40), .OFFSET_B(44)) dut (
         .clk(clk51), .rst_n(rst_n), .restart(restart), .blank(blank), .locked(locked),
         .ramp_rst(ramp_rst), .fine_a(fine_a), .fine_b(fine_b), .hold_a(hold_a), .hold_b(hold_b),
         .count_a0(count_a0), .count_a1(count_a1), .count_b0(count_b0), .count_b1(count_b1),
         .code(code), .valid(valid), .div(div), .parity(parity), .last_state(last_state),
         .track_a(track_a), .track_b(track_b), .conn_a(conn_a), .conn_b(conn_b),
-        .cmp_reset(cmp_reset), .arm_a(arm_a), .arm_b(arm_b), .clr_a(clr_a), .clr_b(clr_b),
+        .arm_a(arm_a), .arm_b(arm_b), .clr_a(clr_a), .clr_b(clr_b),
         .trim(trim), .sel10(sel10), .sel90(sel90));
 
     always #(RING / 2) ring = ~ring;
@@ -79,7 +79,7 @@ module logic_tb;
     integer raws[0:7] = '{100, 500, 37, 1060, 1023, 203, 3, 200};
     // a bank that closed without a strobe: its hold flag stays low and it reads 1023
     logic   holds[0:7] = '{1, 1, 1, 1, 1, 1, 0, 0};
-    realtime last_div;
+    realtime last_div, cmp_open;
 
     initial begin
         check_decode();
@@ -125,9 +125,19 @@ module logic_tb;
         check(last_state && p == 3'd5, "ramp reset starts at period 133");
         check(!conn_a && !conn_b && !track_a && !track_b && cmp_reset, "paths open in the reset state");
         check(!arm_a && !arm_b, "both banks disarmed in the reset state");
-        @(negedge ramp_rst);
+
+        // the comparator inputs leave their reset a ring period before a path connects
+        @(negedge cmp_reset);
+        cmp_open = $realtime;
         #1;
-        check(p == 3'd0 && (arm_a !== arm_b), "one bank armed as the frame starts");
+        check(p == 3'd7 && ramp_rst, "comparator-input reset ends at period 135");
+        check(!conn_a && !conn_b, "no path connected as the comparator-input reset ends");
+        @(posedge conn_a or posedge conn_b);
+        check($realtime - cmp_open > RING - 1,
+              "a path connects at least a ring period after the comparator-input reset ends");
+        check(p == 3'd0 && !cmp_reset, "a path connects as the frame starts");
+        #1;
+        check(!ramp_rst && (arm_a !== arm_b), "one bank armed as the frame starts");
 
         $display("reset_unknowns = %0d", unknowns);
         $display("rtl_failures = %0d", failures);

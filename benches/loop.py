@@ -90,7 +90,7 @@ def deck(vstart, stop):
     ] + [f"Xld{index} ld{index} ph0 vddl 0 sg13g2_inv_1" for index in range(1, 5)] + [
 
         # prescaler, and the reference select, phase detector, pump and filter
-        "Xpre ph0 last_state restart clk51 p0 p1 p2 ramp_rst vddl 0 prescaler",
+        "Xpre ph0 last_state restart clk51 p0 p1 p2 ramp_rst cmp_reset vddl 0 prescaler",
         "Xpll ref ref_sync ref_select div pfd_clear vctrl acq start up dn vbn vddl 0 pll",
 
         # reference through a real source's resistance, and the logic's reset

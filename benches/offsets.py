@@ -73,7 +73,8 @@ def hold_controls(samples=SAMPLES):
         move("track" + path, moment, 0)
         move("conn" + other, moment, 0)
         move("reset", moment + EDGE, 1)
-        move("reset", moment + 3 * RING - 2 * EDGE, 0)
+        # the prescaler ends the comparator-input reset a ring period before the connect
+        move("reset", moment + 2 * RING, 0)
         move("conn" + path, moment + 3 * RING, 1)
         move("track" + other, moment + 3 * RING, 1)
     return events
@@ -252,6 +253,7 @@ Xlp0 np0 ph0 vddl 0 sg13g2_inv_1
 Xlp1 np1 ph0 vddl 0 sg13g2_inv_1
 Xlp2 np2 ph0 vddl 0 sg13g2_inv_1
 Xlp3 np3 ph0 vddl 0 sg13g2_inv_1
+Xlp4 np4 ph0 vddl 0 sg13g2_inv_1
 Cwpre ph0 0 10f
 
 * tap drivers, open while the ring runs

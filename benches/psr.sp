@@ -3,7 +3,7 @@
 .include spice/ramp_gen.sp
 .include spice/comp.sp
 
-.param dvh=0 dvstep=0.1 lsb=306.4p edge=100p
+.param dvh=0 dvstep=0.1 lsb=306.4p edge=100p vcmv=1.1
 .param ts1=110n ts2=223n tr1=226n te1=287n tr2=295n tstop=720n
 .csparam vsupply = {vdd}
 .csparam vhalf = {vddh/2}
@@ -12,6 +12,7 @@
 .csparam te1 = {te1}
 .csparam tr2 = {tr2}
 .csparam lsb = {lsb}
+.csparam vcmv = {vcmv}
 .csparam tstop = {tstop}
 
 * supplies
@@ -33,7 +34,7 @@ Vrl vrl_src 0 0.5766
 Rrl vrl_src vrl 50
 Vrh vrh_src 0 1.6234
 Rrh vrh_src vrh 50
-Vcm vcm_src 0 1.1
+Vcm vcm_src 0 {vcmv}
 Rcm vcm_src vcm 1k
 Vpixp pixp 0 1.1
 Rpixp pixp vinp 500
@@ -54,19 +55,38 @@ Xd_sel10 sel10 vddl logic_drive start=1 t1=110.5n t2=1u t3=2u t4=3u
 Xd_sel90 sel90 vddl logic_drive start=0 t1=111n t2=223.5n t3=2u t4=3u
 Xd_tra tra vddl logic_drive start=1 t1=110n t2=1u t3=2u t4=3u
 Xd_trb trb vddl logic_drive start=0 t1=112n t2=223n t3=2u t4=3u
-Xd_cna cna vddl logic_drive start=0 t1=224n t2=287n t3=2u t4=3u
-Xd_cnb cnb vddl logic_drive start=0 t1=294n t2=1u t3=2u t4=3u
-Xd_crst crst vddl logic_drive start=1 t1=223.5n t2=287.5n t3=293.5n t4=3u
 
-* ramp reset from a flip-flop of the prescaler, clocked by ring edges at the frame events
-Vrst_d rst_ds 0 pwl(0 {vdd} 224n {vdd} 224.1n 0 285n 0 285.1n {vdd} 293n {vdd} 293.1n 0)
+* the prescaler's ramp reset and comparator-input reset flip-flops, clocked by ring edges
+* (2.451 ns apart) at the frame events: frame start at 225.9 ns, then periods 133 to 135 from
+* 286.9 ns
+.param tring=2.451n
+Vring_clk ring_clks 0 pwl(0 0 1n 0 1.1n {vdd} 2n {vdd} 2.1n 0
++ {225.9n-tring-0.1n} 0 {225.9n-tring} {vdd} {225.9n-tring+1n} {vdd} {225.9n-tring+1.1n} 0
++ 225.8n 0 225.9n {vdd} 226.8n {vdd} 226.9n 0
++ 286.8n 0 286.9n {vdd} 287.8n {vdd} 287.9n 0
++ {286.9n+tring-0.1n} 0 {286.9n+tring} {vdd} {286.9n+tring+1n} {vdd} {286.9n+tring+1.1n} 0
++ {286.9n+2*tring-0.1n} 0 {286.9n+2*tring} {vdd} {286.9n+2*tring+1n} {vdd} {286.9n+2*tring+1.1n} 0
++ {286.9n+3*tring-0.1n} 0 {286.9n+3*tring} {vdd} {286.9n+3*tring+1n} {vdd} {286.9n+3*tring+1.1n} 0)
+Rring_clk ring_clks ring_clk 200
+Vrst_d rst_ds 0 pwl(0 {vdd} 224.5n {vdd} 224.6n 0 285n 0 285.1n {vdd} 293n {vdd} 293.1n 0)
 Rrst_d rst_ds rst_d 200
-Vrst_clk rst_clks 0 pwl(0 0 1n 0 1.1n {vdd} 2n {vdd} 2.1n 0
-+ 225.8n 0 225.9n {vdd} 226.8n {vdd} 226.9n 0 286.8n 0 286.9n {vdd} 287.8n {vdd} 287.9n 0
-+ 294.8n 0 294.9n {vdd} 295.8n {vdd} 295.9n 0)
-Rrst_clk rst_clks rst_clk 200
-Xrst_ff rst rst_qn rst_clk rst_d vddl vddl 0 sg13g2_dfrbp_1
+Xrst_ff rst rst_qn ring_clk rst_d vddl vddl 0 sg13g2_dfrbp_1
 Cwrst rst 0 5f
+Vcrst_d crst_ds 0 pwl(0 {vdd} 222n {vdd} 222.1n 0 285n 0 285.1n {vdd} 290.5n {vdd} 290.6n 0)
+Rcrst_d crst_ds crst_d 200
+Xcrst_ff crst crst_qn ring_clk crst_d vddl vddl 0 sg13g2_dfrbp_1
+Cwcrst crst 0 5f
+
+* the logic's path select, toggled by the ramp reset, and its gates to the hold paths:
+* conn_a = !path && !ramp_rst, conn_b = path && !ramp_rst
+Vpath_clr path_clrs 0 pwl(0 0 10n 0 10.1n {vdd})
+Rpath_clr path_clrs path_clr 200
+Xpath_ff path path_b rst path_b path_clr vddl 0 sg13g2_dfrbp_1
+Xg_cna cna path rst vddl 0 sg13g2_nor2_1
+Xg_cnb cnb path_b rst vddl 0 sg13g2_nor2_1
+Cwcna cna 0 5f
+Cwcnb cnb 0 5f
+
 Vtrim_hi trim_hi 0 {vdd}
 
 * level shifters into the track-and-hold
@@ -106,9 +126,10 @@ Xload cmp_load cmp vddl vddl 0 sg13g2_nand2_1
 .option rshunt=1e12
 .control
 set num_threads=1
-save v(cmp) v(rst) v(xramp.rsth) i(Vmotap) i(Vmotan) i(Vmramp) i(Vmpre) i(Vmhyst) i(Vmvbn)
+save v(cmp) v(rst) v(xramp.rsth) v(cmprst) v(conna) v(connb) i(Vmotap) i(Vmotan) i(Vmramp) i(Vmpre) i(Vmhyst) i(Vmvbn)
 let spans = vector(2)
 let releases = vector(2)
+let leads = vector(2)
 let k = 0
 while k < 2
   if k = 1
@@ -155,6 +176,25 @@ while k < 2
   let releases[k] = release
   echo "ramp_release_ns_$&k = $&release"
 
+  * comparator-input reset opened before the path connects: from the reset switches' gate
+  * falling through vcm to the connect switches' gate rising through it, worst of both
+  * conversions; a missing crossing leaves a lead of -1e9 ns
+  let crst_off1 = 1
+  let crst_off2 = 1
+  let conn_on1 = 0
+  let conn_on2 = 0
+  meas tran crst_off1 when v(cmprst)=$&vcmv fall=1 from=220n
+  meas tran conn_on1 when v(conna)=$&vcmv rise=1 from=220n
+  meas tran crst_off2 when v(cmprst)=$&vcmv fall=1 from=289n
+  meas tran conn_on2 when v(connb)=$&vcmv rise=1 from=289n
+  let lead = (conn_on1 - crst_off1) * 1e9
+  let lead_2 = (conn_on2 - crst_off2) * 1e9
+  if lead_2 < lead
+    let lead = lead_2
+  end
+  let leads[k] = lead
+  echo "reset_lead_ns_$&k = $&lead"
+
   let spans[k] = span
   echo "span_lsb_$&k = $&span"
   let k = k + 1
@@ -163,5 +203,7 @@ let span_shift_lsb = abs(spans[1] - spans[0])
 echo "span_shift_lsb = $&span_shift_lsb"
 let ramp_release_ns = vecmax(releases)
 echo "ramp_release_ns = $&ramp_release_ns"
+let reset_lead_ns = vecmin(leads)
+echo "reset_lead_ns = $&reset_lead_ns"
 .endc
 .end

@@ -63,7 +63,7 @@ Xlp3 np3 ph0 vddl 0 sg13g2_inv_1
 Xlp4 np4 ph0 vddl 0 sg13g2_inv_1
 
 * prescaler, no restart and no last state
-Xpre ph0 0 0 clk51 p0 p1 p2 rr vddl 0 prescaler
+Xpre ph0 0 0 clk51 p0 p1 p2 rr cr vddl 0 prescaler
 Xlclk nclk clk51 vddl 0 sg13g2_inv_1
 
 * steps of up to 20 ps at reltol 1e-3 give the start within 0.01 ns of 10 ps steps at 1e-4, at half the CPU

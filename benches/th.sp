@@ -63,10 +63,10 @@ Xp out in vh vh sg13_hv_pmos w=4u l=0.4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * a samples at t1 and swaps onto the outputs; b samples at t2, a tracks the step; a samples at t3
 Vtracka_in tracka_in 0 PWL(0 0 {t1} 0 {t1+edge} {vddh} {tstep} {vddh} {tstep+edge} 0 {t3} 0 {t3+edge} {vddh})
 Vtracka_b_in tracka_b_in 0 PWL(0 {vddh} {t1} {vddh} {t1+edge} 0 {tstep} 0 {tstep+edge} {vddh} {t3} {vddh} {t3+edge} 0)
-Vconna_in conna_in 0 PWL(0 {vddh} {t1+2*ring} {vddh} {t1+2*ring+edge} 0 {t2+ring} 0 {t2+ring+edge} {vddh} {t3+2*ring} {vddh} {t3+2*ring+edge} 0)
+Vconna_in conna_in 0 PWL(0 {vddh} {t1+3*ring} {vddh} {t1+3*ring+edge} 0 {t2+ring} 0 {t2+ring+edge} {vddh} {t3+3*ring} {vddh} {t3+3*ring+edge} 0)
 Vtrackb_in trackb_in 0 PWL(0 0 {t2} 0 {t2+edge} {vddh})
 Vtrackb_b_in trackb_b_in 0 PWL(0 {vddh} {t2} {vddh} {t2+edge} 0)
-Vconnb_in connb_in 0 PWL(0 {vddh} {t2+2*ring} {vddh} {t2+2*ring+edge} 0 {t3+ring} 0 {t3+ring+edge} {vddh})
+Vconnb_in connb_in 0 PWL(0 {vddh} {t2+3*ring} {vddh} {t2+3*ring+edge} 0 {t3+ring} 0 {t3+ring+edge} {vddh})
 Xitracka tracka_in tracka vlogic bench_inverter
 Xitracka_b tracka_b_in tracka_b vlogic bench_inverter
 Xiconna conna_in conna vlogic bench_inverter
@@ -74,10 +74,11 @@ Xitrackb trackb_in trackb vlogic bench_inverter
 Xitrackb_b trackb_b_in trackb_b vlogic bench_inverter
 Xiconnb connb_in connb vlogic bench_inverter
 
-* comparator input reset, from 1.2 V logic through the real level shifter, between the conn edges
-Vrst_in rst_in 0 PWL(0 {vdd} {t1+2*ring-2*edge} {vdd} {t1+2*ring-edge} 0
-+ {t2+ring+2*edge} 0 {t2+ring+3*edge} {vdd} {t2+2*ring-2*edge} {vdd} {t2+2*ring-edge} 0
-+ {t3+ring+2*edge} 0 {t3+ring+3*edge} {vdd} {t3+2*ring-2*edge} {vdd} {t3+2*ring-edge} 0)
+* comparator input reset, from 1.2 V logic through the real level shifter, between the conn
+* edges: it ends a ring period before a path connects, as the prescaler places it
+Vrst_in rst_in 0 PWL(0 {vdd} {t1+2*ring} {vdd} {t1+2*ring+edge} 0
++ {t2+ring+2*edge} 0 {t2+ring+3*edge} {vdd} {t2+2*ring} {vdd} {t2+2*ring+edge} 0
++ {t3+ring+2*edge} 0 {t3+ring+3*edge} {vdd} {t3+2*ring} {vdd} {t3+2*ring+edge} 0)
 Xlrst rst_in cmprst cmprst_b vlogic vlv 0 lvl_up
 Vvcm vcmsrc 0 1.1
 Rvcm vcmsrc vcm 1k

@@ -225,3 +225,10 @@ gate capacitance. The rows below are the serious findings.
      - Latch pull-downs gated by lv inverters.
      - ``psr`` with kit-cell drivers, rows ``ramp_release``, ``ramp_release_vddh_high``
        and ``supply_span_vddh_high``.
+   * - 23
+     - cmp_reset fell as conn rose, and the level shifter releases late, so both
+       switches tied the hold capacitor to vcm.
+     - serious
+     - The prescaler ends cmp_reset a ring period earlier.
+     - ``psr`` rows ``reset_lead``, ``reset_lead_vddh_high`` and ``supply_span``; ``logic``
+       bench.

@@ -39,6 +39,25 @@ th bench operating point fell back to a transient one
    vcm (a 40 Hz pole with 4 pF, far below the 1 kHz gain point), and the main deck
    starts with both paths tracking and the comparator inputs in reset.
 
+Path connected before the comparator-input reset opened
+   yelsa_ctrl raised conn and dropped cmp_reset on the ramp reset's falling edge, and the
+   level shifter releases its output more slowly than it raises it. For about half a
+   nanosecond the hold capacitor was tied to vcm through the connect switch and the reset
+   switch, and the charge it lost depended on vddh. With the first level shifter and
+   sg13g2_inv_4 drivers the reference span moved 2.05 LSB at slow for +0.1 V on vddh. The
+   psr bench had opened the reset 0.5 ns before the connection, which the logic never did.
+   On the logic's own timing (the reset from the ramp reset through a buf_1, conn from a
+   nor2_1 of the path select and the ramp reset) and the present level shifter, the reset
+   opened 0.53, 0.48 and 0.57 ns after the path connected at typical, slow and fast, and the
+   span moved 0.20, 0.003 and 0.20 LSB, and 0.36 LSB at slow with vddh at 3.6 V. The same
+   overlap set the path residue of the offsets bench (up to 0.30 LSB) and about two thirds of
+   the held pixel's loss at the connection. The prescaler now registers cmp_reset itself for
+   ring periods 133 and 134, so the reset opens a ring period before the ramp reset lets a
+   path connect. The psr bench now opens it 2.04, 2.16 and 1.97 ns before the connection, and
+   the span moves 0.085, 0.113 and 0.084 LSB (0.142 LSB at slow with vddh at 3.6 V). The path
+   residue fell to 0.002 to 0.006 LSB at every corner. A fifth flip-flop now clocks on phase 0,
+   so the dummy loads on phases 1 to 3 and the benches' clock-pin loads grew by one clock pin.
+
 Comparator preamp pulls the held value along the ramp (open)
    With the real preamp on the hold paths, the held difference moves by 0.5 mV between
    the ramp start and the strobe for a -full-scale pixel and by 3.5 to 4.7 mV for a
@@ -965,6 +984,9 @@ Held pixel loses 2.7 to 3.6% when its path connects (open)
    51 to 47 at slow, 9 to 3 at fast, and the stored offset up by 11 to 20 codes). The
    difference between the two signs is not removed by a line through the 10% and 90%
    references. By a straight-line estimate it leaves about 0.35 LSB of bow at mid-scale.
+   The prescaler now opens the reset a ring period before the connection (Path connected
+   before the comparator-input reset opened), which removes the overlap; this version of
+   the range bench has not been run since.
 
 Short frames left the hold paths unsettled (fixed in that version)
    The range bench shortens frames whose pixel strobes early, to 16 to 19 ring periods.

@@ -33,7 +33,6 @@ module yelsa_ctrl #(
     output logic       track_b,
     output logic       conn_a,
     output logic       conn_b,
-    output logic       cmp_reset,
     output logic       arm_a,
     output logic       arm_b,
     output logic       clr_a,
@@ -118,7 +117,7 @@ module yelsa_ctrl #(
     // track-and-hold paths
     // The holding path swaps on the rising edge of the ramp reset (ring period 133),
     // which also masks both switch pairs until period 136, so no path is ever connected
-    // during the swap and the comparator inputs can be reset in between.
+    // during the swap. The prescaler resets the comparator inputs in periods 133 and 134.
     logic path;
     always_ff @(posedge ramp_rst or negedge rst_n)
         if (!rst_n) path <= 1'b1;
@@ -128,7 +127,6 @@ module yelsa_ctrl #(
     assign conn_b    =  path && !ramp_rst;
     assign track_a   =  path && !ramp_rst;
     assign track_b   = !path && !ramp_rst;
-    assign cmp_reset = ramp_rst;
 
     // read-out of the idle bank
     logic [3:0] fine;

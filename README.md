@@ -81,10 +81,12 @@ leaked into C1). The phase figures come from waveforms with steps of up to 20 ps
 steps of about that size. The power figure leaves out the counters, prescaler and logic,
 which run as digital models. The convert deck holds 737 transistors against a 560 budget.
 
-The psr bench drives the frame controls through sg13g2_buf_1 cells and the ramp reset from a
-sg13g2_dfrbp_1, as the logic and the prescaler drive them in the product, and it opens the
-comparator-input reset 0.5 ns before it connects the path. The ramp bench takes its reset from
-a dfrbp_1 as well. The other benches drive the level shifters from ideal sources through 200
+The psr bench takes the ramp reset and the comparator-input reset from sg13g2_dfrbp_1
+flip-flops on ring edges, as the prescaler makes them, and each path's connect from an
+sg13g2_nor2_1 of the path select and the ramp reset, as the logic makes it. The prescaler ends
+the comparator-input reset with ring period 134, so the reset switches are open a ring period
+before the ramp reset lets a path connect. The bench drives the other frame controls through
+sg13g2_buf_1 cells. The ramp bench takes its reset from a dfrbp_1 as well. The other benches drive the level shifters from ideal sources through 200
 or 500 Ohm, which now gives the level shifters the same edges as a kit cell, within 30 ps on
 the level shifter alone (Design failures, Level shifter released only behind a strong driver).
 

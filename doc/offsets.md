@@ -17,8 +17,8 @@ with the same mismatch sample, both fed through the bias block.
 The track-and-hold part holds the same input on both paths, one OTA a side, with the input
 selector in front and the comparator behind the hold nodes, its ramp at the start levels.
 The controls follow the frame: a path tracks for 133 ring periods, samples while the other
-path is connected to the comparator, the comparator inputs are reset for the three reset
-periods, and then the sampled path connects while the other starts tracking. Both paths
+path is connected to the comparator, the comparator inputs are reset for the first two reset
+periods, and one ring period later the sampled path connects while the other starts tracking. Both paths
 first take one sample each from the operating point, so that the two read samples (b, then
 a) have the same history. The held value is the differential voltage at the comparator input
 13 to 15 ns after the connection. This runs for the 10% reference through the selector and for
@@ -51,54 +51,49 @@ mean. The bank offset therefore comes almost entirely from the strobe skew.
 
 ## Results
 
-Run `signoff sim signoff/yelsa.toml offsets -j 1` on the schematic, four fixed-seed mismatch
-samples at each corner, on 2026-12-23 (figures as min to max over the samples).
+Run `signoff sim signoff/yelsa.toml offsets --corner C` on the schematic, four fixed-seed
+mismatch samples at each corner, on 2026-12-24 (figures as min to max over the samples). Slow
+sample 2 gives no figure, because the bank measurement finds no tap crossing of 15.62 mV within
+150 ps of the zero crossing.
 
-| Figure | typ | slow | fast |
+| Figure | typ | slow (samples 1, 3, 4) | fast |
 |---|---|---|---|
-| Path offset (LSB) | -0.091 to 0.093 | -0.125 to 0.115 | -0.115 to 0.092 |
-| Bank offset (LSB) | -0.012 to 0.006 | -0.018 to 0.009 | -0.010 to 0.005 |
-| Strobe skew (ps) | -4.2 to 1.5 | -6.1 to 2.3 | -3.1 to 1.7 |
-| Largest bank edge difference (LSB) | 0.070 to 0.106 | 0.092 to 0.149 | 0.062 to 0.099 |
-| Parity offset (LSB) | -0.086 to 0.081 | -0.122 to 0.097 | -0.110 to 0.083 |
-| Path residue at +full scale (LSB) | 0.102 to 0.235 | 0.137 to 0.271 | 0.119 to 0.259 |
-| CPU time a run (s) | 27 to 31 | 25 to 30 | 26 to 30 |
+| Path offset (LSB) | -0.018 to 0.014 | -0.013 to 0.011 | -0.024 to 0.020 |
+| Bank offset (LSB) | -0.014 to 0.007 | -0.017 to 0.006 | -0.013 to 0.008 |
+| Strobe skew (ps) | -3.7 to 1.7 | -4.7 to 2.1 | -3.5 to 1.9 |
+| Largest bank edge difference (LSB) | 0.036 to 0.182 | 0.066 to 0.281 | 0.028 to 0.175 |
+| Parity offset (LSB) | -0.027 to 0.013 | -0.007 to -0.006 | -0.033 to 0.012 |
+| Path residue at +full scale (LSB) | 0.002 to 0.005 | 0.004 to 0.006 | 0.003 to 0.006 |
+| CPU time a run (s) | 35 to 38 | 31 to 32 | 31 to 32 |
 
-The table above was run before the level shifter change (Design failures, Level shifter
-released only behind a strong driver). In the CI run of commit 3f8f8dd the path residue reads
-0.056 to 0.290 LSB at typical, 0.175 to 0.252 at slow and 0.008 to 0.304 at fast, and the
-parity offset's size reaches 0.172 LSB; slow sample 2 again gave no figure. The held value
-depends on how the comparator-input reset's release overlaps the path's connection, and the
-release moved by a few tens of picoseconds with the change.
-
-The twelve runs of the table took 331 CPU-seconds in all. The path offset dominates the parity offset
-with a spread of about 0.1 LSB rms, and the banks add at most 0.018 LSB.
+The path offset spreads by about 0.015 LSB rms and the banks add at most 0.018 LSB. Before the
+prescaler opened the comparator-input reset a ring period ahead of the connection, the two
+switches overlapped at the connection for about half a nanosecond, and the path offset
+spread by about 0.1 LSB rms and the path residue reached 0.30 LSB (Design failures, Path
+connected before the comparator-input reset opened).
 
 ## Decision: one offset a parity, with four fraction bits
 
-One offset for both parities would leave the parity offset as a step between alternate codes.
-It reaches 0.122 LSB in these twelve samples, and with about 0.1 LSB rms, roughly one die in
-four would exceed the 0.1 LSB that the DNL budget allows for it. The calibration therefore keeps
-an offset for each parity. An integer offset per parity could split the two parities' code
-edges by up to 1 LSB, so each offset carries four fraction bits (1/16 LSB, at most 0.031 LSB of
-rounding). The stored value must be an average of 10% reference conversions on that parity. At
-the noise budget of 0.25 LSB rms, 64 conversions bring its own noise to about 0.03 LSB, so the
-average runs over several line blanks. The row `parity_offset` stays as a printed stretch row
-at 0.1 LSB, to show how far a single offset would be off.
+The decision was taken while the overlap was still there, when the parity offset reached
+0.122 LSB and roughly one die in four would have exceeded the 0.1 LSB that the DNL budget
+allows for it. The calibration therefore keeps an offset for each parity. An integer offset
+per parity could split the two parities' code edges by up to 1 LSB, so each offset carries
+four fraction bits (1/16 LSB, at most 0.031 LSB of rounding). The stored value must be an
+average of 10% reference conversions on that parity. At the noise budget of 0.25 LSB rms, 64
+conversions bring its own noise to about 0.03 LSB, so the average runs over several line
+blanks. With the reset opened first, the parity offset now reads at most 0.033 LSB in these
+eleven samples, so one offset for both parities would meet 0.1 LSB in them. The calibration is
+not built yet, and the choice stays until it is. The row `parity_offset` stays as a printed
+stretch row at 0.1 LSB, to show how far a single offset would be off.
 
-## Open: the path residue
+## The path residue
 
 Per-parity offsets remove the difference at the 10% reference only. What is left at
-+full scale, 0.10 to 0.27 LSB, misses the 0.1 LSB that the DNL budget gives the track-and-hold
-path mismatch after per-parity offsets, at every corner and sample. The row `path_residue`
-gates it and is on the pending list.
-
-The difference appears at the connection to the comparator. Before it, both paths hold the same
-value within 0.1 uV. With mismatch on the output switches alone it is 0.13 LSB at typical, and
-with no mismatch in the paths 0.009 LSB. Mismatch in the track and feedback switches gives 0.023
-LSB and in the hold capacitors 0.006 LSB. Exchanging the two paths' control drivers changes it
-by about 15%. A 0.5, 1 or 4 um wide output switch gives 0.22, 0.24 and 0.27 LSB, so width is
-not the lever. These runs were made at typical, sample 4, outside the bench.
++full scale is gated by the row `path_residue` at the 0.1 LSB that the DNL budget gives the
+track-and-hold path mismatch. It is 0.002 to 0.006 LSB now. With the overlap it was 0.10 to
+0.30 LSB. That difference appeared at the connection to the comparator, and mismatch on the
+output switches alone gave 0.13 LSB at typical. The row stays on the pending list only because slow sample 2
+gives no figure.
 
 ## Open: the tap 2 latches
 
