@@ -232,3 +232,56 @@ gate capacitance. The rows below are the serious findings.
      - The prescaler ends cmp_reset a ring period earlier.
      - ``psr`` rows ``reset_lead``, ``reset_lead_vddh_high`` and ``supply_span``; ``logic``
        bench.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan against the specification worked the cases below by hand,
+without simulation. Its case of the divider restart is finding 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - With only the 51 MHz clock, yelsa_ctrl could place the comparator-input reset at
+       period 128, under a ramp already above a pixel near code 1013, and a false strobe
+       would read about 1000.
+     - serious
+     - Every event of the reset state follows the prescaler: the ramp reset, and the
+       comparator-input reset as its own decode. The logic masks, swaps and disarms on
+       the ramp reset.
+     - ``logic`` bench on the prescaler and logic together (reset state from period 133,
+       comparator-input reset ending at 135) and ``psr`` row ``reset_lead``.
+   * - 25
+     - The fine-bin DNL was judged on a schematic with equal wire estimates on every tap,
+       while the crossed return and the wires to two banks load the taps unequally.
+     - serious
+     - The ring stage, tap converter, ring bias and latch are drawn, DRC and LVS clean,
+       and simulated extracted. The folded ring with the converters and latches mirrored
+       about it is not drawn yet.
+     - ``finebins`` on the extracted cells and the drawn core's configuration (row
+       ``fine_dnl_extracted``); the core arrangement is on ``signoff/pending``
+       (``layout``).
+   * - 26
+     - A fresh trim search in every line blank flips between two trims one step (3.8 LSB
+       at 90% of full scale) apart when noise sits at a decision level, which shows as
+       bands between lines.
+     - serious
+     - The search ends on the nearer of its last two trims, and later blanks keep the
+       stored trim unless its span is off by more than three quarters of a step.
+     - Not built yet: the calibration and its repeated runs with noise in the model are
+       on ``signoff/pending`` (``calibration``).
+   * - 27
+     - Integer offsets stored separately for each parity can put the two parities' code
+       edges almost 1 LSB apart (137.97 and 138.03 store as 137 and 138).
+     - serious
+     - One offset a parity with four fraction bits, averaged over 64 conversions, chosen
+       from the path and bank offsets measured on transistors.
+     - ``offsets`` bench (rows ``parity_offset`` and ``path_residue``); the model's INL
+       over both parities against one line comes with the model (``signoff/pending``).

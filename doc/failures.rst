@@ -49,14 +49,18 @@ Path connected before the comparator-input reset opened
    On the logic's own timing (the reset from the ramp reset through a buf_1, conn from a
    nor2_1 of the path select and the ramp reset) and the present level shifter, the reset
    opened 0.53, 0.48 and 0.57 ns after the path connected at typical, slow and fast, and the
-   span moved 0.20, 0.003 and 0.20 LSB, and 0.36 LSB at slow with vddh at 3.6 V. The same
-   overlap set the path residue of the offsets bench (up to 0.30 LSB) and about two thirds of
-   the held pixel's loss at the connection. The prescaler now registers cmp_reset itself for
-   ring periods 133 and 134, so the reset opens a ring period before the ramp reset lets a
-   path connect. The psr bench now opens it 2.04, 2.16 and 1.97 ns before the connection, and
-   the span moves 0.085, 0.113 and 0.084 LSB (0.142 LSB at slow with vddh at 3.6 V). The path
-   residue fell to 0.002 to 0.006 LSB at every corner. A fifth flip-flop now clocks on phase 0,
-   so the dummy loads on phases 1 to 3 and the benches' clock-pin loads grew by one clock pin.
+   span moved 0.20, 0.003 and 0.20 LSB, and 0.36 LSB at slow with vddh at 3.6 V (`signoff
+   sim` of psr on 2026-12-24). The same overlap set the path residue of the offsets bench
+   (up to 0.30 LSB) and about two thirds of the held pixel's loss at the connection. The
+   prescaler now registers cmp_reset itself for ring periods 133 and 134, so the reset opens
+   a ring period before the ramp reset lets a path connect. In the CI run of commit 0cb1e3e
+   the psr bench opens it 2.04, 2.16 and 1.97 ns before the connection, and the span moves
+   0.085, 0.113 and 0.084 LSB (0.142 LSB at slow with vddh at 3.6 V). The path residue fell
+   to 0.002 to 0.006 LSB at every corner. Less charge is lost at the connection, so the gain
+   rose: at slow the converter's codes for -0.8 and +0.8 V moved from 97 and 970 to 89 and
+   978, and the five-point INL from 0.7 to 1.0 LSB (the -0.4 V code, 310, lies 1.0 LSB
+   below the fitted line). A fifth flip-flop now clocks on phase 0, so the dummy loads on phases 1 to
+   3 and the benches' clock-pin loads grew by one clock pin.
 
 Comparator preamp pulls the held value along the ramp (open)
    With the real preamp on the hold paths, the held difference moves by 0.5 mV between

@@ -24,10 +24,22 @@ gates both off within a quarter period, and the latched fine state picks the cou
 whose last edge lies at least two LSB before the strobe, so the count used is always
 settled and always agrees with the fine state.
 
+A conversion frame is 136 ring periods. The prescaler, a synchronous divide-by-8 of kit
+flip-flops on phase 0, places the reset events to one ring period, and the divide-by-17 in
+yelsa_ctrl runs the rest of the frame on its 51 MHz output.
+
+| Ring periods | Events |
+|---|---|
+| 0 to 132 | The ramp runs (3 periods of lead-in, 128 of full scale, 2 of overrun). The connected path's pixel is converted, and the other path tracks the next pixel. |
+| 133 | ramp_rst and cmp_reset rise. The active bank is disarmed, both paths are opened and swap, and the ramp returns to its start levels. |
+| 133 to 134 | The comparator inputs are reset to vcm. |
+| 135 | cmp_reset falls, and the comparator inputs float near vcm. |
+| 136 (0) | ramp_rst falls. The sampled path connects, the other starts tracking, the next bank is armed and the ramp starts. |
+
 ## Results
 
-All figures come from `signoff run` of commit 3f8f8dd, run by `.ci/run` in a clean clone on
-2026-12-23. The ring stage, tap converter, ring bias and latch are drawn and every bench
+All figures come from `signoff run` of commit 0cb1e3e, run by `.ci/run` in a clean clone on
+2026-12-24. The ring stage, tap converter, ring bias and latch are drawn and every bench
 simulates them extracted, with capacitance only (see the note Drawn time digitizer core);
 everything else is the schematic with estimated wire loads and junction areas. The sign-off's
 table marks the rows of signoff/yelsa.toml "schematic" because of the other blocks. The
@@ -35,22 +47,24 @@ real-number model is not built, so the model rows have no figure.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| Five-point INL, transistors (convert) | 3 LSB | 0.4 | 0.7 | 0.7 | met |
+| Five-point INL, transistors (convert) | 3 LSB | 0.4 | 1.0 | 0.7 | met |
 | Five-point codes rising (convert) | 1 | 1 | 1 | 1 | met |
-| Power, both supplies, typ (convert) | 14 mW | 4.49 | | | met |
-| Phase change between comparisons while converting (convert) | 80 ps | 40 | 0 | 19.3 | met |
-| Track-and-hold settling to 1 mV (th) | 250 ns | 65.8 | 71.0 | 60.1 | met |
+| Power, both supplies, typ (convert) | 14 mW | 4.51 | | | met |
+| Phase change between comparisons while converting (convert) | 80 ps | 20 | 20 | 27.5 | met |
+| Track-and-hold settling to 1 mV (th) | 250 ns | 66.2 | 71.6 | 60.5 | met |
 | OTA loop phase margin (th) | 60 deg | 75.6 | 75.9 | 74.7 | met |
 | OTA loop gain, smallest over 0.6 to 1.6 V (th) | 70 dB | 74.6 | 74.4 | 73.6 | met |
-| Reference span shift, vddh + 0.1 V (psr) | 0.5 LSB | 0.091 | 0.072 | 0.073 | met |
-| Reference span shift from vddh = 3.6 V, at slow (psr) | 0.5 LSB | | 0.130 | | met |
-| Ramp reset release after the prescaler's flip-flop (psr) | 2.45 ns | 1.04 | 1.27 | 0.95 | met |
-| Ramp reset release with vddh = 3.6 V, at slow (psr) | 2.45 ns | | 1.16 | | met |
+| Reference span shift, vddh + 0.1 V (psr) | 0.5 LSB | 0.085 | 0.113 | 0.084 | met |
+| Reference span shift from vddh = 3.6 V, at slow (psr) | 0.5 LSB | | 0.142 | | met |
+| Ramp reset release after the prescaler's flip-flop (psr) | 2.45 ns | 1.06 | 1.30 | 0.96 | met |
+| Ramp reset release with vddh = 3.6 V, at slow (psr) | 2.45 ns | | 1.19 | | met |
+| Comparator-input reset open before a path connects (psr) | 0.5 ns min | 2.04 | 2.16 | 1.97 | met |
+| The same with vddh = 3.6 V, at slow (psr) | 0.5 ns min | | 2.29 | | met |
 | Ramp current shift, vddh + 0.1 V (ramp) | 0.06% | 0.012 | 0.016 | 0.012 | met |
 | Ramp trim margin, worst of 4 mismatch samples (ramp) | 1.4% | 12.2 | 3.88 | 2.79 | met |
 | Fine-bin DNL, worst of 10 mismatch samples, drawn cells extracted (finebins) | 0.3 LSB | 0.204 | 0.270 | 0.161 | met |
 | Fine-bin DNL, drawn core's own row, worst of 4 samples (finebins, yelsa_core) | 0.3 LSB | | 0.270 | | met |
-| Ring start from a supply ramp (ringstart) | 100 ns | 35.0 | 46.7 | 35.2 | met |
+| Ring start from a supply ramp (ringstart) | 100 ns | 37.4 | 44.0 | 35.3 | met |
 | Join: codes that disagree with their strobe time, 2 samples (join) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | Range: strobe delay spread at the ends (range) | 60 ps | 28.0 | 22.4 | 23.4 | met |
 | Range: wrong clamps at the ends, through counters and read-out (range) | 0 | 0 | 0 | 0 | met |
@@ -63,7 +77,7 @@ real-number model is not built, so the model rows have no figure.
 | Ring tuning gain at lock (ring) | 300 to 400 MHz/V | 378 | 369 | 327 | met |
 | Phase pump mismatch, worst of 8 samples over 0.4 to 0.8 V (pump) | 5% | 2.48 | 2.68 | 3.38 | met |
 | Phase pump gain through the detector at 0.6, 0.4 and 0.8 V (pump_gain) | 9 to 11 uA | 9.87, 10.25, 9.94 | 9.37, 9.38, 9.03 | 10.57, 10.59, 10.25 | met |
-| Path residue at +full scale after per-parity offsets, worst of 4 samples (offsets) | 0.1 LSB | 0.290 | 0.252 | 0.304 | missed (pending), slow sample 2 gave no figure |
+| Path residue at +full scale after per-parity offsets, worst of 4 samples (offsets) | 0.1 LSB | 0.005 | 0.006 | 0.006 | open (pending), slow sample 2 gave no figure |
 | Logic reset and sequence, failures and unknown outputs (logic, Icarus and transistors) | 0 | 0, 0 | | | met |
 | Lock time, loop margin, model INL, DNL, missing codes, model agreement | | | | | model not built |
 | Logic flow slack and violations | | | | | flow not built |
@@ -95,7 +109,7 @@ to 9.1 us). Transistor runs of the loop with the present design lock within one 
 0 V in 6.85 us at typical and 8.18 us at slow, and from vdd in 5.18 us at typical. The sampled loop keeps at least 52.6 degrees of phase margin
 over +-10% of R, C and pump current and a tuning gain of 320 to 390 MHz/V (`make margin`).
 
-The whole `.ci/run` took 30 minutes on 8 cores and 213 CPU-minutes (user time), with nothing
+The whole `.ci/run` took 28 minutes on 8 cores and 200 CPU-minutes (user time), with nothing
 else running on the machine. That is over the sign-off's budget of 180, and on a two-core machine
 up to three times slower it would not finish in CI's 120 minutes. The time of each bench and
 corner in that run, as cpu_s for the command benches and as the wall time of each ngspice run
@@ -104,23 +118,23 @@ summed over the samples:
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
-| convert | 1472 | 1416 | 1554 |
-| join (2 samples) | 452 | 566 | 495 |
-| finebins (10 samples) | 642 | 550 | 735 |
-| range | 353 | 359 | 360 |
-| psr (slow also at vddh = 3.6 V: 130) | 173 | 155 | 148 |
-| finebins, drawn core (4 samples) | 218 | 239 | 303 |
-| ramp (nominal and 4 samples) | 139 | 173 | 142 |
-| ring | 151 | 151 | 140 |
-| offsets (4 samples; slow without sample 2) | 121 | 88 | 113 |
-| ringstart | 87 | 112 | 87 |
-| comp | 90 | 85 | 88 |
-| th | 79 | 78 | 63 |
-| pump_gain | 9 | 18 | 13 |
-| pump (8 samples) | 6 | 8 | 5 |
-| logic | 141 | | |
+| convert | 1331 | 1249 | 1471 |
+| join (2 samples) | 497 | 625 | 494 |
+| finebins (10 samples) | 479 | 492 | 636 |
+| range | 338 | 347 | 341 |
+| psr (slow also at vddh = 3.6 V: 140) | 151 | 142 | 147 |
+| finebins, drawn core (4 samples) | 231 | 223 | 240 |
+| ramp (nominal and 4 samples) | 144 | 163 | 139 |
+| ring | 150 | 149 | 141 |
+| offsets (4 samples; slow without sample 2) | 154 | 110 | 129 |
+| ringstart | 84 | 74 | 89 |
+| comp | 93 | 90 | 82 |
+| th | 62 | 65 | 66 |
+| pump_gain | 9 | 9 | 9 |
+| pump (8 samples) | 6 | 4 | 3 |
+| logic | 120 | | |
 
-The planted th fault's rerun took 57 s.
+The planted th fault's rerun took 52 s.
 
 The failures and their causes are in Design failures, and every row not met, with the parts
 of the specification not built yet, is listed with its reason in `signoff/pending`, which CI

@@ -51,8 +51,8 @@ mean. The bank offset therefore comes almost entirely from the strobe skew.
 
 ## Results
 
-Run `signoff sim signoff/yelsa.toml offsets --corner C` on the schematic, four fixed-seed
-mismatch samples at each corner, on 2026-12-24 (figures as min to max over the samples). Slow
+From the `signoff run` of commit 0cb1e3e (CI in a clean clone, 2026-12-24), on the schematic,
+four fixed-seed mismatch samples at each corner (figures as min to max over the samples). Slow
 sample 2 gives no figure, because the bank measurement finds no tap crossing of 15.62 mV within
 150 ps of the zero crossing.
 
