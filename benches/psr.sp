@@ -178,7 +178,7 @@ while k < 2
 
   * comparator-input reset opened before the path connects: from the reset switches' gate
   * falling through vcm to the connect switches' gate rising through it, worst of both
-  * conversions; a missing crossing leaves a lead of -1e9 ns
+  * conversions; a missing crossing leaves a negative lead
   let crst_off1 = 1
   let crst_off2 = 1
   let conn_on1 = 0

@@ -77,7 +77,7 @@ real-number model is not built, so the model rows have no figure.
 | Ring tuning gain at lock (ring) | 300 to 400 MHz/V | 378 | 369 | 327 | met |
 | Phase pump mismatch, worst of 8 samples over 0.4 to 0.8 V (pump) | 5% | 2.48 | 2.68 | 3.38 | met |
 | Phase pump gain through the detector at 0.6, 0.4 and 0.8 V (pump_gain) | 9 to 11 uA | 9.87, 10.25, 9.94 | 9.37, 9.38, 9.03 | 10.57, 10.59, 10.25 | met |
-| Path residue at +full scale after per-parity offsets, worst of 4 samples (offsets) | 0.1 LSB | 0.005 | 0.006 | 0.006 | open (pending), slow sample 2 gave no figure |
+| Path residue at +full scale after per-parity offsets, worst of 4 samples (offsets) | 0.1 LSB | 0.005 | 0.006 | 0.006 | met at typ and fast (own row `path_residue_typ_fast`); pending at slow, where sample 2 gives no figure |
 | Logic reset and sequence, failures and unknown outputs (logic, Icarus and transistors) | 0 | 0, 0 | | | met |
 | Lock time, loop margin, model INL, DNL, missing codes, model agreement | | | | | model not built |
 | Logic flow slack and violations | | | | | flow not built |
