@@ -6,11 +6,11 @@ import re
 import resource
 import subprocess
 import sys
-from array import array
-from bisect import bisect_right
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from yelsa import rawfile  # noqa: E402
+from yelsa.linearity import MeasurementError  # noqa: E402
 from yelsa.tdc_decode import raw_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -120,14 +120,14 @@ Xs2 t2p t2n ph2 vbn vddl 0 d2s
 Xs3 t3p t3n ph3 vbn vddl 0 d2s
 
 * both banks' latches; their outputs drive the logic's fine bits
-Xla0 t0p t0n fa0 qa0n lclk_a lclkb_a vbn vddl 0 latch
-Xla1 t1p t1n fa1 qa1n lclk_a lclkb_a vbn vddl 0 latch
-Xla2 t2p t2n fa2 qa2n lclk_a lclkb_a vbn vddl 0 latch
-Xla3 t3p t3n fa3 qa3n lclk_a lclkb_a vbn vddl 0 latch
-Xlb0 t0p t0n fb0 qb0n lclk_b lclkb_b vbn vddl 0 latch
-Xlb1 t1p t1n fb1 qb1n lclk_b lclkb_b vbn vddl 0 latch
-Xlb2 t2p t2n fb2 qb2n lclk_b lclkb_b vbn vddl 0 latch
-Xlb3 t3p t3n fb3 qb3n lclk_b lclkb_b vbn vddl 0 latch
+Xla0 t0p t0n p0p p0n fa0 qa0n lclk_a lclkb_a vbn vddl 0 latch
+Xla1 t1p t1n p1p p1n fa1 qa1n lclk_a lclkb_a vbn vddl 0 latch
+Xla2 t2p t2n p2p p2n fa2 qa2n lclk_a lclkb_a vbn vddl 0 latch
+Xla3 t3p t3n p3p p3n fa3 qa3n lclk_a lclkb_a vbn vddl 0 latch
+Xlb0 t0p t0n p0p p0n fb0 qb0n lclk_b lclkb_b vbn vddl 0 latch
+Xlb1 t1p t1n p1p p1n fb1 qb1n lclk_b lclkb_b vbn vddl 0 latch
+Xlb2 t2p t2n p2p p2n fb2 qb2n lclk_b lclkb_b vbn vddl 0 latch
+Xlb3 t3p t3n p3p p3n fb3 qb3n lclk_b lclkb_b vbn vddl 0 latch
 Cwfa0 fa0 0 4f
 Cwfa1 fa1 0 4f
 Cwfa2 fa2 0 4f
@@ -178,6 +178,15 @@ Xlp3 np3 ph0 vddl 0 sg13g2_inv_1
 Xlp4 np4 ph0 vddl 0 sg13g2_inv_1
 
 * wire loads
+* shared preamp outputs between the two latch cells of a tap
+Cwp0p p0p 0 5f
+Cwp0n p0n 0 5f
+Cwp1p p1p 0 5f
+Cwp1n p1n 0 5f
+Cwp2p p2p 0 5f
+Cwp2n p2n 0 5f
+Cwp3p p3p 0 5f
+Cwp3n p3n 0 5f
 Cwt0p t0p 0 3f
 Cwt0n t0n 0 3f
 Cwt1p t1p 0 3f
@@ -235,23 +244,6 @@ def run_deck(name, runs, ic, opening=None):
     return result.stdout
 
 
-def read_raw(path):
-    """Names and columns of a real binary ngspice rawfile, which is then removed."""
-    data = path.read_bytes()
-    path.unlink()
-    head, _, body = data.partition(b"Binary:\n")
-    text = head.decode()
-    count = int(re.search(r"No\. Variables:\s*(\d+)", text).group(1))
-    points = int(re.search(r"No\. Points:\s*(\d+)", text).group(1))
-    listing = text.split("Variables:\n", 1)[1].splitlines()[:count]
-    names = [row.split()[1] for row in listing]
-    values = array("d")
-    values.frombytes(body[:8 * count * points])
-    if len(values) != count * points:
-        sys.exit(f"{path} is cut short")
-    return names, [values[k::count] for k in range(count)]
-
-
 def crossings(times, values, level, rising):
     """Linear-interpolated times where values cross level in one direction."""
     found = []
@@ -263,18 +255,8 @@ def crossings(times, values, level, rising):
 
 
 def snapshot(names, columns, when):
-    """The last stored point at or before a time: its time, and .ic lines holding every circuit node there."""
-    times = columns[0]
-    index = bisect_right(times, when + 1e-15) - 1
-    if index < 0 or when - times[index] > 2 * STEP_CAP:
-        sys.exit(f"no stored point within {2 * STEP_CAP:.0e} s before {when:.4e} s for a snapshot")
-    lines = []
-    for name, column in zip(names[1:], columns[1:]):
-        node = name[2:-1] if name.startswith("v(") else name
-        if "#" in node or "(" in node or node.endswith("_src"):
-            continue
-        lines.append(f".ic v({node})={column[index]:.6g}")
-    return times[index], "\n".join(lines)
+    """A snapshot of the run at a computed point within two steps before a time."""
+    return rawfile.snapshot(names, columns, when, 2 * STEP_CAP)
 
 
 def tran(stop):
@@ -286,7 +268,7 @@ def prefix():
     runs = "\n".join([f"tran {GRID:.0e} {PREFIX_NS}n {CLEAR_NS}n {STEP_CAP:.0e}", "write join_prefix.raw",
                       setup_block("prefix", ARM_NS * 1e-9, RING_PERIOD)])
     out = run_deck("join_prefix", runs, f".ic {KICK}", "prefix")
-    names, columns = read_raw(WORK / "join_prefix.raw")
+    names, columns = rawfile.read_raw(WORK / "join_prefix.raw")
     column = dict(zip(names, columns))
     times = columns[0]
     tap = [p - n for p, n in zip(column["v(t0p)"], column["v(t0n)"])]
@@ -485,7 +467,7 @@ def first_conversion(order, fine, center, edge, first, lsb, period, names, colum
 
 def openings(order, fine, center, edge, start, stop, end, period, lsb, delay):
     """Bank a armed again at phases across one ring period, then strobed in a given fine state."""
-    names, columns = read_raw(WORK / f"join_b2b{order}.raw")
+    names, columns = rawfile.read_raw(WORK / f"join_b2b{order}.raw")
     column = dict(zip(names, columns))
     tap = [p - n for p, n in zip(column["v(t0p)"], column["v(t0n)"])]
     last = crossings(columns[0], tap, 0.0, True)[-1] + start
@@ -624,4 +606,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"join: {error}")

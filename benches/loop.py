@@ -83,9 +83,9 @@ def deck(vstart, stop):
         # the latches load the taps, bank a tracking and bank b holding, and the strobe's
         # clock gates load phase 0, as in the converter
         f"Vtrk trk_src 0 {VDD}", "Rtrk trk_src trk 100", "Vhld hld_src 0 0", "Rhld hld_src hld 100",
-    ] + [f"Xla{tap} t{tap}p t{tap}n qa{tap}p qa{tap}n hld trk vbn vddl 0 latch" for tap in range(4)] + [
-        f"Xlb{tap} t{tap}p t{tap}n qb{tap}p qb{tap}n trk hld vbn vddl 0 latch" for tap in range(4)
-    ] + [
+    ] + [f"Xla{tap} t{tap}p t{tap}n p{tap}p p{tap}n qa{tap}p qa{tap}n hld trk vbn vddl 0 latch" for tap in range(4)] + [
+        f"Xlb{tap} t{tap}p t{tap}n p{tap}p p{tap}n qb{tap}p qb{tap}n trk hld vbn vddl 0 latch" for tap in range(4)
+    ] + [f"Cwp{tap}{side} p{tap}{side} 0 5f" for tap in range(4) for side in "pn"] + [
         "Xld0 ld0 ph0 vddl 0 sg13g2_inv_2",
     ] + [f"Xld{index} ld{index} ph0 vddl 0 sg13g2_inv_1" for index in range(1, 5)] + [
 

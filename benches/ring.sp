@@ -55,14 +55,23 @@ Vtrk trk_src 0 {vdd}
 Rtrk trk_src trk 100
 Vhld hld_src 0 0
 Rhld hld_src hld 100
-Xla0 t0p t0n qa0p qa0n hld trk vbn vddl 0 latch
-Xla1 t1p t1n qa1p qa1n hld trk vbn vddl 0 latch
-Xla2 t2p t2n qa2p qa2n hld trk vbn vddl 0 latch
-Xla3 t3p t3n qa3p qa3n hld trk vbn vddl 0 latch
-Xlb0 t0p t0n qb0p qb0n trk hld vbn vddl 0 latch
-Xlb1 t1p t1n qb1p qb1n trk hld vbn vddl 0 latch
-Xlb2 t2p t2n qb2p qb2n trk hld vbn vddl 0 latch
-Xlb3 t3p t3n qb3p qb3n trk hld vbn vddl 0 latch
+Xla0 t0p t0n p0p p0n qa0p qa0n hld trk vbn vddl 0 latch
+Xla1 t1p t1n p1p p1n qa1p qa1n hld trk vbn vddl 0 latch
+Xla2 t2p t2n p2p p2n qa2p qa2n hld trk vbn vddl 0 latch
+Xla3 t3p t3n p3p p3n qa3p qa3n hld trk vbn vddl 0 latch
+Xlb0 t0p t0n p0p p0n qb0p qb0n trk hld vbn vddl 0 latch
+Xlb1 t1p t1n p1p p1n qb1p qb1n trk hld vbn vddl 0 latch
+Xlb2 t2p t2n p2p p2n qb2p qb2n trk hld vbn vddl 0 latch
+Xlb3 t3p t3n p3p p3n qb3p qb3n trk hld vbn vddl 0 latch
+* shared preamp outputs between the two latch cells of a tap
+Cwp0p p0p 0 5f
+Cwp0n p0n 0 5f
+Cwp1p p1p 0 5f
+Cwp1n p1n 0 5f
+Cwp2p p2p 0 5f
+Cwp2n p2n 0 5f
+Cwp3p p3p 0 5f
+Cwp3n p3n 0 5f
 
 .ic v(t0p)=1.15 v(t0n)=0.85 v(t1p)=1.15 v(t1n)=0.85 v(t2p)=1.15 v(t2n)=0.85 v(t3p)=1.15 v(t3n)=0.85
 .control

@@ -46,14 +46,23 @@ Cwph3 ph3 0 10f
 * latches as tap loads, bank a tracking
 Vtrk trk_src 0 PWL(0 0 10n {vdd})
 Rtrk trk_src trk 200
-Xla0 t0p t0n qa0p qa0n 0 trk vbn vddl 0 latch
-Xla1 t1p t1n qa1p qa1n 0 trk vbn vddl 0 latch
-Xla2 t2p t2n qa2p qa2n 0 trk vbn vddl 0 latch
-Xla3 t3p t3n qa3p qa3n 0 trk vbn vddl 0 latch
-Xlb0 t0p t0n qb0p qb0n trk 0 vbn vddl 0 latch
-Xlb1 t1p t1n qb1p qb1n trk 0 vbn vddl 0 latch
-Xlb2 t2p t2n qb2p qb2n trk 0 vbn vddl 0 latch
-Xlb3 t3p t3n qb3p qb3n trk 0 vbn vddl 0 latch
+Xla0 t0p t0n p0p p0n qa0p qa0n 0 trk vbn vddl 0 latch
+Xla1 t1p t1n p1p p1n qa1p qa1n 0 trk vbn vddl 0 latch
+Xla2 t2p t2n p2p p2n qa2p qa2n 0 trk vbn vddl 0 latch
+Xla3 t3p t3n p3p p3n qa3p qa3n 0 trk vbn vddl 0 latch
+Xlb0 t0p t0n p0p p0n qb0p qb0n trk 0 vbn vddl 0 latch
+Xlb1 t1p t1n p1p p1n qb1p qb1n trk 0 vbn vddl 0 latch
+Xlb2 t2p t2n p2p p2n qb2p qb2n trk 0 vbn vddl 0 latch
+Xlb3 t3p t3n p3p p3n qb3p qb3n trk 0 vbn vddl 0 latch
+* shared preamp outputs between the two latch cells of a tap
+Cwp0p p0p 0 5f
+Cwp0n p0n 0 5f
+Cwp1p p1p 0 5f
+Cwp1n p1n 0 5f
+Cwp2p p2p 0 5f
+Cwp2n p2n 0 5f
+Cwp3p p3p 0 5f
+Cwp3n p3n 0 5f
 
 * strobe clock inputs on phase 0
 Xlp0 np0 ph0 vddl 0 sg13g2_inv_2

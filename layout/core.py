@@ -452,8 +452,9 @@ def latch(layout):
         c.hwire(METAL2, 7340, min(side * 2330, side * 1330) - 145, max(side * 2330, side * 1330) + 145)
         c.via1(side * 1330, 7340)
 
-        # preamp output column up to the second stage's gate
+        # preamp output column up to the second stage's gate, a port for the other bank's latch
         c.vwire(METAL3, side * 1385, 3280, 10820)
+        c.label(METAL3, names[side][1], side * 1385, 6000)
         gate_contact(c, second[side], side * 400, 10820, top=True)
         c.box(METAL1, side * 400 - 105, 10690, side * 400 + 105, 11120)
         c.via2(side * 1385, 10820)

@@ -1,9 +1,12 @@
 * latch: tap preamp, second gain stage and double-tail sense amplifier
-.subckt latch dp dn qp qn clk clkb ibias vddl vss
+.subckt latch dp dn ap an qp qn clk clkb ibias vddl vss
 
 * preamp on the tap, biased in every phase, 40 uA
 * The pair is 2u x 0.45u because each 0.1 um2 of gate on a tap costs about 2 % of ring frequency at
-* slow. With the kit's 3.9 mV um threshold mismatch that is about 5.8 mV of offset sigma.
+* slow. With the kit's 3.9 mV um threshold mismatch that is about 5.8 mV of offset sigma. The two
+* latches of a tap have their preamp outputs tied, so the two preamps act as one of twice the pair
+* area and the tap sees 4.1 mV. On the running ring an offset counts about 1.7 times in time,
+* because the gain stages lag the tap.
 Xm0 ta ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Xm1 an dp ta vss sg13_lv_nmos w=2u l=0.45u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Xm2 ap dn ta vss sg13_lv_nmos w=2u l=0.45u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u

@@ -16,16 +16,17 @@ Xs2 t2p t2n ph2 ibias vddl vss d2s
 Xs3 t3p t3n ph3 ibias vddl vss d2s
 
 * bank a latches
-Xla0 t0p t0n fa0 qa0n lclk_a lclkb_a ibias vddl vss latch
-Xla1 t1p t1n fa1 qa1n lclk_a lclkb_a ibias vddl vss latch
-Xla2 t2p t2n fa2 qa2n lclk_a lclkb_a ibias vddl vss latch
-Xla3 t3p t3n fa3 qa3n lclk_a lclkb_a ibias vddl vss latch
+* The two latches of a tap share their preamp outputs (p0p to p3n).
+Xla0 t0p t0n p0p p0n fa0 qa0n lclk_a lclkb_a ibias vddl vss latch
+Xla1 t1p t1n p1p p1n fa1 qa1n lclk_a lclkb_a ibias vddl vss latch
+Xla2 t2p t2n p2p p2n fa2 qa2n lclk_a lclkb_a ibias vddl vss latch
+Xla3 t3p t3n p3p p3n fa3 qa3n lclk_a lclkb_a ibias vddl vss latch
 
 * bank b latches
-Xlb0 t0p t0n fb0 qb0n lclk_b lclkb_b ibias vddl vss latch
-Xlb1 t1p t1n fb1 qb1n lclk_b lclkb_b ibias vddl vss latch
-Xlb2 t2p t2n fb2 qb2n lclk_b lclkb_b ibias vddl vss latch
-Xlb3 t3p t3n fb3 qb3n lclk_b lclkb_b ibias vddl vss latch
+Xlb0 t0p t0n p0p p0n fb0 qb0n lclk_b lclkb_b ibias vddl vss latch
+Xlb1 t1p t1n p1p p1n fb1 qb1n lclk_b lclkb_b ibias vddl vss latch
+Xlb2 t2p t2n p2p p2n fb2 qb2n lclk_b lclkb_b ibias vddl vss latch
+Xlb3 t3p t3n p3p p3n fb3 qb3n lclk_b lclkb_b ibias vddl vss latch
 
 * converter loads on phases 1 to 3, equal to phase 0's
 * Phase 0 drives 6u of PMOS and 3.96u of NMOS gate in the strobe and five flip-flop clock inputs
@@ -58,6 +59,16 @@ Cwph0 ph0 vss 10f
 Cwph1 ph1 vss 20f
 Cwph2 ph2 vss 20f
 Cwph3 ph3 vss 20f
+
+* shared preamp outputs between the two latch cells of a tap
+Cwp0p p0p vss 5f
+Cwp0n p0n vss 5f
+Cwp1p p1p vss 5f
+Cwp1n p1n vss 5f
+Cwp2p p2p vss 5f
+Cwp2n p2n vss 5f
+Cwp3p p3p vss 5f
+Cwp3n p3n vss 5f
 
 * latch outputs, equal wire on both sides
 * Each qp also drives one data pin of the logic (1.4 fF in the typical Liberty), so each qn gets

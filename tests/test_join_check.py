@@ -5,6 +5,9 @@ from pathlib import Path
 
 import pytest
 
+from yelsa import rawfile
+from yelsa.linearity import MeasurementError
+
 spec = importlib.util.spec_from_file_location("join", Path(__file__).resolve().parents[1] / "benches" / "join.py")
 join = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(join)
@@ -111,7 +114,7 @@ def test_raw_file_and_snapshot(tmp_path):
     names = ["time", "v(xtdc.t0p)", "v(cmp_src)", "v(n.xbias.nsg13_lv_nmos#gp)", "v(ca0)"]
     rows = [[k * 10e-12, 0.6 + 0.01 * k, 0.0, 0.3, 1.2 * (k > 2)] for k in range(6)]
     write_raw(tmp_path / "a.raw", names, rows)
-    read_names, columns = join.read_raw(tmp_path / "a.raw")
+    read_names, columns = rawfile.read_raw(tmp_path / "a.raw")
     assert read_names == names
     assert list(columns[1]) == pytest.approx([row[1] for row in rows])
     assert join.crossings(columns[0], columns[4], 0.6, True) == pytest.approx([25e-12])
@@ -122,9 +125,9 @@ def test_raw_file_and_snapshot(tmp_path):
     # between points, the one before; never one after, and never one far back
     when, ic = join.snapshot(read_names, columns, 38e-12)
     assert when == pytest.approx(30e-12) and ic.splitlines()[0] == ".ic v(xtdc.t0p)=0.63"
-    with pytest.raises(SystemExit):
+    with pytest.raises(MeasurementError):
         join.snapshot(read_names, columns, -1e-12)
-    with pytest.raises(SystemExit):
+    with pytest.raises(MeasurementError):
         join.snapshot(read_names, columns, 50e-12 + 2 * join.STEP_CAP + 1e-12)
 
 
@@ -133,8 +136,11 @@ def test_cut_raw_file_fails(tmp_path):
     write_raw(tmp_path / "a.raw", names, [[0.0, 1.0], [1e-11, 1.1]])
     data = (tmp_path / "a.raw").read_bytes()
     (tmp_path / "b.raw").write_bytes(data[:-8])
-    with pytest.raises(SystemExit):
-        join.read_raw(tmp_path / "b.raw")
+    with pytest.raises(MeasurementError):
+        rawfile.read_raw(tmp_path / "b.raw")
+    (tmp_path / "c.raw").write_bytes(b"not a rawfile")
+    with pytest.raises(MeasurementError):
+        rawfile.read_raw(tmp_path / "c.raw")
 
 
 def test_deck_is_built_from_leaf_cells(monkeypatch):
@@ -143,8 +149,8 @@ def test_deck_is_built_from_leaf_cells(monkeypatch):
     text = join.deck_text("join_test", "tran 10p 1n", "")
     assert "xtdc" not in text and "tdc" not in text.split("\n", 1)[1]
     assert f".include {join.ROOT / 'spice' / 'strobe.sp'}" in text
-    assert "Xla3 t3p t3n fa3 qa3n lclk_a lclkb_a vbn vddl 0 latch" in text
-    assert "Xlb0 t0p t0n fb0 qb0n lclk_b lclkb_b vbn vddl 0 latch" in text and "Xfa" not in text
+    assert "Xla3 t3p t3n p3p p3n fa3 qa3n lclk_a lclkb_a vbn vddl 0 latch" in text
+    assert "Xlb0 t0p t0n p0p p0n fb0 qb0n lclk_b lclkb_b vbn vddl 0 latch" in text and "Xfa" not in text
     assert text.count(" counter\n") == 2 and text.count(" latch\n") == 8 and text.count(" d2s\n") == 4
     assert "Xbias iref" in text and " bias\n" in text
 

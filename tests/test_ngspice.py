@@ -15,9 +15,9 @@ def stub(tmp_path, body):
     return str(program)
 
 
-def run(tmp_path, body, poll=0.05):
+def run(tmp_path, body, poll=0.05, pauses=False):
     return run_watched("deck", "deck.sp", str(tmp_path / "deck.log"), str(tmp_path), poll=poll,
-                       program=stub(tmp_path, body))
+                       program=stub(tmp_path, body), pauses=pauses)
 
 
 def test_clean_run_returns_its_log(tmp_path):
@@ -46,6 +46,22 @@ def test_exit_status_and_step_failure_fail(tmp_path):
         run(tmp_path, "echo fine; exit 1")
     with pytest.raises(MeasurementError, match="ngspice failed"):
         run(tmp_path, "echo 'doAnalyses: TRAN:  Timestep too small'")
+
+
+PAUSED = "echo 'doAnalyses: pause requested'; echo; echo 'tran simulation interrupted'; "
+
+
+def test_a_paused_transient_passes_only_where_pauses_are_expected(tmp_path):
+    assert "q = 1" in run(tmp_path, PAUSED + "echo 'q = 1'", pauses=True)
+    with pytest.raises(MeasurementError, match="ngspice failed"):
+        run(tmp_path, PAUSED + "echo 'q = 1'")
+
+
+def test_an_interruption_without_a_pause_or_by_an_error_still_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="ngspice failed"):
+        run(tmp_path, PAUSED + "echo 'tran simulation interrupted'", pauses=True)
+    with pytest.raises(MeasurementError, match="ngspice failed"):
+        run(tmp_path, PAUSED + "echo 'Simulation interrupted due to error!'", pauses=True)
 
 
 def test_reason_names_the_missing_file():

@@ -20,8 +20,14 @@ def stop_reason(text):
     return None
 
 
-def run_watched(name, deck, log, cwd, poll=1.0, program="ngspice"):
+PAUSE = "tran simulation interrupted"
+
+
+def run_watched(name, deck, log, cwd, poll=1.0, program="ngspice", pauses=False):
     """Run one deck and return its log.
+
+    With pauses, a deck may stop its transient with 'stop when' and resume it; each such pause
+    prints one line that would otherwise read as a failure, and only those lines are let through.
 
     ngspice falls back to a transient operating point when gmin and source stepping fail,
     which with the ring running simulates microseconds at picosecond steps, and a
@@ -41,6 +47,11 @@ def run_watched(name, deck, log, cwd, poll=1.0, program="ngspice"):
     if why:
         raise MeasurementError(f"{name}: {why}; see {log}")
     lowered = text.lower()
+    if pauses:
+        paused = lowered.count("pause requested")
+        if lowered.count(PAUSE) > paused:
+            raise MeasurementError(f"ngspice failed in {name}; see {log}")
+        lowered = "\n".join(line for line in lowered.splitlines() if line.strip() != PAUSE)
     if process.returncode != 0 or "simulation interrupted" in lowered or "timestep too small" in lowered:
         raise MeasurementError(f"ngspice failed in {name}; see {log}")
     return text
