@@ -285,3 +285,27 @@ without simulation. Its case of the divider restart is finding 11.
        from the path and bank offsets measured on transistors.
      - ``offsets`` bench (rows ``parity_offset`` and ``path_residue``); the model's INL
        over both parities against one line comes with the model (``signoff/pending``).
+
+Review of the shared preamp outputs
+-----------------------------------
+
+Tying the preamp outputs of a tap's two latches was reviewed before it landed, with ngspice
+runs of one tap's latches and of the ring with all eight latches. The held bank never flipped
+and the other bank's firing or arming moved a threshold by at most 0.14 mV. The row below
+is the finding that led to the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - Strobing the running ring put fine-bin edges up to 95 ps off (0.31 LSB at slow,
+       sample 2), which bins from DC decision offsets did not show.
+     - serious
+     - The two latches of a tap tie their preamp outputs.
+     - ``strobebins`` row ``fine_dnl_strobed`` at slow and fast.

@@ -944,15 +944,34 @@ Ramp reset and comparator recovery at ss, 85 C and low supply (open)
    against 5, the slowest case for the hv devices. Neither has a change small enough to
    leave the other corners alone. Listed in the pending file, not mended.
 
-Tap 2 latches with opposite offsets in the two banks (open, cause not found)
+Tap 2 latches with opposite offsets in the two banks
    In every mismatch sample and corner of the offsets bench, and in the finebins runs of
-   the crossings, bank a's tap 2 latch reads about -10 mV (-6 to -15 mV) and bank b's about
-   +10 mV (+7 to +14 mV), while the other latches scatter around zero. Without mismatch
-   all eight read 0.04 mV, and a bisection started from -40 mV gives the same values as one
-   started from +40 mV. Exchanging the two instances in the netlist order (Xla2 wired to
-   bank b) exchanges the offsets, so they follow the third and seventh latch instances in
-   draw order, not the banks: some mismatch draw of those instances seems to repeat from
-   seed to seed. It enters the fine-bin DNL and the largest bank edge difference.
+   the crossings, bank a's tap 2 latch read about -10 mV and bank b's about +10 mV.
+   Exchanging the two instances in the netlist order exchanged the offsets. Mismatch is
+   drawn in netlist order, and the kit's lv NMOS draws at those positions are not fixed
+   from seed to seed (listed with ``listing e`` for seeds 1 to 10), so which latch stands
+   out depends on the bench's netlist. Without mismatch the strobed ring puts every edge
+   within 2 ps of its tap crossing (strobebins, fast), so no tap is special by design.
+   What is special is the sense amplifier's share of a latch offset, which counts far
+   more on a strobe than at DC; see Fine bins off when the running ring is strobed.
+
+Fine bins off when the running ring is strobed
+   Strobing the running ring through lvl_down and the strobe bank, one bank at a time,
+   gave fine-bin DNL of 0.298 and 0.308 LSB at slow and 0.297 and 0.170 LSB at fast
+   (strobebins, samples 1 and 2), while the bins from DC decision offsets gave at most
+   0.270. A latch decides about half a nanosecond after its tap crosses, through two
+   gain stages whose gain at the ring frequency is well below their DC gain. An offset
+   then moves its edge about 1.7 times as far as the tap's slope (0.5 to 0.57 mV/ps at
+   slow) alone would, and at slow sample 2 that rule places every edge within about
+   8 ps. The errors followed the latch instance when two bank b latches were exchanged
+   between taps 1 and 2. A stiffer supply, buffering the tap converters' inputs and
+   flipping the held bank's decision moved no edge. Now the two latches of a tap tie
+   their preamp outputs, so both banks see one preamp of twice the pair area at the same
+   tap load (0.273, 0.256, 0.269 and 0.191 LSB, and 0.193 LSB worst at slow from the DC
+   offsets). What is left is the shared preamp's offset and, at single latches, a
+   sense-amplifier part that does not show at DC (25 to 45 ps). A second stage at twice
+   the current and half the load took about 15% more off, but raised the ring's tuning
+   gain at slow from 369 to 398 MHz/V, beside its 400 limit, so it was not kept.
 
 Range bench on the hold paths
 -----------------------------

@@ -22,7 +22,9 @@ The join between fine and coarse bits is the part we care most about. Each bank 
 ripple counters, one on the rising and one on the falling edge of ring phase 0. The strobe
 gates both off within a quarter period, and the latched fine state picks the counter
 whose last edge lies at least two LSB before the strobe, so the count used is always
-settled and always agrees with the fine state.
+settled and always agrees with the fine state. The two latches of a tap, one in each bank,
+tie their preamp outputs, so both banks decide on one preamp of twice the pair area while the
+tap carries no more gate than before.
 
 A conversion frame is 136 ring periods. The prescaler, a synchronous divide-by-8 of kit
 flip-flops on phase 0, places the reset events to one ring period, and the divide-by-17 in
@@ -38,7 +40,7 @@ yelsa_ctrl runs the rest of the frame on its 51 MHz output.
 
 ## Results
 
-All figures come from `signoff run` of commit 0cb1e3e, run by `.ci/run` in a clean clone on
+All figures come from `signoff run` of commit 569c8de, run by `.ci/run` in a clean clone on
 2026-12-24. The ring stage, tap converter, ring bias and latch are drawn and every bench
 simulates them extracted, with capacitance only (see the note Drawn time digitizer core);
 everything else is the schematic with estimated wire loads and junction areas. The sign-off's
@@ -47,7 +49,7 @@ real-number model is not built, so the model rows have no figure.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| Five-point INL, transistors (convert) | 3 LSB | 0.4 | 1.0 | 0.7 | met |
+| Five-point INL, transistors (convert) | 3 LSB | 0.4 | 1.0 | 0.8 | met |
 | Five-point codes rising (convert) | 1 | 1 | 1 | 1 | met |
 | Power, both supplies, typ (convert) | 14 mW | 4.51 | | | met |
 | Phase change between comparisons while converting (convert) | 80 ps | 20 | 20 | 27.5 | met |
@@ -62,9 +64,10 @@ real-number model is not built, so the model rows have no figure.
 | The same with vddh = 3.6 V, at slow (psr) | 0.5 ns min | | 2.29 | | met |
 | Ramp current shift, vddh + 0.1 V (ramp) | 0.06% | 0.012 | 0.016 | 0.012 | met |
 | Ramp trim margin, worst of 4 mismatch samples (ramp) | 1.4% | 12.2 | 3.88 | 2.79 | met |
-| Fine-bin DNL, worst of 10 mismatch samples, drawn cells extracted (finebins) | 0.3 LSB | 0.204 | 0.270 | 0.161 | met |
+| Fine-bin DNL from DC decision offsets, worst of 10 mismatch samples, drawn cells extracted (finebins) | 0.3 LSB | 0.144 | 0.193 | 0.158 | met |
+| Fine-bin DNL with the running ring strobed, worst of 2 samples (strobebins) | 0.3 LSB | | 0.273 | 0.269 | met |
 | Fine-bin DNL, drawn core's own row, worst of 4 samples (finebins, yelsa_core) | 0.3 LSB | | 0.270 | | met |
-| Ring start from a supply ramp (ringstart) | 100 ns | 37.4 | 44.0 | 35.3 | met |
+| Ring start from a supply ramp (ringstart) | 100 ns | 37.3 | 43.9 | 35.2 | met |
 | Join: codes that disagree with their strobe time, 2 samples (join) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | Range: strobe delay spread at the ends (range) | 60 ps | 28.0 | 22.4 | 23.4 | met |
 | Range: wrong clamps at the ends, through counters and read-out (range) | 0 | 0 | 0 | 0 | met |
@@ -73,11 +76,11 @@ real-number model is not built, so the model rows have no figure.
 | Comparator delay spread over the input range (comp) | 60 ps | 8.3 | 6.2 | 11.8 | met |
 | Ramp output resistance, smallest over the swing (ramp) | 35 MOhm min | 59.4 | 56.0 | 46.1 | met |
 | Ramp reset to 0.1 mV (ramp) | 7 ns | 6.58 | 6.87 | 6.49 | met |
-| Ring lock point (ring) | 0.35 to 0.85 V | 0.611 | 0.763 | 0.383 | met |
-| Ring tuning gain at lock (ring) | 300 to 400 MHz/V | 378 | 369 | 327 | met |
+| Ring lock point (ring) | 0.35 to 0.85 V | 0.604 | 0.758 | 0.375 | met |
+| Ring tuning gain at lock (ring) | 300 to 400 MHz/V | 381 | 379 | 329 | met |
 | Phase pump mismatch, worst of 8 samples over 0.4 to 0.8 V (pump) | 5% | 2.48 | 2.68 | 3.38 | met |
 | Phase pump gain through the detector at 0.6, 0.4 and 0.8 V (pump_gain) | 9 to 11 uA | 9.87, 10.25, 9.94 | 9.37, 9.38, 9.03 | 10.57, 10.59, 10.25 | met |
-| Path residue at +full scale after per-parity offsets, worst of 4 samples (offsets) | 0.1 LSB | 0.005 | 0.006 | 0.006 | met at typ and fast (own row `path_residue_typ_fast`); pending at slow, where sample 2 gives no figure |
+| Path residue at +full scale after per-parity offsets, worst of 4 samples (offsets) | 0.1 LSB | 0.005 | 0.006 | 0.006 | met |
 | Logic reset and sequence, failures and unknown outputs (logic, Icarus and transistors) | 0 | 0, 0 | | | met |
 | Lock time, loop margin, model INL, DNL, missing codes, model agreement | | | | | model not built |
 | Logic flow slack and violations | | | | | flow not built |

@@ -50,7 +50,7 @@ supply.
 
 ## Performance
 
-Figures from the `signoff run` of commit 0cb1e3e (CI in a clean clone, 2026-12-24), with the
+Figures from the `signoff run` of commit 569c8de (CI in a clean clone, 2026-12-24), with the
 ring stage, tap converter, ring bias and latch drawn and extracted and the rest schematic; the
 model figures (INL, DNL, missing codes, lock) come once the model is
 built. The full table of rows, with the ones not yet met, is in the README. Power leaves
@@ -62,14 +62,15 @@ digital models.
 | Resolution | 10 | | | bit |
 | Conversion rate | 3 | | | MS/s |
 | LSB | 1.953 (306.4 ps) | | | mV |
-| Five-point INL (transistors) | 0.4 | 1.0 | 0.7 | LSB |
-| Fine-bin DNL, worst of 10 mismatch samples, drawn cells extracted | 0.204 | 0.270 | 0.161 | LSB |
+| Five-point INL (transistors) | 0.4 | 1.0 | 0.8 | LSB |
+| Fine-bin DNL from DC decision offsets, worst of 10 mismatch samples, drawn cells extracted | 0.144 | 0.193 | 0.158 | LSB |
+| Fine-bin DNL with the running ring strobed, worst of 2 samples | | 0.273 | 0.269 | LSB |
 | Power, both supplies, without counters, prescaler and logic | 4.51 | 3.89 | 5.31 | mW |
 | Track-and-hold settling to 1 mV | 66.2 | 71.6 | 60.5 | ns |
 | OTA loop gain, smallest over the output swing | 74.6 | 74.4 | 73.6 | dB |
 | Comparator delay | 2.39 | 2.50 | 2.36 | ns |
-| Ring control voltage at lock | 0.611 | 0.763 | 0.383 | V |
-| Ring tuning gain at lock | 378 | 369 | 327 | MHz/V |
+| Ring control voltage at lock | 0.604 | 0.758 | 0.375 | V |
+| Ring tuning gain at lock | 381 | 379 | 329 | MHz/V |
 | Phase pump current through the detector, 0.6 V on the filter | 9.87 | 9.37 | 10.57 | uA |
 | Reference span shift for vddh + 0.1 V | 0.085 | 0.113 | 0.084 | LSB |
 | Ramp start after ramp_rst falls (reset switches' gate at half vddh) | 1.06 | 1.30 | 0.96 | ns |

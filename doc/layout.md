@@ -65,7 +65,8 @@ with their heads on the ground rail.
 preamp (with its neutralization devices outside the pair), second stage, input stage (with its
 complementary gate loads outside) and regeneration NMOS, then the regeneration PMOS and the
 precharge PMOS under the clkb tail. The left half carries dp, an, bp, x1 and qp, the right half
-dn, ap, bn, x2 and qn. The clk spine runs on the axis from the input-stage tail to the gate loads,
+dn, ap, bn, x2 and qn. The preamp outputs an and ap are ports, labelled on their Metal3 columns,
+because the two latches of a tap tie them. The clk spine runs on the axis from the input-stage tail to the gate loads,
 and reaches the precharge gates on two mirrored Metal3 columns up the outside of the cell. The
 load resistors stand in two mirrored banks with their heads under the supply rail.
 
@@ -104,9 +105,13 @@ bias offset resistor at 58 um, sample 6 at slow found no lock: its ring reached 
 
 | Corner | Worst of 10 samples | Samples met |
 |---|---|---|
-| typ | 0.204 LSB | 10 |
-| slow | 0.270 LSB | 10 |
-| fast | 0.161 LSB | 10 |
+| typ | 0.144 LSB | 10 |
+| slow | 0.193 LSB | 10 |
+| fast | 0.158 LSB | 10 |
+
+These bins come from the latches' DC decision offsets (CI of commit 569c8de). With the running
+ring strobed (strobebins, samples 1 and 2) the worst bins are 0.273 LSB at slow and 0.269 LSB at
+fast.
 
 `signoff run signoff/yelsa_core.toml --only drc,lvs,pex` finds zero errors in the kit's
 KLayout deck and an LVS match for all four cells. `signoff extract signoff/yelsa_core.toml CELL`

@@ -95,16 +95,9 @@ track-and-hold path mismatch. It is 0.002 to 0.006 LSB now. With the overlap it 
 output switches alone gave 0.13 LSB at typical. The row stays on the pending list only because slow sample 2
 gives no figure.
 
-## Open: the tap 2 latches
+## Latch offsets
 
-In every sample and corner of this bench, and in the finebins runs of the crossings, the
-decision offset of bank a's tap 2 latch comes out near -10 mV (-6 to -15 mV) and that of bank
-b's near +10 mV (+7 to +14 mV), while the other six latches scatter around zero as mismatch
-should make them. Without mismatch all eight are 0.04 mV, and starting the bisection from the
-other end gives the same values, so the search has no memory of its order. Exchanging the two
-latch instances in the netlist (Xla2 drawn first but wired to bank b) exchanges the offsets, so
-they belong to the third and seventh latch instances in draw order, not to the banks. Some
-mismatch draw of those two instances seems to repeat from one seed to the next, which makes
-the samples less independent than they look. The cause inside the draws is not found yet. It
-hardly moves the bank offset, because an offset shifts its tap's two edges in opposite
-directions, but it sets most of `bank_edge_lsb` and enters the fine-bin DNL.
+The two latches of a tap share their preamp outputs, so the banks' offsets at a tap differ
+only by their second stages and sense amplifiers. The tap 2 latches that used to read about
+-10 and +10 mV in every sample stood out because of where they sit in the draw order, not by
+design (Design failures, Tap 2 latches with opposite offsets in the two banks).
