@@ -112,10 +112,11 @@ to 9.1 us). Transistor runs of the loop with the present design lock within one 
 0 V in 6.85 us at typical and 8.18 us at slow, and from vdd in 5.18 us at typical. The sampled loop keeps at least 52.6 degrees of phase margin
 over +-10% of R, C and pump current and a tuning gain of 320 to 390 MHz/V (`make margin`).
 
-The whole `.ci/run` took 28 minutes on 8 cores and 200 CPU-minutes (user time), with nothing
-else running on the machine. That is over the sign-off's budget of 180, and on a two-core machine
-up to three times slower it would not finish in CI's 120 minutes. The time of each bench and
-corner in that run, as cpu_s for the command benches and as the wall time of each ngspice run
+The `.ci/run` of commit 569c8de took 55 minutes on 8 cores and 266 CPU-minutes (user time),
+with a review's ngspice runs on the same machine; the strobebins bench took 283 to 308 s a
+run in its own runs (four runs). That is over the sign-off's budget of 180, and on a two-core
+machine up to three times slower it would not finish in CI's 120 minutes. The time of each
+bench and corner in the run of commit 0cb1e3e, as cpu_s for the command benches and as the wall time of each ngspice run
 for the decks (eight single-thread runs at once on eight cores, so close to their CPU time),
 summed over the samples:
 

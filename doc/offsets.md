@@ -92,8 +92,9 @@ Per-parity offsets remove the difference at the 10% reference only. What is left
 +full scale is gated by the row `path_residue` at the 0.1 LSB that the DNL budget gives the
 track-and-hold path mismatch. It is 0.002 to 0.006 LSB now. With the overlap it was 0.10 to
 0.30 LSB. That difference appeared at the connection to the comparator, and mismatch on the
-output switches alone gave 0.13 LSB at typical. The row stays on the pending list only because slow sample 2
-gives no figure.
+output switches alone gave 0.13 LSB at typical. Since the two latches of a tap share their
+preamp outputs, slow sample 2 gives a figure too, and the CI run of commit 569c8de gives 0.002
+to 0.006 LSB at every corner and sample.
 
 ## Latch offsets
 
