@@ -973,6 +973,13 @@ Fine bins off when the running ring is strobed
    the current and half the load took about 15% more off, but raised the ring's tuning
    gain at slow from 369 to 398 MHz/V, beside its 400 limit, so it was not kept.
 
+Strobed bins bench read a paused run as a failure
+   The first strobebins runs stopped each probe at its early read with ``stop when`` and
+   resumed only where the latch was undecided, and ngspice prints "tran simulation
+   interrupted" at each pause, which the shared runner took for a failed run. The runner
+   now lets exactly as many of those lines through as there were pause requests, where a
+   bench asks for it.
+
 Range bench on the hold paths
 -----------------------------
 
