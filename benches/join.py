@@ -22,6 +22,17 @@ VDDH = float(os.environ.get("SIGNOFF_VDDH", "3.3"))
 
 SPAN_PS = 20
 STEP_PS = 2
+EDGE_STEPS = list(range(-SPAN_PS, SPAN_PS + 1, STEP_PS))
+
+# Where the fine state moves from 1 to 2 or from 5 to 6, tap 2's bit flips and the choice moves to
+# the counter whose edge came last, so a hold flag just behind that edge may still cut its clock
+# pulse. Each flip is searched that many LSB after the tap-0 rise flip and swept as the edges are.
+CHOICES = {"c12": 2, "c56": 6}
+CHOICE_BIT = 2
+# The rising-edge counter's gate latch must close while the other counter is picked, between the
+# 5-to-6 and the next 1-to-2 change, and the falling-edge one's between 1-to-2 and 5-to-6. Each race
+# is bisected on bit 0 of that counter to 1 % of its span.
+RACE_STEPS = 9
 # search bounds from a ring edge (earliest, latest, bisection steps), each to 2.4 ps or better
 # The flip lay 30 ps before to 140 ps after the edge at every corner, so the narrow bounds come
 # first, and the wide ones, which leave out the other edge's flip half a period away, where they
@@ -38,8 +49,16 @@ CLEAR_NS = 5.0
 ARM_NS = 5.2
 PREFIX_NS = 19.0
 
-# ring period at lock, for measure windows only
-RING_PERIOD = 1 / 408e6
+# lock: 136 ring periods a 3 MHz pixel period, searched by secant steps on the prefix run, whose
+# period is the mean over the rising tap 0 crossings after SETTLED_NS
+RING_HZ = 3e6 * 136
+RING_PERIOD = 1 / RING_HZ
+LOCK_TOLERANCE = 2e-3
+LOCK_PASSES = 6
+KVCO = 350e6
+SETTLED_NS = 9.0
+# the lock search starts from the corner's guess
+VCTRL = 0.61 + 1.3 * (1.2 - VDD)
 
 # Every run takes steps of up to 20 ps at reltol 1e-3, which moves the strobe timings by under
 # 8 ps against 10 ps steps at 1e-4, for half the CPU. A snapshot holds the nodes at a point the
@@ -54,8 +73,9 @@ LEAD = 0.1e-9
 EARLY = 0.6e-9
 SETTLE = 1.5e-9
 RAIL = 0.4
-# longest strobe-to-latch-clock delay that a search run waits for; 408 ps at slow
-STROBE_TO_CLOCK = 0.6e-9
+# longest delay from the comparator's edge to the latch clock that a search run waits for, through
+# lvl_down and the strobe bank
+STROBE_TO_CLOCK = 1.0e-9
 
 # back-to-back fine states, and where bank a is armed again, in ring periods from a rising tap-0 crossing
 PAIRS = ((5, 1), (1, 5))
@@ -88,7 +108,7 @@ Iref isup_src iref 10u
 Rirefp isup_src iref 10meg
 Xbias iref ib1 ib2 ib_ramp ib_pre ib_hyst vbn vddh vddl 0 bias
 
-Vctrl vc_src 0 0.6
+Vctrl vc_src 0 {vctrl}
 Rctrl vc_src vctrl 76k
 Cctrl vctrl 0 0.8p
 
@@ -97,8 +117,10 @@ Vclr clr_src 0 PWL(0 {{clr0}} {{tclr1}} {{clr0}} {{tclr1+100p}} 0 {{tclr2}} 0 {{
 Rclr clr_src clr_a 200
 Varm arm_src 0 PWL(0 {{arm0}} {{tarm1}} {{arm0}} {{tarm1+100p}} {{vdd}} {{tcmpoff}} {{vdd}} {{tcmpoff+100p}} 0 {{tarm2}} 0 {{tarm2+100p}} {{vdd}})
 Rarm arm_src arm_a 200
-Vcmp cmp_src 0 PWL(0 0 {{tcmp}} 0 {{tcmp+100p}} {{vdd}} {{tcmpoff}} {{vdd}} {{tcmpoff+100p}} 0 {{tcmp2}} 0 {{tcmp2+100p}} {{vdd}})
-Rcmp cmp_src cmp 200
+* the comparator's output stage edge on vddh, into its level shifter and the core's cmp net
+Vcmp cmp_src 0 PWL(0 0 {{tcmp}} 0 {{tcmp+100p}} {vddh} {{tcmpoff}} {vddh} {{tcmpoff+100p}} 0 {{tcmp2}} 0 {{tcmp2+100p}} {vddh})
+Rcmp cmp_src cmph 200
+Xdown cmph cmp cmpb vddh vddl 0 lvl_down
 Varmb armb_src 0 0
 Rarmb armb_src arm_b 200
 Vclrb clrb_src 0 0
@@ -118,6 +140,14 @@ Xs0 t0p t0n ph0 vbn vddl 0 d2s
 Xs1 t1p t1n ph1 vbn vddl 0 d2s
 Xs2 t2p t2n ph2 vbn vddl 0 d2s
 Xs3 t3p t3n ph3 vbn vddl 0 d2s
+
+* converter loads on phases 1 to 3, as the time digitizer has them
+Xd1p nd1 ph1 vddl vddl sg13_lv_pmos w=13.6u l=0.13u ng=1 ad=4.08p as=4.08p pd=27.8u ps=27.8u
+Xd1n nd1 ph1 0 0 sg13_lv_nmos w=9.18u l=0.13u ng=1 ad=2.754p as=2.754p pd=18.96u ps=18.96u
+Xd2p nd2 ph2 vddl vddl sg13_lv_pmos w=13.6u l=0.13u ng=1 ad=4.08p as=4.08p pd=27.8u ps=27.8u
+Xd2n nd2 ph2 0 0 sg13_lv_nmos w=9.18u l=0.13u ng=1 ad=2.754p as=2.754p pd=18.96u ps=18.96u
+Xd3p nd3 ph3 vddl vddl sg13_lv_pmos w=13.6u l=0.13u ng=1 ad=4.08p as=4.08p pd=27.8u ps=27.8u
+Xd3n nd3 ph3 0 0 sg13_lv_nmos w=9.18u l=0.13u ng=1 ad=2.754p as=2.754p pd=18.96u ps=18.96u
 
 * both banks' latches; their outputs drive the logic's fine bits
 Xla0 t0p t0n p0p p0n fa0 qa0n lclk_a lclkb_a vbn vddl 0 latch
@@ -227,7 +257,7 @@ def deck_text(name, runs, ic, opening=None):
     else:
         levels = dict(clr0="0", tclr1="10p", arm0="0", tarm1=f"{opening:.6e}")
     return CIRCUIT.format(name=name, header=HEADER, netlist=NETLIST, strobe=ROOT / "spice" / "strobe.sp",
-                          vddh=VDDH, ic=ic, runs=runs, **levels)
+                          vddh=VDDH, vctrl=f"{VCTRL:.5f}", ic=ic, runs=runs, **levels)
 
 
 def run_deck(name, runs, ic, opening=None):
@@ -279,7 +309,43 @@ def prefix():
         sys.exit("the prefix run shows no counted edge or no running ring")
     first = max(r for r in rises if r < counted[0])
     later = [r for r in rises if r > first]
-    return out, names, columns, first, later[0], min(f for f in falls if f > first), later[1] - later[0]
+    try:
+        period = mean_period(rises, SETTLED_NS * 1e-9)
+    except ValueError as error:
+        sys.exit(f"the prefix run: {error}")
+    return out, names, columns, first, later[0], min(f for f in falls if f > first), period
+
+
+def mean_period(rises, after):
+    """Mean ring period over the rising crossings after a time."""
+    settled = [r for r in rises if r > after]
+    if len(settled) < 3:
+        raise ValueError(f"{len(settled)} rising crossings after {after:.3e} s, at least 3 needed")
+    if any(b <= a for a, b in zip(settled, settled[1:])):
+        raise ValueError("rising crossings out of order")
+    return (settled[-1] - settled[0]) / (len(settled) - 1)
+
+
+def lock():
+    """The prefix run at the control voltage where the ring runs at 136 times 3 MHz, by secant steps from the corner's guess."""
+    global VCTRL
+    slope = KVCO
+    last = None
+    for attempt in range(LOCK_PASSES):
+        result = prefix()
+        frequency = 1 / result[-1]
+        print(f"join: lock pass {attempt}: vctrl {VCTRL:.4f} V, {frequency / 1e6:.2f} MHz")
+        if abs(frequency / RING_HZ - 1) < LOCK_TOLERANCE:
+            return result
+        if last is not None and abs(VCTRL - last[0]) > 1e-3:
+            found = (frequency - last[1]) / (VCTRL - last[0])
+            if 150e6 < found < 700e6:
+                slope = found
+        last = (VCTRL, frequency)
+        VCTRL += (RING_HZ - frequency) / slope
+        if not 0.1 < VCTRL < VDD:
+            sys.exit(f"the lock search left the control range at {VCTRL:.3f} V")
+    sys.exit(f"ring not within {LOCK_TOLERANCE:.1%} of {RING_HZ / 1e6:.0f} MHz after {LOCK_PASSES} passes")
 
 
 def conversion_measures(first, lsb, after, settle):
@@ -304,12 +370,19 @@ def read_block(tag, first, lsb, after=None, rerun=None, early=EARLY):
     """Measures of one conversion and its CONV line; a measure that fails leaves MISSING in the line.
 
     With rerun, the tran that reaches the late read, the bank is read early first, and the
-    strobe runs again only where a bit is not yet near a rail."""
+    strobe runs again where a bit is not yet near a rail or the two counts differ by other than
+    0 or 1. The counter that the fine state does not pick may count one more edge after the
+    strobe, and a read within its ripple catches it between two counts."""
     lines = conversion_measures(first, lsb, after, early if rerun else SETTLE)
     if rerun:
         lines.append("let late = 0")
         for name in READ_NAMES[3:]:
             lines += [f"if abs({name} - {VDD / 2}) < {RAIL * VDD}", "let late = 1", "end"]
+        lines += ["let counts = 0"]
+        for bit in range(8):
+            lines += [f"if r{bit}v > {VDD / 2}", f"let counts = counts + {2 ** bit}", "end",
+                      f"if s{bit}v > {VDD / 2}", f"let counts = counts - {2 ** bit}", "end"]
+        lines += ["if counts < 0", "let late = 1", "end", "if counts > 1", "let late = 1", "end"]
         lines += ["if late > 0", rerun] + conversion_measures(first, lsb, after, SETTLE)
         lines += [f"echo \"LATE {tag}\"", "end"]
     lines.append(f"echo \"CONV {tag} " + " ".join(f"$&{name}" for name in READ_NAMES) + "\"")
@@ -371,15 +444,17 @@ def gate_timing(lines):
 
 
 def pwl(rise, vdd=VDD):
-    """A sequencer level that rises once, in the shape of the deck's own PWL sources."""
+    """A level that rises once, in the shape of the deck's own PWL sources (vddh for the comparator's edge)."""
     return f"[ 0 0 {rise:.6e} 0 {rise + 100e-12:.6e} {vdd} 200n {vdd} 200.1n 0 230n 0 230.1n {vdd} ]"
 
 
-def search_runs(edge, low, high, steps):
-    """Bisection on the strobe time where tap 0's fine bit flips, in the deck's own time.
+def search_runs(edge, low, high, steps, node="fa0", settled=False):
+    """Bisection on the strobe time where a bit of bank a flips, in the deck's own time.
 
-    The bounds live in shell variables because every tran starts a plot of its own."""
-    lines = ["save v(lclk_a) v(lclkb_a) v(fa0)", f"set low = {low:.6e}", f"set high = {high:.6e}"]
+    The bounds live in shell variables because every tran starts a plot of its own. A fine bit
+    is read early and again late where it is not yet near a rail; with settled, as for a counter
+    bit that may still toggle after the latch has decided, every probe is read late."""
+    lines = [f"save v(lclk_a) v(lclkb_a) v({node})", f"set low = {low:.6e}", f"set high = {high:.6e}"]
 
     def reach(time, settle):
         return [f"let stop = ${time} + {settle + STROBE_TO_CLOCK:.2e}",
@@ -387,14 +462,16 @@ def search_runs(edge, low, high, steps):
                 f"let tlatch = {MISSING}", f"let q = {MISSING}",
                 "meas tran tlatch when v(lclk_a)=v(lclkb_a) rise=1",
                 f"let tr = tlatch + {settle:.2e}",
-                f"let bit = v(fa0) - {VDD / 2}",
+                f"let bit = v({node}) - {VDD / 2}",
                 "meas tran q find bit at=tr"]
 
     def probe(time):
         return ([f"let rise = ${time} + 100p",
-                 f"alter @vcmp[pwl] = [ 0 0 ${time} 0 $&rise {VDD} 200n {VDD} 200.1n 0 230n 0 230.1n {VDD} ]"]
-                + reach(time, EARLY) + [f"if abs(q) < {RAIL * VDD}"] + reach(time, SETTLE)
-                + [f"echo \"LATE {edge} ${time}\"", "end", f"echo \"SEARCH {edge} ${time} $&tlatch $&q\""])
+                 f"alter @vcmp[pwl] = [ 0 0 ${time} 0 $&rise {VDDH} 200n {VDDH} 200.1n 0 230n 0 230.1n {VDDH} ]"]
+                + (reach(time, SETTLE) if settled else
+                   reach(time, EARLY) + [f"if abs(q) < {RAIL * VDD}"] + reach(time, SETTLE)
+                   + [f"echo \"LATE {edge} ${time}\"", "end"])
+                + [f"echo \"SEARCH {edge} ${time} $&tlatch $&q\""])
 
     lines += probe("low") + ["set qlow = \"$&q\""] + probe("high") + ["set qhigh = \"$&q\""]
     for _ in range(steps):
@@ -404,8 +481,8 @@ def search_runs(edge, low, high, steps):
     return "\n".join(lines)
 
 
-def search(edge, time, names, columns, lag=None):
-    """Strobe time where the fine state flips at one ring edge, and the strobe-to-latch-clock delay.
+def search(edge, time, names, columns, lag=None, bit=0):
+    """Strobe time where one tap's fine bit flips near a time, and the strobe-to-latch-clock delay.
 
     lag, the flip's time after another edge, narrows the first bounds."""
     bounds = [NARROW, WIDE]
@@ -413,7 +490,8 @@ def search(edge, time, names, columns, lag=None):
         bounds.insert(0, (lag - GUESS, lag + GUESS, GUESS_STEPS))
     for earliest, latest, steps in bounds:
         start, ic = snapshot(names, columns, time + earliest - LEAD)
-        out = run_deck(f"join_search_{edge}", search_runs(edge, time + earliest - start, time + latest - start, steps), ic)
+        out = run_deck(f"join_search_{edge}",
+                       search_runs(edge, time + earliest - start, time + latest - start, steps, f"fa{bit}"), ic)
         flip = re.search(rf"^FLIP {edge} (\S+) (\S+) (\S+) (\S+)$", out, re.M)
         probes = re.findall(rf"^SEARCH {edge} (\S+) (\S+) (\S+)$", out, re.M)
         if not flip or len(probes) != steps + 2:
@@ -425,8 +503,32 @@ def search(edge, time, names, columns, lag=None):
         if qlow * qhigh < 0:
             delay = max(float(latch) - float(strobe) for strobe, latch, _ in probes)
             return start + (low + high) / 2, delay
-        print(f"join: no flip of tap 0's fine bit within {earliest * 1e9:.2f} to {latest * 1e9:.2f} ns of the {edge} edge")
-    sys.exit(f"the {edge} edge search found no flip of tap 0's fine bit between its bounds")
+        print(f"join: no flip of tap {bit}'s fine bit within {earliest * 1e9:.2f} to {latest * 1e9:.2f} ns of the {edge} edge")
+    sys.exit(f"the {edge} edge search found no flip of tap {bit}'s fine bit between its bounds")
+
+
+def race(tag, low, high, node, names, columns):
+    """Strobe time between two times where bit 0 of a counter changes, that is where the hold flag
+    meets its gate latch closing before the counter's next edge; None where it does not change."""
+    start, ic = snapshot(names, columns, low - LEAD)
+    out = run_deck(f"join_race_{tag}", search_runs(tag, low - start, high - start, RACE_STEPS, node, True), ic)
+    flip = re.search(rf"^FLIP {tag} (\S+) (\S+) (\S+) (\S+)$", out, re.M)
+    probes = re.findall(rf"^SEARCH {tag} (\S+) (\S+) (\S+)$", out, re.M)
+    if not flip or len(probes) != RACE_STEPS + 2:
+        sys.exit(f"the {tag} search printed {len(probes)} probes and no flip")
+    if MISSING in [float(v) for probe in probes for v in probe]:
+        sys.exit(f"a probe of the {tag} search failed")
+    low, high, qlow, qhigh = (float(v) for v in flip.groups())
+    return start + (low + high) / 2 if qlow * qhigh < 0 else None
+
+
+def race_margin(time, low, high, lsb):
+    """Distance in LSB from a race to the nearer end of the strobe times where the other counter is picked."""
+    if not low < high:
+        raise ValueError(f"empty span {low:.4e} to {high:.4e} s")
+    if time is None or not low < time < high:
+        return 0.0
+    return min(time - low, high - time) / lsb
 
 
 def strobe_runs(tcmp, delay):
@@ -434,14 +536,14 @@ def strobe_runs(tcmp, delay):
     return tran(tcmp + 3 * delay + 50e-12), tran(tcmp + delay + SETTLE + 50e-12)
 
 
-def sweep(edge, center, delay, first, lsb, names, columns):
-    """Strobes in 2 ps steps across one counter edge, started from a snapshot just ahead of the first."""
-    start, ic = snapshot(names, columns, center - SPAN_PS * 1e-12 - LEAD)
+def sweep(edge, center, steps, delay, first, lsb, names, columns):
+    """Strobes at steps in ps around a centre, started from a snapshot just ahead of the first."""
+    start, ic = snapshot(names, columns, center + min(steps) * 1e-12 - LEAD)
     runs = [SAVE]
-    for step in range(-SPAN_PS, SPAN_PS + 1, STEP_PS):
+    for step in steps:
         tcmp = center + step * 1e-12 - start
         early, late = strobe_runs(tcmp, delay)
-        runs += [f"alter @vcmp[pwl] = {pwl(tcmp)}", early,
+        runs += [f"alter @vcmp[pwl] = {pwl(tcmp, VDDH)}", early,
                  read_block(f"{edge}{step:+d}", first - start, lsb, rerun=late, early=2 * delay)]
     return run_deck(f"join_{edge}", "\n".join(runs), ic)
 
@@ -484,7 +586,7 @@ def openings(order, fine, center, edge, start, stop, end, period, lsb, delay):
         counted = rise + period * (2 if offset < 0 else 3)
         tcmp = counted + (center - edge) + (fine + 0.5) * lsb
         early, late = strobe_runs(tcmp - base, delay)
-        runs += [f"alter @varm[pwl] = {pwl(opening - base)}", f"alter @vcmp[pwl] = {pwl(tcmp - base)}", early,
+        runs += [f"alter @varm[pwl] = {pwl(opening - base)}", f"alter @vcmp[pwl] = {pwl(tcmp - base, VDDH)}", early,
                  read_block(f"b2b{order}{step}b", 0, lsb, after=opening - base, rerun=late, early=2 * delay),
                  setup_block(f"b2b{order}{step}b", opening - base, period)]
     return run_deck(f"join_open{order}", "\n".join(runs), ic, opening=1e-9)
@@ -545,7 +647,7 @@ def main():
     if not HEADER or not NETLIST:
         sys.exit("join runs under signoff, which sets SIGNOFF_HEADER and SIGNOFF_NETLIST")
     outputs = []
-    prefix_out, names, columns, first, second, fall, period = prefix()
+    prefix_out, names, columns, first, second, fall, period = lock()
     outputs.append(prefix_out)
     lsb = period / 8
     if second + period > PREFIX_NS * 1e-9:
@@ -559,7 +661,19 @@ def main():
 
     # sweeps
     center = found["rise"][0]
-    outputs += [sweep(edge, found[edge][0], delay, first, lsb, names, columns) for edge in edges]
+    outputs += [sweep(edge, found[edge][0], EDGE_STEPS, delay, first, lsb, names, columns) for edge in edges]
+    flips = {}
+    for tag, fine in CHOICES.items():
+        flips[tag], _ = search(tag, center + fine * lsb, names, columns, 0.0, CHOICE_BIT)
+        outputs.append(sweep(tag, flips[tag], EDGE_STEPS, delay, first, lsb, names, columns))
+    spans = {"race0": (flips["c56"], flips["c12"] + 8 * lsb, "r0"), "race1": (flips["c12"], flips["c56"], "s0")}
+    margins = {}
+    for tag, (low, high, node) in spans.items():
+        time = race(tag, low, high, node, names, columns)
+        try:
+            margins[tag] = race_margin(time, low, high, lsb)
+        except ValueError as error:
+            sys.exit(f"{tag}: {error}")
 
     # back-to-back pairs, the second armed at several phases
     for order, (fine, again) in enumerate(PAIRS):
@@ -567,7 +681,7 @@ def main():
         outputs += [out, openings(order, again, center, second, start, stop, end, period, lsb, delay)]
 
     lines = [l for out in outputs for l in out.splitlines() if l.startswith("CONV ")]
-    expected = len(edges) * (2 * SPAN_PS // STEP_PS + 1) + len(PAIRS) * (1 + len(OPENINGS))
+    expected = (len(edges) + len(CHOICES)) * len(EDGE_STEPS) + len(PAIRS) * (1 + len(OPENINGS))
     if len(lines) != expected:
         sys.exit(f"{len(lines)} conversions read, {expected} expected")
     setups = [l for out in outputs for l in out.splitlines() if l.startswith("SETUP ")]
@@ -578,8 +692,10 @@ def main():
         sys.exit(f"{len(gates)} strobe timings read for {len(lines)} conversions")
     # the latch decides on the tap state this long before its clock, found where tap 0 flips
     aperture = sum(found[edge][0] + delay - edges[edge] for edge in edges) / len(edges)
+    choice_lines = [l for l in lines if l.split()[1].startswith(tuple(CHOICES))]
     try:
-        errors = check(lines, VDD, aperture)
+        errors = check([l for l in lines if l not in choice_lines], VDD, aperture)
+        choice_errors = check(choice_lines, VDD, aperture)
         margin = min(setup_margin(line) for line in setups)
         latch_delay, hold_delay = gate_timing(gates)
     except ValueError as error:
@@ -592,6 +708,7 @@ def main():
         offsets[edge] = step - 0.5
     late = sum(1 for out in outputs for l in out.splitlines() if l.startswith("LATE "))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"vctrl_v = {VCTRL:.4f}")
     print(f"lsb_ps = {lsb * 1e12:.2f}")
     print(f"aperture_ps = {aperture * 1e12:.1f}")
     for edge in edges:
@@ -602,6 +719,10 @@ def main():
     print(f"conversions = {len(lines)}")
     print(f"late_reads = {late}")
     print(f"errors = {errors}")
+    print(f"choice_errors = {choice_errors}")
+    for tag, margin in margins.items():
+        print(f"{tag}_margin_lsb = {margin:.3f}")
+    print(f"race_margin_lsb = {min(margins.values()):.3f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 
 

@@ -2,12 +2,12 @@
 .subckt strobe_bank cmp ph0 arm clr lclk lclkb cclk0 cclk1 cclr hold vddl vss
 
 * phase 0 for this bank
-* ph0b feeds only the rising-edge gate and ph0d, so it is half the size the two banks once shared
 * ph0d and ph0e clock the enable latches and keep their five gates each off ph0
-Xp1 ph0b ph0 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xp2 ph0b ph0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-Xp3 ph0d ph0b vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xp4 ph0d ph0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+* 2u/1u for ph0b and ph0d, which also clock the two hold latches
+Xp1 ph0b ph0 vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xp2 ph0b ph0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xp3 ph0d ph0b vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xp4 ph0d ph0b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Xp5 ph0e ph0d vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Xp6 ph0e ph0d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 Cwph0b ph0b vss 5f
@@ -95,21 +95,55 @@ Cwen0b en0b vss 2f
 Cwen1 en1 vss 1f
 Cwen1b en1b vss 2f
 
+* hold flag into each counter gate
+* The flag reaches each gate through a latch that is shut while that gate's clock is high, as in a
+* clock-gating cell, because a flag straight on the gate cut a pulse that had just begun and the
+* kit flip-flop could miss it while the fine state already picked that counter. The race between
+* the flag and a shutting latch now falls well inside the fine states where the logic picks the
+* other counter (near state 0 for the rising-edge counter, near 4 for the falling-edge one).
+* hold0 follows while phase 0 is low and hold1 while it is high
+* 2u/1u clocked inverters and drivers, with 1u/0.5u clocked feedback so a flag that meets a shutting
+* latch is regenerated at once; hold1 takes phase 0 itself to shut at the falling edge
+Xh01 hold0_p hold vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xh02 hold0b ph0d hold0_p vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xh03 hold0b ph0b hold0_n vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xh04 hold0_n hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xh05 hold0 hold0b vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xh06 hold0 hold0b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xh07 hold0_fp hold0 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xh08 hold0b ph0b hold0_fp vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xh09 hold0b ph0d hold0_fn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+Xh10 hold0_fn hold0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+Xh11 hold1_p hold vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xh12 hold1b ph0b hold1_p vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xh13 hold1b ph0 hold1_n vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xh14 hold1_n hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xh15 hold1 hold1b vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xh16 hold1 hold1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xh17 hold1_fp hold1 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xh18 hold1b ph0d hold1_fp vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xh19 hold1b ph0b hold1_fn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+Xh20 hold1_fn hold1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+Cwhold0b hold0b vss 1f
+Cwhold0 hold0 vss 2f
+Cwhold1b hold1b vss 1f
+Cwhold1 hold1 vss 2f
+
 * counter clocks
 * three series pull-ups of 2u each drive a counter clock input and its wire
 * 0.74u parallel pull-downs match the stacked pull-up
-Xc01 cclk0_p1 hold vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xc01 cclk0_p1 hold0 vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Xc02 cclk0_p2 en0b cclk0_p1 vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Xc03 cclk0 ph0b cclk0_p2 vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Xc04 cclk0 ph0b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.222p as=0.222p pd=2.08u ps=2.08u
 Xc05 cclk0 en0b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.222p as=0.222p pd=2.08u ps=2.08u
-Xc06 cclk0 hold vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.222p as=0.222p pd=2.08u ps=2.08u
-Xc11 cclk1_p1 hold vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Xc06 cclk0 hold0 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.222p as=0.222p pd=2.08u ps=2.08u
+Xc11 cclk1_p1 hold1 vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Xc12 cclk1_p2 en1b cclk1_p1 vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Xc13 cclk1 ph0 cclk1_p2 vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Xc14 cclk1 ph0 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.222p as=0.222p pd=2.08u ps=2.08u
 Xc15 cclk1 en1b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.222p as=0.222p pd=2.08u ps=2.08u
-Xc16 cclk1 hold vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.222p as=0.222p pd=2.08u ps=2.08u
+Xc16 cclk1 hold1 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.222p as=0.222p pd=2.08u ps=2.08u
 
 * counter clear, the bank clear alone
 * A bank that never strobes keeps its count through the disarm; the logic reads the hold flag.

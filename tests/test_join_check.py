@@ -236,8 +236,11 @@ def test_conversion_read_early_then_late():
     late_run = "tran 1e-11 3.000000e-09 0 2e-11"
     lines = join.read_block("a", 1e-9, 3e-10, rerun=late_run, early=4e-10).splitlines()
     assert "let tr = tlatch + 4.00e-10" in lines and "let tr = tlatch + 1.50e-09" in lines
-    # a rail check on every fine and counter bit, then the late run in its own branch
-    assert lines.count("let late = 1") == 20
+    # a rail check on every fine and counter bit and one on the two counts, then the late run in its own branch
+    assert lines.count("let late = 1") == 22
+    assert lines.index("if counts < 0") < lines.index("if late > 0")
+    assert lines.index("if counts > 1") < lines.index("if late > 0")
+    assert "let counts = counts + 128" in lines and "let counts = counts - 128" in lines
     assert f"if abs(f3 - 0.6) < {join.RAIL * 1.2}" in lines and f"if abs(s7v - 0.6) < {join.RAIL * 1.2}" in lines
     branch = lines.index("if late > 0")
     assert lines[branch + 1] == late_run
@@ -287,3 +290,35 @@ def test_search_widens_where_the_bounds_miss(monkeypatch):
     calls = fake_search(monkeypatch, [None, None])
     with pytest.raises(SystemExit):
         join.search("rise", 10e-9, [], [])
+
+
+def test_mean_period_known_answer():
+    assert join.mean_period([0.5e-9, 1e-9, 3.5e-9, 6e-9, 8.5e-9], 0.9e-9) == pytest.approx(2.5e-9)
+    assert join.mean_period([0, 2e-9, 5e-9, 9e-9], -1e-9) == pytest.approx(3e-9)
+
+
+def test_mean_period_needs_three_settled_crossings():
+    with pytest.raises(ValueError):
+        join.mean_period([1e-9, 2e-9, 3e-9], 1.5e-9)
+    with pytest.raises(ValueError):
+        join.mean_period([1e-9, 3e-9, 2e-9], 0)
+
+
+def test_race_margin_known_answer_both_sides():
+    lsb = 300e-12
+    assert join.race_margin(1.3e-9, 1e-9, 2.2e-9, lsb) == pytest.approx(1.0)
+    assert join.race_margin(1.9e-9, 1e-9, 2.2e-9, lsb) == pytest.approx(1.0)
+    assert join.race_margin(1.6e-9, 1e-9, 2.2e-9, lsb) == pytest.approx(2.0)
+
+
+def test_race_outside_its_span_has_no_margin():
+    assert join.race_margin(None, 1e-9, 2.2e-9, 300e-12) == 0.0
+    assert join.race_margin(0.9e-9, 1e-9, 2.2e-9, 300e-12) == 0.0
+    with pytest.raises(ValueError):
+        join.race_margin(1.5e-9, 2.2e-9, 1e-9, 300e-12)
+
+
+def test_race_search_reads_every_probe_late():
+    runs = join.search_runs("race0", 2e-10, 1e-9, 9, "r0", True)
+    assert runs.count("\ntran ") == 9 + 2 and "LATE" not in runs
+    assert runs.count("let tr = tlatch + 1.50e-09") == 9 + 2 and "v(r0)" in runs

@@ -19,10 +19,13 @@ give seven coarse bits.
 ```
 
 The join between fine and coarse bits is the part we care most about. Each bank has two
-ripple counters, one on the rising and one on the falling edge of ring phase 0. The strobe
-gates both off within a quarter period, and the latched fine state picks the counter
-whose last edge lies at least two LSB before the strobe, so the count used is always
-settled and always agrees with the fine state. The two latches of a tap, one in each bank,
+ripple counters, one on the rising and one on the falling edge of ring phase 0. The latched
+fine state picks the counter whose last edge lies at least two LSB before the strobe, so the
+count used is always settled and always agrees with the fine state. The hold flag reaches
+each counter's clock gate through a latch that is shut while that gate's clock is high, as in
+a clock-gating cell. A clock pulse that has begun therefore runs in full, and the race
+between the flag and a shutting latch falls more than one LSB inside the fine states where
+the other counter is picked. The two latches of a tap, one in each bank,
 tie their preamp outputs, so both banks decide on one preamp of twice the pair area while the
 tap carries no more gate than before.
 
