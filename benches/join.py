@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from yelsa import rawfile  # noqa: E402
 from yelsa.linearity import MeasurementError  # noqa: E402
+from yelsa.secant import secant_lock  # noqa: E402
 from yelsa.tdc_decode import raw_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -142,11 +143,11 @@ Xs2 t2p t2n ph2 vbn vddl 0 d2s
 Xs3 t3p t3n ph3 vbn vddl 0 d2s
 
 * converter loads on phases 1 to 3, as the time digitizer has them
-Xd1p nd1 ph1 vddl vddl sg13_lv_pmos w=13.6u l=0.13u ng=1 ad=4.08p as=4.08p pd=27.8u ps=27.8u
+Xd1p nd1 ph1 vddl vddl sg13_lv_pmos w=15.6u l=0.13u ng=1 ad=4.68p as=4.68p pd=31.8u ps=31.8u
 Xd1n nd1 ph1 0 0 sg13_lv_nmos w=9.18u l=0.13u ng=1 ad=2.754p as=2.754p pd=18.96u ps=18.96u
-Xd2p nd2 ph2 vddl vddl sg13_lv_pmos w=13.6u l=0.13u ng=1 ad=4.08p as=4.08p pd=27.8u ps=27.8u
+Xd2p nd2 ph2 vddl vddl sg13_lv_pmos w=15.6u l=0.13u ng=1 ad=4.68p as=4.68p pd=31.8u ps=31.8u
 Xd2n nd2 ph2 0 0 sg13_lv_nmos w=9.18u l=0.13u ng=1 ad=2.754p as=2.754p pd=18.96u ps=18.96u
-Xd3p nd3 ph3 vddl vddl sg13_lv_pmos w=13.6u l=0.13u ng=1 ad=4.08p as=4.08p pd=27.8u ps=27.8u
+Xd3p nd3 ph3 vddl vddl sg13_lv_pmos w=15.6u l=0.13u ng=1 ad=4.68p as=4.68p pd=31.8u ps=31.8u
 Xd3n nd3 ph3 0 0 sg13_lv_nmos w=9.18u l=0.13u ng=1 ad=2.754p as=2.754p pd=18.96u ps=18.96u
 
 * both banks' latches; their outputs drive the logic's fine bits
@@ -328,24 +329,14 @@ def mean_period(rises, after):
 
 def lock():
     """The prefix run at the control voltage where the ring runs at 136 times 3 MHz, by secant steps from the corner's guess."""
-    global VCTRL
-    slope = KVCO
-    last = None
-    for attempt in range(LOCK_PASSES):
+    def measure(vctrl):
+        global VCTRL
+        VCTRL = vctrl
         result = prefix()
-        frequency = 1 / result[-1]
-        print(f"join: lock pass {attempt}: vctrl {VCTRL:.4f} V, {frequency / 1e6:.2f} MHz")
-        if abs(frequency / RING_HZ - 1) < LOCK_TOLERANCE:
-            return result
-        if last is not None and abs(VCTRL - last[0]) > 1e-3:
-            found = (frequency - last[1]) / (VCTRL - last[0])
-            if 150e6 < found < 700e6:
-                slope = found
-        last = (VCTRL, frequency)
-        VCTRL += (RING_HZ - frequency) / slope
-        if not 0.1 < VCTRL < VDD:
-            sys.exit(f"the lock search left the control range at {VCTRL:.3f} V")
-    sys.exit(f"ring not within {LOCK_TOLERANCE:.1%} of {RING_HZ / 1e6:.0f} MHz after {LOCK_PASSES} passes")
+        return 1 / result[-1], result
+
+    _, result = secant_lock(measure, VCTRL, RING_HZ, LOCK_TOLERANCE, LOCK_PASSES, KVCO, (0.1, VDD), "join")
+    return result
 
 
 def conversion_measures(first, lsb, after, settle):

@@ -19,6 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from yelsa import rawfile  # noqa: E402
 from yelsa.bench import print_usage, run_bench  # noqa: E402
 from yelsa.linearity import MeasurementError  # noqa: E402
+from yelsa.secant import secant_lock  # noqa: E402
 from yelsa.ngspice import run_watched  # noqa: E402
 from yelsa.strobe_bins import bin_widths  # noqa: E402
 from yelsa.waveform import crossings  # noqa: E402
@@ -196,24 +197,13 @@ def prefix(bank, vctrl):
 
 def lock():
     """Control voltage where the ring runs at 136 times 3 MHz, by secant steps from the corner's guess."""
-    vctrl = 0.61 + 1.3 * (1.2 - VDD)
-    slope = KVCO
-    last = None
-    for attempt in range(LOCK_PASSES):
+    def measure(vctrl):
         names, columns, period = prefix("a", vctrl)
-        frequency = 1 / period
-        print(f"strobebins: lock pass {attempt}: vctrl {vctrl:.4f} V, {frequency / 1e6:.2f} MHz")
-        if abs(frequency / RING_HZ - 1) < LOCK_TOLERANCE:
-            return vctrl, names, columns, period
-        if last is not None and abs(vctrl - last[0]) > 1e-3:
-            found = (frequency - last[1]) / (vctrl - last[0])
-            if 150e6 < found < 700e6:
-                slope = found
-        last = (vctrl, frequency)
-        vctrl += (RING_HZ - frequency) / slope
-        if not 0.1 < vctrl < VDD:
-            raise MeasurementError(f"the lock search left the control range at {vctrl:.3f} V")
-    raise MeasurementError(f"ring not within {LOCK_TOLERANCE:.1%} of {RING_HZ / 1e6:.0f} MHz after {LOCK_PASSES} passes")
+        return 1 / period, (names, columns, period)
+
+    vctrl, (names, columns, period) = secant_lock(measure, 0.61 + 1.3 * (1.2 - VDD), RING_HZ, LOCK_TOLERANCE,
+                                                  LOCK_PASSES, KVCO, (0.1, VDD), "strobebins")
+    return vctrl, names, columns, period
 
 
 def read_lines(bank, bit, settle):

@@ -102,8 +102,9 @@ Cwen1b en1b vss 2f
 * the flag and a shutting latch now falls well inside the fine states where the logic picks the
 * other counter (near state 0 for the rising-edge counter, near 4 for the falling-edge one).
 * hold0 follows while phase 0 is low and hold1 while it is high
-* 2u/1u clocked inverters and drivers, with 1u/0.5u clocked feedback so a flag that meets a shutting
-* latch is regenerated at once; hold1 takes phase 0 itself to shut at the falling edge
+* 2u/1u clocked inverters and drivers, 1u/0.5u clocked feedback
+* hold1 shuts and closes its feedback on phase 0 itself, at the edge that opens its gate, because
+* feedback that closed one or two inverters later left hold1 near mid-supply for about 2 LSB at slow
 Xh01 hold0_p hold vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Xh02 hold0b ph0d hold0_p vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Xh03 hold0b ph0b hold0_n vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -121,7 +122,7 @@ Xh14 hold1_n hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u
 Xh15 hold1 hold1b vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Xh16 hold1 hold1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Xh17 hold1_fp hold1 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Xh18 hold1b ph0d hold1_fp vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xh18 hold1b ph0 hold1_fp vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Xh19 hold1b ph0b hold1_fn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 Xh20 hold1_fn hold1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 Cwhold0b hold0b vss 1f

@@ -29,14 +29,14 @@ Xlb2 t2p t2n p2p p2n fb2 qb2n lclk_b lclkb_b ibias vddl vss latch
 Xlb3 t3p t3n p3p p3n fb3 qb3n lclk_b lclkb_b ibias vddl vss latch
 
 * converter loads on phases 1 to 3, equal to phase 0's
-* Phase 0 drives 8u of PMOS and 5.48u of NMOS gate in the strobe and five flip-flop clock inputs
+* Phase 0 drives 10u of PMOS and 5.48u of NMOS gate in the strobe and five flip-flop clock inputs
 * (1.12u and 0.74u each) in the prescaler, with 10 fF of wire there. Each other phase gets the same gate
 * as one dummy inverter, because unequal converter loads made the bins beside tap 0 9 % and 6 % wide.
-Xd1p nd1 ph1 vddl vddl sg13_lv_pmos w=13.6u l=0.13u ng=1 ad=4.08p as=4.08p pd=27.8u ps=27.8u
+Xd1p nd1 ph1 vddl vddl sg13_lv_pmos w=15.6u l=0.13u ng=1 ad=4.68p as=4.68p pd=31.8u ps=31.8u
 Xd1n nd1 ph1 vss vss sg13_lv_nmos w=9.18u l=0.13u ng=1 ad=2.754p as=2.754p pd=18.96u ps=18.96u
-Xd2p nd2 ph2 vddl vddl sg13_lv_pmos w=13.6u l=0.13u ng=1 ad=4.08p as=4.08p pd=27.8u ps=27.8u
+Xd2p nd2 ph2 vddl vddl sg13_lv_pmos w=15.6u l=0.13u ng=1 ad=4.68p as=4.68p pd=31.8u ps=31.8u
 Xd2n nd2 ph2 vss vss sg13_lv_nmos w=9.18u l=0.13u ng=1 ad=2.754p as=2.754p pd=18.96u ps=18.96u
-Xd3p nd3 ph3 vddl vddl sg13_lv_pmos w=13.6u l=0.13u ng=1 ad=4.08p as=4.08p pd=27.8u ps=27.8u
+Xd3p nd3 ph3 vddl vddl sg13_lv_pmos w=15.6u l=0.13u ng=1 ad=4.68p as=4.68p pd=31.8u ps=31.8u
 Xd3n nd3 ph3 vss vss sg13_lv_nmos w=9.18u l=0.13u ng=1 ad=2.754p as=2.754p pd=18.96u ps=18.96u
 
 * strobe and counter gates
