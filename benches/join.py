@@ -344,9 +344,10 @@ def conversion_measures(first, lsb, after, settle):
     if after is None:
         lines += [f"let tfirst = {first:.6e}", f"let tnext = {first + 8 * lsb:.6e}"]
     else:
-        # the counted edge comes a tap-to-clock delay after the tap crossing, well inside 0.9 ns
+        # The counted edge comes a tap-to-clock delay after its tap crossing, 0.3 to 0.9 ns, so the
+        # crossing is looked for from 1.4 ns back, which stays after the crossing a period earlier.
         lines += [f"meas tran tcc when v(ca0)={VDD / 2} rise=1 td={after:.6e}",
-                  "let tw = tcc - 0.9n",
+                  "let tw = tcc - 1.4n",
                   "let vd = v(t0p)-v(t0n)",
                   "meas tran tfirst when vd=0 rise=1 td=tw",
                   "meas tran tnext when vd=0 rise=2 td=tw"]

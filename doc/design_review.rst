@@ -309,3 +309,30 @@ is the finding that led to the change.
      - serious
      - The two latches of a tap tie their preamp outputs.
      - ``strobebins`` row ``fine_dnl_strobed`` at slow and fast.
+
+Review of the counter gate latches
+----------------------------------
+
+Taking the hold flag into each counter gate through a latch was reviewed twice before it
+landed, with ngspice decks of the ring, both latch banks, the strobe bank and kit-cell
+counters at slow, typical, fast and ff at 1.08 V. The first version, on phase 3, put the
+rising-edge counter's race only 0.40 LSB from the fine 5-to-6 change at fast. The second, on
+phase 0, kept both races more than 1.2 LSB inside the fine states where the other counter is
+picked and gave no wrong code. Its finding on the falling-edge latch's feedback was mended
+after it and is in Design failures. The row below is the fault that led to the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - A hold flag just after a phase-0 edge cut that counter's clock pulse short, and the
+       flip-flop missed it while the fine state picked that counter.
+     - serious
+     - Clock-gating latches on phase 0 pass the flag.
+     - ``join`` rows ``join_choice`` and ``join_race_margin``.

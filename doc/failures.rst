@@ -217,6 +217,32 @@ Slow gate enables
    keepers fought the inverters, so en0 and en1 took about 500 ps to cross mid-supply at
    typical. The keepers are now 0.15u x 2u and the enables cross in about 110 ps.
 
+Count lost when the hold flag cut a counter clock short
+   In the whole converter at slow a static pixel at +0.45 V read one ring period (8 LSB)
+   low. The hold flag went straight into both counter clock gates, so a flag that rose
+   just after the rising-edge counter's clock had begun cut that pulse short. The kit
+   flip-flop did not toggle, while the latches already read fine state 2 and the logic
+   took that counter. The join bench missed it because it held the control voltage at
+   0.6 V rather than the lock point, drove the core's comparator net from an ideal source
+   and strobed only around tap 0's flips. Run at the lock point through lvl_down and swept
+   across the fine 1-to-2 change, it read 8 LSB low at 5 of 21 strobes at slow with
+   nominal devices. Each gate now takes the flag through a latch that is shut while that
+   gate's clock is high, as a clock-gating cell does. A first version clocked the latches
+   from phase 3 with weak keepers, and its race between the flag and a shutting latch lay
+   only 0.40 LSB from the 5-to-6 change at fast. On phase 0 itself the falling-edge latch
+   first closed its feedback one and two inverters after its forward stage shut, which left
+   it near mid-supply for about 2 LSB at slow, and its feedback now closes on phase 0 as
+   well. Each race lies at least 1.13 LSB inside the fine states where the other counter
+   is picked (join, samples 1 and 2 at typ, slow and fast, row ``join_race_margin``).
+
+Join read a back-to-back conversion one period late
+   In the sign-off run of the clock-gating latches, join stopped at slow in sample 1 on a
+   failed measure in three back-to-back conversions. The bench finds a conversion's first
+   counted tap crossing by looking back 0.9 ns from the first counter clock edge, and with
+   phase 0 carrying the new latches the tap-to-clock delay had grown to about 0.89 ns, so
+   it found the next crossing and the run ended before the one after it. The bench now
+   looks back 1.4 ns, which stays after the crossing a period earlier.
+
 Join sweep missed the decision point
    The join bench centred its 1 ps sweeps on the ring edge minus the strobe path delay
    and a latch aperture, which put the rising-edge sweep about 66 ps from where the code

@@ -43,8 +43,10 @@ yelsa_ctrl runs the rest of the frame on its 51 MHz output.
 
 ## Results
 
-All figures come from `signoff run` of commit 569c8de, run by `.ci/run` in a clean clone on
-2026-12-24. The ring stage, tap converter, ring bias and latch are drawn and every bench
+All figures come from `signoff run` of commit e90104e, run by `.ci/run` in a clean clone on
+2026-12-25, except join's slow sample 1, which that run lost to the bench fault in Design
+failures (Join read a back-to-back conversion one period late) and which comes from
+`signoff sim` of the mended bench. The ring stage, tap converter, ring bias and latch are drawn and every bench
 simulates them extracted, with capacitance only (see the note Drawn time digitizer core);
 everything else is the schematic with estimated wire loads and junction areas. The sign-off's
 table marks the rows of signoff/yelsa.toml "schematic" because of the other blocks. The
@@ -52,10 +54,10 @@ real-number model is not built, so the model rows have no figure.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| Five-point INL, transistors (convert) | 3 LSB | 0.4 | 1.0 | 0.8 | met |
+| Five-point INL, transistors (convert) | 3 LSB | 0.4 | 1.0 | 0.7 | met |
 | Five-point codes rising (convert) | 1 | 1 | 1 | 1 | met |
-| Power, both supplies, typ (convert) | 14 mW | 4.51 | | | met |
-| Phase change between comparisons while converting (convert) | 80 ps | 20 | 20 | 27.5 | met |
+| Power, both supplies, typ (convert) | 14 mW | 4.57 | | | met |
+| Phase change between comparisons while converting (convert) | 80 ps | 40 | 20 | 16.5 | met |
 | Track-and-hold settling to 1 mV (th) | 250 ns | 66.2 | 71.6 | 60.5 | met |
 | OTA loop phase margin (th) | 60 deg | 75.6 | 75.9 | 74.7 | met |
 | OTA loop gain, smallest over 0.6 to 1.6 V (th) | 70 dB | 74.6 | 74.4 | 73.6 | met |
@@ -67,12 +69,14 @@ real-number model is not built, so the model rows have no figure.
 | The same with vddh = 3.6 V, at slow (psr) | 0.5 ns min | | 2.29 | | met |
 | Ramp current shift, vddh + 0.1 V (ramp) | 0.06% | 0.012 | 0.016 | 0.012 | met |
 | Ramp trim margin, worst of 4 mismatch samples (ramp) | 1.4% | 12.2 | 3.88 | 2.79 | met |
-| Fine-bin DNL from DC decision offsets, worst of 10 mismatch samples, drawn cells extracted (finebins) | 0.3 LSB | 0.144 | 0.193 | 0.158 | met |
-| Fine-bin DNL with the running ring strobed, worst of 2 samples (strobebins) | 0.3 LSB | | 0.273 | 0.269 | met |
-| Fine-bin DNL, drawn core's own row, worst of 4 samples (finebins, yelsa_core) | 0.3 LSB | | 0.270 | | met |
+| Fine-bin DNL from DC decision offsets, worst of 10 mismatch samples, drawn cells extracted (finebins) | 0.3 LSB | 0.144 | 0.193 | 0.152 | met |
+| Fine-bin DNL with the running ring strobed, worst of 2 samples (strobebins) | 0.3 LSB | | 0.273 | 0.256 | met |
+| Fine-bin DNL, drawn core's own row, worst of 4 samples (finebins, yelsa_core) | 0.3 LSB | | 0.193 | | met |
 | Ring start from a supply ramp (ringstart) | 100 ns | 37.3 | 43.9 | 35.2 | met |
-| Join: codes that disagree with their strobe time, 2 samples (join) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| Range: strobe delay spread at the ends (range) | 60 ps | 28.0 | 22.4 | 23.4 | met |
+| Join: codes that disagree with their strobe time across tap 0's flips and in back-to-back conversions, 2 samples (join) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| Join: the same across the fine 1-to-2 and 5-to-6 changes, where the counter choice moves, 2 samples (join) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| Join: race of each counter gate latch from the nearer change where its counter is picked, worst of 2 samples (join) | 0.5 LSB min | 1.52 | 1.29 | 1.13 | met |
+| Range: strobe delay spread at the ends (range) | 60 ps | 25.1 | 23.7 | 24.2 | met |
 | Range: wrong clamps at the ends, through counters and read-out (range) | 0 | 0 | 0 | 0 | met |
 | Comparator delay (comp) | 3 ns | 2.39 | 2.50 | 2.36 | met |
 | Comparator recovery (comp) | 5 ns | 3.49 | 4.32 | 3.27 | met |
@@ -99,7 +103,7 @@ into C1 and to dump charge on every locked comparison, which made the phase drif
 pulses now reach it only while acq is high (Design failures, The idle acquisition pump
 leaked into C1). The phase figures come from waveforms with steps of up to 20 ps and move in
 steps of about that size. The power figure leaves out the counters, prescaler and logic,
-which run as digital models. The convert deck holds 737 transistors against a 560 budget.
+which run as digital models. The convert deck holds 777 transistors against a 560 budget.
 
 The psr bench takes the ramp reset and the comparator-input reset from sg13g2_dfrbp_1
 flip-flops on ring edges, as the prescaler makes them, and each path's connect from an
@@ -110,30 +114,38 @@ sg13g2_buf_1 cells. The ramp bench takes its reset from a dfrbp_1 as well. The o
 or 500 Ohm, which now gives the level shifters the same edges as a kit cell, within 30 ps on
 the level shifter alone (Design failures, Level shifter released only behind a strong driver).
 
+The join and strobebins benches run the ring at its lock point, which each finds by secant
+steps on the control voltage, and take the comparator's edge through lvl_down into the strobe
+bank. The join bench strobes bank a in 2 ps steps across +-20 ps of tap 0's flips at both
+phase-0 edges and of tap 2's flips at the fine 1-to-2 and 5-to-6 changes, where the counter
+choice moves. It also bisects each counter gate latch's race on bit 0 of its counter.
+
 The loop acquires lock on its own in its Icarus model (`make acq_model`, 28 cases within 4.0
 to 9.1 us). Transistor runs of the loop with the present design lock within one fine LSB from
 0 V in 6.85 us at typical and 8.18 us at slow, and from vdd in 5.18 us at typical. The sampled loop keeps at least 52.6 degrees of phase margin
 over +-10% of R, C and pump current and a tuning gain of 320 to 390 MHz/V (`make margin`).
 
-The `.ci/run` of commit 569c8de took 55 minutes on 8 cores and 266 CPU-minutes (user time),
-with a review's ngspice runs on the same machine; the strobebins bench took 283 to 308 s a
-run in its own runs (four runs). That is over the sign-off's budget of 180, and on a two-core
-machine up to three times slower it would not finish in CI's 120 minutes. The time of each
-bench and corner in the run of commit 0cb1e3e, as cpu_s for the command benches and as the wall time of each ngspice run
-for the decks (eight single-thread runs at once on eight cores, so close to their CPU time),
-summed over the samples:
+The `.ci/run` of commit e90104e took 49 minutes on 8 cores and 340 CPU-minutes (user time),
+with two of our own bench runs (join and strobebins at slow) beside it for its first 20
+minutes. That is over the sign-off's budget of 180, and on a two-core machine up to three
+times slower it would not finish in CI's 120 minutes. The join bench now searches the lock
+point and sweeps and bisects the counter choice as well, about 700 to 900 s a run. The time
+of each bench and corner, as cpu_s of the command benches in that run and as the wall time of
+each ngspice run of the decks in the run of commit 0cb1e3e (eight single-thread runs at once
+on eight cores, so close to their CPU time), summed over the samples:
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
-| convert | 1331 | 1249 | 1471 |
-| join (2 samples) | 497 | 625 | 494 |
+| convert | 1764 | 1686 | 1897 |
+| join (2 samples; slow sample 1 from its rerun) | 1480 | 1657 | 1417 |
+| strobebins (2 samples) | | 861 | 902 |
 | finebins (10 samples) | 479 | 492 | 636 |
-| range | 338 | 347 | 341 |
+| range | 547 | 518 | 527 |
 | psr (slow also at vddh = 3.6 V: 140) | 151 | 142 | 147 |
 | finebins, drawn core (4 samples) | 231 | 223 | 240 |
 | ramp (nominal and 4 samples) | 144 | 163 | 139 |
 | ring | 150 | 149 | 141 |
-| offsets (4 samples; slow without sample 2) | 154 | 110 | 129 |
+| offsets (4 samples) | 191 | 179 | 176 |
 | ringstart | 84 | 74 | 89 |
 | comp | 93 | 90 | 82 |
 | th | 62 | 65 | 66 |

@@ -50,7 +50,7 @@ supply.
 
 ## Performance
 
-Figures from the `signoff run` of commit 569c8de (CI in a clean clone, 2026-12-24), with the
+Figures from the `signoff run` of commit e90104e (CI in a clean clone, 2026-12-25), with the
 ring stage, tap converter, ring bias and latch drawn and extracted and the rest schematic; the
 model figures (INL, DNL, missing codes, lock) come once the model is
 built. The full table of rows, with the ones not yet met, is in the README. Power leaves
@@ -62,10 +62,11 @@ digital models.
 | Resolution | 10 | | | bit |
 | Conversion rate | 3 | | | MS/s |
 | LSB | 1.953 (306.4 ps) | | | mV |
-| Five-point INL (transistors) | 0.4 | 1.0 | 0.8 | LSB |
-| Fine-bin DNL from DC decision offsets, worst of 10 mismatch samples, drawn cells extracted | 0.144 | 0.193 | 0.158 | LSB |
-| Fine-bin DNL with the running ring strobed, worst of 2 samples | | 0.273 | 0.269 | LSB |
-| Power, both supplies, without counters, prescaler and logic | 4.51 | 3.89 | 5.31 | mW |
+| Five-point INL (transistors) | 0.4 | 1.0 | 0.7 | LSB |
+| Fine-bin DNL from DC decision offsets, worst of 10 mismatch samples, drawn cells extracted | 0.144 | 0.193 | 0.152 | LSB |
+| Fine-bin DNL with the running ring strobed, worst of 2 samples | | 0.273 | 0.256 | LSB |
+| Race of the counter gate latches from the nearer fine change where their counter is picked, worst of 2 samples | 1.52 | 1.29 | 1.13 | LSB |
+| Power, both supplies, without counters, prescaler and logic | 4.57 | 3.93 | 5.44 | mW |
 | Track-and-hold settling to 1 mV | 66.2 | 71.6 | 60.5 | ns |
 | OTA loop gain, smallest over the output swing | 74.6 | 74.4 | 73.6 | dB |
 | Comparator delay | 2.39 | 2.50 | 2.36 | ns |

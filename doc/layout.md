@@ -100,17 +100,17 @@ extracted.
 
 The sign-off's own fine-DNL row (ten samples) simulates the same extracted cells. With the ring
 bias offset resistor at 58 um, sample 6 at slow found no lock: its ring reached only 401 MHz at
-1.08 V of control. At 50 um every sample locks. Runs with
+1.08 V of control. At 50 um every sample locks. The CI run of commit e90104e gives, with the same samples as
 `signoff sim signoff/yelsa.toml finebins --corner C --samples 10 -j 1`:
 
 | Corner | Worst of 10 samples | Samples met |
 |---|---|---|
 | typ | 0.144 LSB | 10 |
 | slow | 0.193 LSB | 10 |
-| fast | 0.158 LSB | 10 |
+| fast | 0.152 LSB | 10 |
 
-These bins come from the latches' DC decision offsets (CI of commit 569c8de). With the running
-ring strobed (strobebins, samples 1 and 2) the worst bins are 0.273 LSB at slow and 0.269 LSB at
+These bins come from the latches' DC decision offsets. With the running ring strobed
+(strobebins, samples 1 and 2, same run) the worst bins are 0.273 LSB at slow and 0.256 LSB at
 fast.
 
 `signoff run signoff/yelsa_core.toml --only drc,lvs,pex` finds zero errors in the kit's

@@ -51,22 +51,20 @@ mean. The bank offset therefore comes almost entirely from the strobe skew.
 
 ## Results
 
-From the `signoff run` of commit 0cb1e3e (CI in a clean clone, 2026-12-24), on the schematic,
-four fixed-seed mismatch samples at each corner (figures as min to max over the samples). Slow
-sample 2 gives no figure, because the bank measurement finds no tap crossing of 15.62 mV within
-150 ps of the zero crossing.
+From the `signoff run` of commit e90104e (CI in a clean clone, 2026-12-25), on the schematic,
+four fixed-seed mismatch samples at each corner (figures as min to max over the samples).
 
-| Figure | typ | slow (samples 1, 3, 4) | fast |
+| Figure | typ | slow | fast |
 |---|---|---|---|
 | Path offset (LSB) | -0.018 to 0.014 | -0.013 to 0.011 | -0.024 to 0.020 |
-| Bank offset (LSB) | -0.014 to 0.007 | -0.017 to 0.006 | -0.013 to 0.008 |
-| Strobe skew (ps) | -3.7 to 1.7 | -4.7 to 2.1 | -3.5 to 1.9 |
-| Largest bank edge difference (LSB) | 0.036 to 0.182 | 0.066 to 0.281 | 0.028 to 0.175 |
-| Parity offset (LSB) | -0.027 to 0.013 | -0.007 to -0.006 | -0.033 to 0.012 |
+| Bank offset (LSB) | 0.001 to 0.020 | -0.006 to 0.021 | -0.000 to 0.022 |
+| Strobe skew (ps) | 0.2 to 5.4 | -1.6 to 5.7 | -0.1 to 5.6 |
+| Largest bank edge difference (LSB) | 0.039 to 0.053 | 0.028 to 0.092 | 0.057 to 0.076 |
+| Parity offset (LSB) | -0.014 to 0.025 | -0.001 to 0.020 | -0.020 to 0.030 |
 | Path residue at +full scale (LSB) | 0.002 to 0.005 | 0.004 to 0.006 | 0.003 to 0.006 |
-| CPU time a run (s) | 35 to 38 | 31 to 32 | 31 to 32 |
+| CPU time a run (s) | 42 to 51 | 42 to 49 | 39 to 48 |
 
-The path offset spreads by about 0.015 LSB rms and the banks add at most 0.018 LSB. Before the
+The path offset spreads by about 0.015 LSB rms and the banks add at most 0.022 LSB. Before the
 prescaler opened the comparator-input reset a ring period ahead of the connection, the two
 switches overlapped at the connection for about half a nanosecond, and the path offset
 spread by about 0.1 LSB rms and the path residue reached 0.30 LSB (Design failures, Path
@@ -93,7 +91,7 @@ Per-parity offsets remove the difference at the 10% reference only. What is left
 track-and-hold path mismatch. It is 0.002 to 0.006 LSB now. With the overlap it was 0.10 to
 0.30 LSB. That difference appeared at the connection to the comparator, and mismatch on the
 output switches alone gave 0.13 LSB at typical. Since the two latches of a tap share their
-preamp outputs, slow sample 2 gives a figure too, and the CI run of commit 569c8de gives 0.002
+preamp outputs, slow sample 2 gives a figure too, and the CI run of commit e90104e gives 0.002
 to 0.006 LSB at every corner and sample.
 
 ## Latch offsets
