@@ -102,7 +102,9 @@ Cwen1b en1b vss 2f
 * the flag and a shutting latch now falls well inside the fine states where the logic picks the
 * other counter (near state 0 for the rising-edge counter, near 4 for the falling-edge one).
 * hold0 follows while phase 0 is low and hold1 while it is high
-* 2u/1u clocked inverters and drivers, 1u/0.5u clocked feedback
+* 2u/1u clocked inverters, because 0.5u/0.3u ones with weak keepers needed 0.5 to 1.2 LSB of set-up
+* 2u/1u drivers for a NOR input of 2u/0.74u and its wire. The 1u/0.5u clocked feedback, off while the
+* latch follows, regenerates a flag that met it shutting
 * hold1 shuts and closes its feedback on phase 0 itself, at the edge that opens its gate, because
 * feedback that closed one or two inverters later left hold1 near mid-supply for about 2 LSB at slow
 Xh01 hold0_p hold vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u

@@ -125,35 +125,35 @@ to 9.1 us). Transistor runs of the loop with the present design lock within one 
 0 V in 6.85 us at typical and 8.18 us at slow, and from vdd in 5.18 us at typical. The sampled loop keeps at least 52.6 degrees of phase margin
 over +-10% of R, C and pump current and a tuning gain of 320 to 390 MHz/V (`make margin`).
 
-The `.ci/run` of commit e90104e took 49 minutes on 8 cores and 340 CPU-minutes (user time),
-with two of our own bench runs (join and strobebins at slow) beside it for its first 20
-minutes. That is over the sign-off's budget of 180, and on a two-core machine up to three
-times slower it would not finish in CI's 120 minutes. The join bench now searches the lock
-point and sweeps and bisects the counter choice as well, about 700 to 900 s a run. The time
-of each bench and corner, as cpu_s of the command benches in that run and as the wall time of
-each ngspice run of the decks in the run of commit 0cb1e3e (eight single-thread runs at once
-on eight cores, so close to their CPU time), summed over the samples:
+The `.ci/run` of commit 72135d7 took 40 minutes on 8 cores and 290 CPU-minutes (user time),
+alone on the machine. That is over the sign-off's budget of 180 CPU-minutes, and on a two-core
+machine up to three times slower it would take about seven hours, far past CI's 120 minutes.
+The join bench alone is about 68 CPU-minutes: it now searches the lock point and sweeps and
+bisects the counter choice as well. The time of each bench and corner in that run, as cpu_s
+for the command benches and as the wall time of each ngspice run for the decks (eight
+single-thread runs at once on eight cores, so close to their CPU time), summed over the
+samples, in seconds:
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
-| convert | 1764 | 1686 | 1897 |
-| join (2 samples; slow sample 1 from its rerun) | 1480 | 1657 | 1417 |
-| strobebins (2 samples) | | 861 | 902 |
-| finebins (10 samples) | 479 | 492 | 636 |
-| range | 547 | 518 | 527 |
-| psr (slow also at vddh = 3.6 V: 140) | 151 | 142 | 147 |
-| finebins, drawn core (4 samples) | 231 | 223 | 240 |
-| ramp (nominal and 4 samples) | 144 | 163 | 139 |
-| ring | 150 | 149 | 141 |
-| offsets (4 samples) | 191 | 179 | 176 |
-| ringstart | 84 | 74 | 89 |
-| comp | 93 | 90 | 82 |
-| th | 62 | 65 | 66 |
-| pump_gain | 9 | 9 | 9 |
-| pump (8 samples) | 6 | 4 | 3 |
-| logic | 120 | | |
+| convert | 1508 | 1370 | 1598 |
+| join (2 samples) | 1341 | 1502 | 1216 |
+| finebins (10 samples) | 662 | 600 | 742 |
+| strobebins (2 samples) | | 678 | 705 |
+| range | 414 | 417 | 406 |
+| finebins, drawn core (4 samples) | 336 | 350 | 334 |
+| psr (slow also at vddh = 3.6 V) | 164 | 311 | 167 |
+| ramp (nominal and 4 samples) | 146 | 168 | 151 |
+| ring | 158 | 151 | 146 |
+| offsets (4 samples) | 144 | 156 | 149 |
+| ringstart | 88 | 90 | 94 |
+| comp | 88 | 86 | 98 |
+| th | 59 | 58 | 58 |
+| pump_gain | 9 | 11 | 8 |
+| pump (8 samples) | 7 | 6 | 4 |
+| logic | 135 | | |
 
-The planted th fault's rerun took 52 s.
+The planted th fault's rerun took 53 s.
 
 The failures and their causes are in Design failures, and every row not met, with the parts
 of the specification not built yet, is listed with its reason in `signoff/pending`, which CI
