@@ -1006,6 +1006,15 @@ Strobed bins bench read a paused run as a failure
    now lets exactly as many of those lines through as there were pause requests, where a
    bench asks for it.
 
+Strobed bins bench missed state 0's flip at fast
+   Run over ten mismatch samples, the strobebins bench stopped at fast in samples 5, 6
+   and 10 with no change into state 0 between 1.0 ns before and 0.1 ns after tap 0's
+   rising crossing. At fast the latch clock comes 0.33 ns after the strobe, and the
+   preamp, second stage and sense amplifier lag the tap by more than that, so state 0's
+   flip falls 30 to 100 ps after its tap crossing, and further in those samples. The
+   search now spans +-0.6 ns around the crossing, still less than the half period to the
+   same latch's other flip.
+
 Range bench on the hold paths
 -----------------------------
 
