@@ -336,3 +336,25 @@ after it and is in Design failures. The row below is the fault that led to the c
      - serious
      - Clock-gating latches on phase 0 pass the flag.
      - ``join`` rows ``join_choice`` and ``join_race_margin``.
+
+Strobed fine bins in ten samples
+--------------------------------
+
+This finding came from the sign-off's strobed bench, run in ten mismatch samples, and not
+from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - One latch decided 47 ps late and 77 ps early on its tap's two crossings (0.447 LSB
+       at fast, sample 9).
+     - serious
+     - Regeneration pmos pair 3u x 0.2u instead of 2u x 0.13u.
+     - ``strobebins`` rows ``fine_dnl_strobed_fast`` and ``fine_dnl_strobed`` (pending at slow).

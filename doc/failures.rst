@@ -322,7 +322,12 @@ Latch remembers its last decision (open)
 Ring does not reach 408 MHz in one slow sample (open)
    In the fine-bin bench at slow, mismatch sample 2 stops at 404 MHz with the control
    voltage near 0.97 V, with the old and the new latch alike. The tuning gain falls off
-   near the top of that sample's range. Not yet traced in the ring.
+   near the top of that sample's range. Not yet traced in the ring. Later, with the ring
+   bias at its present offset resistor, every finebins sample locked, but sample 7 of the
+   strobebins bench at slow runs at 354.6 MHz at 0.766 V and 393 MHz at 1.015 V and finds
+   no lock. Its taps swing 0.29 V against 0.20 V in sample 9, which locks at 0.728 V,
+   while the ring's bias, tail and degeneration nodes and the latch bias sit within 10 mV
+   of sample 9's. Not yet traced.
 
 Fine-bin bench control voltage did not move
    The bench drove vctrl through 85 kOhm into 1.8 pF, a 153 ns time constant, so a lock
@@ -1014,6 +1019,32 @@ Strobed bins bench missed state 0's flip at fast
    flip falls 30 to 100 ps after its tap crossing, and further in those samples. The
    search now spans +-0.6 ns around the crossing, still less than the half period to the
    same latch's other flip.
+
+Strobed bins limited by the regeneration pmos pair
+   In ten mismatch samples the strobebins bench gave 0.447 LSB at fast (sample 9, bank a,
+   its tap 1 latch 47 ps late on one crossing and 77 ps early on the other) and 0.328 LSB
+   at slow (sample 9). Runs at the flip strobes of fast sample 9 timed each latch's stages
+   against its tap crossing: the shared preamp's output crossed 190 to 213 ps later and the
+   second stage's 288 to 316 ps after that, but the sense amplifier decided with bp - bn
+   crossing anywhere from 92 to 168 ps after the latch clock, up to 76 ps apart between a
+   latch's rising and falling crossings. A deck of one tap's two latches on a 408 MHz sine
+   through 2 kOhm, with 16 seeds and the mismatch of one device group at a time (run
+   outside the sign-off), put the decision's rise-fall spread at 17.6 ps rms at fast, and
+   16.8 with only the regeneration stage's pmos pair (2u x 0.13u) mismatched. The pair starts each
+   decision at full gate drive against Xm15 and Xm16, whose difference the weak input-stage
+   tail builds only slowly, so a few mV of its threshold mismatch outweigh the input. At
+   3u x 0.2u the deck gives 8.4 ps at fast, and the longest time to half the supply at the
+   balance point stays close (0.48 ns at fast and 1.18 ns at slow, against 0.47 and 0.89 to
+   1.26 ns). A 2u x 0.3u pair, or 4u x 0.26u with 2u release devices, took as much off but
+   regenerated about 60% slower at slow, and 2u release devices with the 3u x 0.2u pair
+   gained little (7.0 ps) and moved the decision 85 ps earlier. With the 3u x 0.2u pair
+   the strobed bench gives at most 0.201 LSB at fast in ten samples (new draws for the
+   latches, whose extracted devices now come in another order, and the same ring draws).
+   At slow the deck's spread stays at
+   13 to 18 ps, because there the shared preamp dominates (the tap slews only 0.45 mV/ps),
+   followed by the second stage and the input stage (about 8 and 7 ps). Bank b of slow
+   sample 8 reads 0.308 LSB, half of it the ring's own tap spacing, and sample 7 does not
+   lock (Ring does not reach 408 MHz in one slow sample). Open at slow.
 
 Range bench on the hold paths
 -----------------------------

@@ -10,6 +10,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers library SG13_dev)
 
 ACTIV = (1, 0)
 POLY = (5, 0)
+PSD = (14, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
 VIA1 = (19, 0)
@@ -513,9 +514,12 @@ def latch(layout):
         c.via2(side * 2300, 17640)
 
     # regeneration pmos over the nmos pair, its tail across the top
-    load = c.mos_pair("pmos", "2u", "0.13u", -1150, 20300)
+    load = c.mos_pair("pmos", "3u", "0.2u", -1150, 20300)
+    # one p+ implant across the pair: the two PCells' implants would leave a 0.18 um notch between them
+    c.box(PSD, -90, 20000, 90, 23600)
     precharge = c.mos_pair("pmos", "0.5u", "0.13u", -3600, 20300)
-    tp = c.mos("pmos", "4u", "0.13u", -2000, 22600, rotate=1)
+    rail = 24900
+    tp = c.mos("pmos", "4u", "0.13u", -2000, rail - 1300, rotate=1)
     for side in sides:
         drain = outer(cross[side], side)
         c.box(METAL1, drain.left, drain.top, drain.right, 20300)
@@ -534,7 +538,7 @@ def latch(layout):
         c.via1(precharge[side].gx, 19960)
         link(sx(inner(precharge[side], side)), 20550, side * 2300)
         strip = outer(precharge[side], side)
-        c.box(METAL1, strip.left, strip.top, strip.right, 23900)
+        c.box(METAL1, strip.left, strip.top, strip.right, rail)
 
         # tail pads on clkb
         c.poly_contact(side * 2330, tp.gy)
@@ -555,8 +559,8 @@ def latch(layout):
         c.hwire(METAL2, 19960, min(side * 2750, precharge[side].gx) - 145,
                 max(side * 2750, precharge[side].gx) + 145)
     c.vwire(METAL3, 0, st.gy, 14230)
-    c.box(METAL1, tp.strip(1).left, tp.strip(1).bottom, tp.strip(1).right, 23900)
-    c.box(METAL1, -200, tp.strip(1).top, 200, 23900)
+    c.box(METAL1, tp.strip(1).left, tp.strip(1).bottom, tp.strip(1).right, rail)
+    c.box(METAL1, -200, tp.strip(1).top, 200, rail)
 
     # load resistors folded once, heads up by the supply rail: 30 um on the preamp, 60 um on the second
     # stage (folded lengths as in ring_vi)
@@ -565,13 +569,13 @@ def latch(layout):
         loads = []
         for l in ("14.55u", "29.65u"):
             width, height = c.resistor_size(l)
-            heads = c.resistor(l, -x - width if side < 0 else x, 23300 - height, flip=True)
+            heads = c.resistor(l, -x - width if side < 0 else x, rail - 600 - height, flip=True)
             loads.append(heads if side < 0 else heads[::-1])
             x += width + 840
         between = side * (4400 + c.resistor_size("14.55u")[0] + 420)
         for (outer_head, inner_head), x, y, column in ((loads[0], side * 3450, 4400, side * 1385),
                                                       (loads[1], between, 9000, side * 1800)):
-            c.box(METAL1, sx(outer_head) - 150, outer_head.top, sx(outer_head) + 150, 23900)
+            c.box(METAL1, sx(outer_head) - 150, outer_head.top, sx(outer_head) + 150, rail)
             c.via1(sx(inner_head), sy(inner_head), vertical=False)
             c.hwire(METAL2, sy(inner_head), min(sx(inner_head), x) - 145, max(sx(inner_head), x) + 145)
             c.via2(x, sy(inner_head))
@@ -593,10 +597,10 @@ def latch(layout):
     c.label(METAL1, "vss", 0, 250)
 
     # well ties and supply rail
-    c.tap("ntap1", -3400, 23800, w="6.8u", l="0.6u")
-    c.box(METAL1, -8400, 23830, 8400, 24370)
-    c.box(NWELL, -3910, 19990, 3910, 24640)
-    c.label(METAL1, "vddl", 0, 24100)
+    c.tap("ntap1", -3400, rail - 100, w="6.8u", l="0.6u")
+    c.box(METAL1, -8400, rail - 70, 8400, rail + 470)
+    c.box(NWELL, -3910, 19990, 3910, rail + 740)
+    c.label(METAL1, "vddl", 0, rail + 200)
     return c
 
 

@@ -53,8 +53,13 @@ Xm25 clk bn clk vss sg13_lv_nmos w=1.5u l=0.3u ng=1 ad=0.45p as=0.45p pd=3.6u ps
 Xm10 tp clkb vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Xm11 qp qn vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Xm12 qn qp vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xm13 qp qn tp vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xm14 qn qp tp vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+
+* The pmos pair works at full gate drive against Xm15 and Xm16 while the input stage is still
+* building their difference, so its threshold mismatch counts heavily on the running ring. At
+* 2u x 0.13u it spread the decisions by 17 ps rms at fast; 3u x 0.2u halves that at about the
+* same regeneration time.
+Xm13 qp qn tp vddl sg13_lv_pmos w=3u l=0.2u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u
+Xm14 qn qp tp vddl sg13_lv_pmos w=3u l=0.2u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u
 Xm15 qp x1 vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Xm16 qn x2 vss vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 

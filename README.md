@@ -46,7 +46,8 @@ yelsa_ctrl runs the rest of the frame on its 51 MHz output.
 All figures come from `signoff run` of commit e90104e, run by `.ci/run` in a clean clone on
 2026-12-25, except join's slow sample 1, which that run lost to the bench fault in Design
 failures (Join read a back-to-back conversion one period late) and which comes from
-`signoff sim` of the mended bench. The ring stage, tap converter, ring bias and latch are drawn and every bench
+`signoff sim` of the mended bench, and the strobed fine-bin row, which comes from
+`signoff sim ... strobebins --samples 10` at slow and fast with the present latch. The ring stage, tap converter, ring bias and latch are drawn and every bench
 simulates them extracted, with capacitance only (see the note Drawn time digitizer core);
 everything else is the schematic with estimated wire loads and junction areas. The sign-off's
 table marks the rows of signoff/yelsa.toml "schematic" because of the other blocks. The
@@ -70,7 +71,7 @@ real-number model is not built, so the model rows have no figure.
 | Ramp current shift, vddh + 0.1 V (ramp) | 0.06% | 0.012 | 0.016 | 0.012 | met |
 | Ramp trim margin, worst of 4 mismatch samples (ramp) | 1.4% | 12.2 | 3.88 | 2.79 | met |
 | Fine-bin DNL from DC decision offsets, worst of 10 mismatch samples, drawn cells extracted (finebins) | 0.3 LSB | 0.144 | 0.193 | 0.152 | met |
-| Fine-bin DNL with the running ring strobed, worst of 2 samples (strobebins) | 0.3 LSB | | 0.273 | 0.256 | met |
+| Fine-bin DNL with the running ring strobed, worst of 10 samples (strobebins) | 0.3 LSB | | 0.308, sample 7 no lock | 0.201 | met at fast (row fine_dnl_strobed_fast), pending at slow |
 | Fine-bin DNL, drawn core's own row, worst of 4 samples (finebins, yelsa_core) | 0.3 LSB | | 0.193 | | met |
 | Ring start from a supply ramp (ringstart) | 100 ns | 37.3 | 43.9 | 35.2 | met |
 | Join: codes that disagree with their strobe time across tap 0's flips and in back-to-back conversions, 2 samples (join) | 0 | 0, 0 | 0, 0 | 0, 0 | met |

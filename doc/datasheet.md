@@ -64,7 +64,7 @@ digital models.
 | LSB | 1.953 (306.4 ps) | | | mV |
 | Five-point INL (transistors) | 0.4 | 1.0 | 0.7 | LSB |
 | Fine-bin DNL from DC decision offsets, worst of 10 mismatch samples, drawn cells extracted | 0.144 | 0.193 | 0.152 | LSB |
-| Fine-bin DNL with the running ring strobed, worst of 2 samples | | 0.273 | 0.256 | LSB |
+| Fine-bin DNL with the running ring strobed, worst of 10 samples | | 0.308 (sample 7 does not lock) | 0.201 | LSB |
 | Race of the counter gate latches from the nearer fine change where their counter is picked, worst of 2 samples | 1.52 | 1.29 | 1.13 | LSB |
 | Power, both supplies, without counters, prescaler and logic | 4.57 | 3.93 | 5.44 | mW |
 | Track-and-hold settling to 1 mV | 66.2 | 71.6 | 60.5 | ns |

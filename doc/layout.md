@@ -44,8 +44,8 @@ row or column of ptap1 under the ground rails.
 |---|---|---|---|
 | ring_stage | 9.4 x 14.2 | 7 | 8.2 fF |
 | d2s | 6.8 x 11.1 | 7 | 6.2 fF |
-| ring_vi | 8.3 x 31.0 | 6 | 17.2 fF |
-| latch | 16.8 x 32.1 | 26 | 47.9 fF |
+| ring_vi | 8.3 x 31.0 | 6 | 16.4 fF |
+| latch | 16.8 x 32.1 | 26 | 48.5 fF |
 
 **ring_stage.** The tail lies across the foot of the cell. The input pair sits above it with
 its drains outside, and the loads and the cross-coupled pair sit in one NWell above the pair.
@@ -80,9 +80,9 @@ Total extracted wiring capacitance of each net of a pair, from build/extracted/C
 | ring_stage | inp / inn | 0.43 | 0.43 |
 | d2s | inp / inn | 0.31 | 0.31 |
 | latch | dp / dn | 1.40 | 1.40 |
-| latch | qp / qn | 2.16 | 2.16 |
-| latch | an / ap | 4.31 | 4.32 |
-| latch | bp / bn | 3.82 | 3.82 |
+| latch | qp / qn | 2.34 | 2.35 |
+| latch | an / ap | 4.37 | 4.38 |
+| latch | bp / bn | 3.88 | 3.88 |
 | latch | x1 / x2 | 2.71 | 2.71 |
 
 The clock wires cross both halves of the latch alike. The coupling to clk is 0.22 fF on each of
@@ -109,9 +109,10 @@ bias offset resistor at 58 um, sample 6 at slow found no lock: its ring reached 
 | slow | 0.193 LSB | 10 |
 | fast | 0.152 LSB | 10 |
 
-These bins come from the latches' DC decision offsets. With the running ring strobed
-(strobebins, samples 1 and 2, same run) the worst bins are 0.273 LSB at slow and 0.256 LSB at
-fast.
+These bins come from the latches' DC decision offsets. With the running ring strobed in ten
+samples (`signoff sim signoff/yelsa.toml strobebins --corner C --samples 10`) the worst bins
+are 0.201 LSB at fast and 0.308 LSB at slow, where sample 7 finds no lock (Design failures,
+Strobed bins limited by the regeneration pmos pair).
 
 `signoff run signoff/yelsa_core.toml --only drc,lvs,pex` finds zero errors in the kit's
 KLayout deck and an LVS match for all four cells. `signoff extract signoff/yelsa_core.toml CELL`
