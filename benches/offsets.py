@@ -295,7 +295,9 @@ def ring_deck(vctrl):
 # tap edge, and a decision offset moves the two edges of its tap in opposite directions, so it
 # hardly enters the code offset between the banks.
 STATIC_CONTROL = """
-.option reltol=1e-3
+* 1 TOhm on every node, as in the hold deck: with the 3u x 0.2u regeneration pair, fast sample 1
+* stopped at 0.3 ns on a timestep too small at vddl
+.option reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 save {saves}

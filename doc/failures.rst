@@ -326,7 +326,7 @@ Ring does not reach 408 MHz in one slow sample (open)
    bias at its present offset resistor, every finebins sample locked, but sample 7 of the
    strobebins bench at slow runs at 354.6 MHz at 0.766 V and 393 MHz at 1.015 V and finds
    no lock. Its taps swing 0.29 V against 0.20 V in sample 9, which locks at 0.728 V,
-   while the ring's bias, tail and degeneration nodes and the latch bias sit within 10 mV
+   while the ring's bias, tail and degeneration nodes and the latch bias sit within 12 mV
    of sample 9's. Not yet traced.
 
 Fine-bin bench control voltage did not move
@@ -1045,6 +1045,25 @@ Strobed bins limited by the regeneration pmos pair
    followed by the second stage and the input stage (about 8 and 7 ps). Bank b of slow
    sample 8 reads 0.308 LSB, half of it the ring's own tap spacing, and sample 7 does not
    lock (Ring does not reach 408 MHz in one slow sample). Open at slow.
+
+Fine-bin row at slow with the redrawn latch (open)
+   In the CI run of the 3u x 0.2u regeneration pair, the locked fine-bin row read 0.304
+   LSB at slow (finebins sample 9), with one latch bisected to 30.2 mV; samples 5 and 8
+   also have one latch at 30.2 mV (0.273 and 0.235 LSB). The redrawn latch extracts its
+   devices in another order, so its mismatch draws are new. Sample 9's deck with the
+   previous 2u x 0.13u pair put in its place, which keeps the draws, still reads 0.302 LSB
+   and 30.2 mV, so the draws and not the new size give it. In the same run, 6 of the 8
+   latches of slow sample 9 bisect to within 15 uV of zero, and in the CI run of b76a5b1
+   all eight of that sample did. A deck of one tap's two latches at slow with DC inputs
+   (run outside the sign-off) gives thresholds of -6.2 to +0.1 mV over 8 seeds, so at slow
+   the finebins search does not measure the latches' offsets. Not yet traced.
+
+Offsets static run stopped at fast with the redrawn latch
+   With the 3u x 0.2u regeneration pair, the offsets bench's static run (taps held, both
+   banks strobed every 3 ns) stopped at fast sample 1 with a timestep too small at vddl at
+   0.3 ns; the same draws with the previous pair ran through. The static deck now puts
+   1 TOhm on every node, as the hold deck does, which gave offsets within 0.2 mV of a run
+   with 50 ps steps instead of 200 ps.
 
 Range bench on the hold paths
 -----------------------------

@@ -43,11 +43,10 @@ yelsa_ctrl runs the rest of the frame on its 51 MHz output.
 
 ## Results
 
-All figures come from `signoff run` of commit e90104e, run by `.ci/run` in a clean clone on
-2026-12-25, except join's slow sample 1, which that run lost to the bench fault in Design
-failures (Join read a back-to-back conversion one period late) and which comes from
-`signoff sim` of the mended bench, and the strobed fine-bin row, which comes from
-`signoff sim ... strobebins --samples 10` at slow and fast with the present latch. The ring stage, tap converter, ring bias and latch are drawn and every bench
+All figures come from `signoff run` of commit 742c511, run by `.ci/run` in a clean clone on
+2026-12-25, except the offsets rows, which that run lost at fast sample 1 to a stopped static
+run (Design failures, Offsets static run stopped at fast with the redrawn latch) and which come
+from `signoff sim signoff/yelsa.toml offsets --corner C --samples 4` of the mended bench. The ring stage, tap converter, ring bias and latch are drawn and every bench
 simulates them extracted, with capacitance only (see the note Drawn time digitizer core);
 everything else is the schematic with estimated wire loads and junction areas. The sign-off's
 table marks the rows of signoff/yelsa.toml "schematic" because of the other blocks. The
@@ -58,7 +57,7 @@ real-number model is not built, so the model rows have no figure.
 | Five-point INL, transistors (convert) | 3 LSB | 0.4 | 1.0 | 0.7 | met |
 | Five-point codes rising (convert) | 1 | 1 | 1 | 1 | met |
 | Power, both supplies, typ (convert) | 14 mW | 4.57 | | | met |
-| Phase change between comparisons while converting (convert) | 80 ps | 40 | 20 | 16.5 | met |
+| Phase change between comparisons while converting (convert) | 80 ps | 40 | 20 | 18.3 | met |
 | Track-and-hold settling to 1 mV (th) | 250 ns | 66.2 | 71.6 | 60.5 | met |
 | OTA loop phase margin (th) | 60 deg | 75.6 | 75.9 | 74.7 | met |
 | OTA loop gain, smallest over 0.6 to 1.6 V (th) | 70 dB | 74.6 | 74.4 | 73.6 | met |
@@ -70,13 +69,13 @@ real-number model is not built, so the model rows have no figure.
 | The same with vddh = 3.6 V, at slow (psr) | 0.5 ns min | | 2.29 | | met |
 | Ramp current shift, vddh + 0.1 V (ramp) | 0.06% | 0.012 | 0.016 | 0.012 | met |
 | Ramp trim margin, worst of 4 mismatch samples (ramp) | 1.4% | 12.2 | 3.88 | 2.79 | met |
-| Fine-bin DNL from DC decision offsets, worst of 10 mismatch samples, drawn cells extracted (finebins) | 0.3 LSB | 0.144 | 0.193 | 0.152 | met |
+| Fine-bin DNL from DC decision offsets, worst of 10 mismatch samples, drawn cells extracted (finebins) | 0.3 LSB | 0.159 | 0.304 | 0.137 | met at typical and fast (row fine_dnl_typ_fast), pending at slow |
 | Fine-bin DNL with the running ring strobed, worst of 10 samples (strobebins) | 0.3 LSB | | 0.308, sample 7 no lock | 0.201 | met at fast (row fine_dnl_strobed_fast), pending at slow |
-| Fine-bin DNL, drawn core's own row, worst of 4 samples (finebins, yelsa_core) | 0.3 LSB | | 0.193 | | met |
+| Fine-bin DNL, drawn core's own row, worst of 4 samples (finebins, yelsa_core) | 0.3 LSB | | 0.147 | | met |
 | Ring start from a supply ramp (ringstart) | 100 ns | 37.3 | 43.9 | 35.2 | met |
 | Join: codes that disagree with their strobe time across tap 0's flips and in back-to-back conversions, 2 samples (join) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | Join: the same across the fine 1-to-2 and 5-to-6 changes, where the counter choice moves, 2 samples (join) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| Join: race of each counter gate latch from the nearer change where its counter is picked, worst of 2 samples (join) | 0.5 LSB min | 1.52 | 1.29 | 1.13 | met |
+| Join: race of each counter gate latch from the nearer change where its counter is picked, worst of 2 samples (join) | 0.5 LSB min | 1.55 | 1.28 | 1.23 | met |
 | Range: strobe delay spread at the ends (range) | 60 ps | 25.1 | 23.7 | 24.2 | met |
 | Range: wrong clamps at the ends, through counters and read-out (range) | 0 | 0 | 0 | 0 | met |
 | Comparator delay (comp) | 3 ns | 2.39 | 2.50 | 2.36 | met |
@@ -85,7 +84,7 @@ real-number model is not built, so the model rows have no figure.
 | Ramp output resistance, smallest over the swing (ramp) | 35 MOhm min | 59.4 | 56.0 | 46.1 | met |
 | Ramp reset to 0.1 mV (ramp) | 7 ns | 6.58 | 6.87 | 6.49 | met |
 | Ring lock point (ring) | 0.35 to 0.85 V | 0.604 | 0.758 | 0.375 | met |
-| Ring tuning gain at lock (ring) | 300 to 400 MHz/V | 381 | 379 | 329 | met |
+| Ring tuning gain at lock (ring) | 300 to 400 MHz/V | 381 | 380 | 329 | met |
 | Phase pump mismatch, worst of 8 samples over 0.4 to 0.8 V (pump) | 5% | 2.48 | 2.68 | 3.38 | met |
 | Phase pump gain through the detector at 0.6, 0.4 and 0.8 V (pump_gain) | 9 to 11 uA | 9.87, 10.25, 9.94 | 9.37, 9.38, 9.03 | 10.57, 10.59, 10.25 | met |
 | Path residue at +full scale after per-parity offsets, worst of 4 samples (offsets) | 0.1 LSB | 0.005 | 0.006 | 0.006 | met |
@@ -126,35 +125,38 @@ to 9.1 us). Transistor runs of the loop with the present design lock within one 
 0 V in 6.85 us at typical and 8.18 us at slow, and from vdd in 5.18 us at typical. The sampled loop keeps at least 52.6 degrees of phase margin
 over +-10% of R, C and pump current and a tuning gain of 320 to 390 MHz/V (`make margin`).
 
-The `.ci/run` of commit 72135d7 took 40 minutes on 8 cores and 290 CPU-minutes (user time),
-alone on the machine. That is over the sign-off's budget of 180 CPU-minutes, and on a two-core
-machine up to three times slower it would take about seven hours, far past CI's 120 minutes.
-The join bench alone is about 68 CPU-minutes: it now searches the lock point and sweeps and
-bisects the counter choice as well. The time of each bench and corner in that run, as cpu_s
-for the command benches and as the wall time of each ngspice run for the decks (eight
+The `.ci/run` of commit 742c511 took 61 minutes on 8 cores and 452 CPU-minutes (user time),
+alone on the machine. That is far over the sign-off's budget of 180 CPU-minutes, and on a
+two-core machine up to three times slower it would take about eleven hours, far past CI's 120
+minutes. The strobed fine-bin row alone is about 147 CPU-minutes since it runs ten samples at
+slow and fast, and the join bench about 72. The time of each bench and corner in that run, as
+cpu_s for the command benches and as the wall time of each ngspice run for the decks (eight
 single-thread runs at once on eight cores, so close to their CPU time), summed over the
 samples, in seconds:
 
 | Bench | typ | slow | fast |
 |---|---|---|---|
-| convert | 1508 | 1370 | 1598 |
-| join (2 samples) | 1341 | 1502 | 1216 |
-| finebins (10 samples) | 662 | 600 | 742 |
-| strobebins (2 samples) | | 678 | 705 |
-| range | 414 | 417 | 406 |
-| finebins, drawn core (4 samples) | 336 | 350 | 334 |
-| psr (slow also at vddh = 3.6 V) | 164 | 311 | 167 |
-| ramp (nominal and 4 samples) | 146 | 168 | 151 |
-| ring | 158 | 151 | 146 |
-| offsets (4 samples) | 144 | 156 | 149 |
-| ringstart | 88 | 90 | 94 |
-| comp | 88 | 86 | 98 |
-| th | 59 | 58 | 58 |
-| pump_gain | 9 | 11 | 8 |
-| pump (8 samples) | 7 | 6 | 4 |
-| logic | 135 | | |
+| strobebins (10 samples) | | 3835 | 4969 |
+| convert | 1676 | 1516 | 1729 |
+| join (2 samples) | 1385 | 1668 | 1295 |
+| finebins (10 samples) | 714 | 772 | 884 |
+| range | 433 | 430 | 431 |
+| finebins, drawn core (4 samples) | 280 | 317 | 360 |
+| psr (slow also at vddh = 3.6 V) | 178 | 384 | 199 |
+| ramp (nominal and 4 samples) | 160 | 187 | 152 |
+| ring | 162 | 150 | 155 |
+| offsets (4 samples) | 207 | 218 | 194 |
+| ringstart | 114 | 101 | 115 |
+| comp | 83 | 85 | 90 |
+| th | 67 | 65 | 73 |
+| pump_gain | 11 | 14 | 11 |
+| pump (8 samples) | 5 | 6 | 6 |
+| logic | 146 | | |
 
-The planted th fault's rerun took 53 s.
+Slow sample 7 of strobebins stops at its lock search, and fast sample 1 of offsets stopped
+on its static run in that run (mended since); both count as the wall time of their runs.
+
+The planted th fault's rerun took 78 s.
 
 The failures and their causes are in Design failures, and every row not met, with the parts
 of the specification not built yet, is listed with its reason in `signoff/pending`, which CI

@@ -50,7 +50,7 @@ supply.
 
 ## Performance
 
-Figures from the `signoff run` of commit e90104e (CI in a clean clone, 2026-12-25), with the
+Figures from the `signoff run` of commit 742c511 (CI in a clean clone, 2026-12-25), with the
 ring stage, tap converter, ring bias and latch drawn and extracted and the rest schematic; the
 model figures (INL, DNL, missing codes, lock) come once the model is
 built. The full table of rows, with the ones not yet met, is in the README. Power leaves
@@ -63,15 +63,15 @@ digital models.
 | Conversion rate | 3 | | | MS/s |
 | LSB | 1.953 (306.4 ps) | | | mV |
 | Five-point INL (transistors) | 0.4 | 1.0 | 0.7 | LSB |
-| Fine-bin DNL from DC decision offsets, worst of 10 mismatch samples, drawn cells extracted | 0.144 | 0.193 | 0.152 | LSB |
+| Fine-bin DNL from DC decision offsets, worst of 10 mismatch samples, drawn cells extracted | 0.159 | 0.304 | 0.137 | LSB |
 | Fine-bin DNL with the running ring strobed, worst of 10 samples | | 0.308 (sample 7 does not lock) | 0.201 | LSB |
-| Race of the counter gate latches from the nearer fine change where their counter is picked, worst of 2 samples | 1.52 | 1.29 | 1.13 | LSB |
+| Race of the counter gate latches from the nearer fine change where their counter is picked, worst of 2 samples | 1.55 | 1.28 | 1.23 | LSB |
 | Power, both supplies, without counters, prescaler and logic | 4.57 | 3.93 | 5.44 | mW |
 | Track-and-hold settling to 1 mV | 66.2 | 71.6 | 60.5 | ns |
 | OTA loop gain, smallest over the output swing | 74.6 | 74.4 | 73.6 | dB |
 | Comparator delay | 2.39 | 2.50 | 2.36 | ns |
 | Ring control voltage at lock | 0.604 | 0.758 | 0.375 | V |
-| Ring tuning gain at lock | 381 | 379 | 329 | MHz/V |
+| Ring tuning gain at lock | 381 | 380 | 329 | MHz/V |
 | Phase pump current through the detector, 0.6 V on the filter | 9.87 | 9.37 | 10.57 | uA |
 | Reference span shift for vddh + 0.1 V | 0.085 | 0.113 | 0.084 | LSB |
 | Ramp start after ramp_rst falls (reset switches' gate at half vddh) | 1.06 | 1.30 | 0.96 | ns |

@@ -100,19 +100,19 @@ extracted.
 
 The sign-off's own fine-DNL row (ten samples) simulates the same extracted cells. With the ring
 bias offset resistor at 58 um, sample 6 at slow found no lock: its ring reached only 401 MHz at
-1.08 V of control. At 50 um every sample locks. The CI run of commit e90104e gives, with the same samples as
+1.08 V of control. At 50 um every finebins sample locks. The CI run of commit 742c511 gives, with the same samples as
 `signoff sim signoff/yelsa.toml finebins --corner C --samples 10 -j 1`:
 
 | Corner | Worst of 10 samples | Samples met |
 |---|---|---|
-| typ | 0.144 LSB | 10 |
-| slow | 0.193 LSB | 10 |
-| fast | 0.152 LSB | 10 |
+| typ | 0.159 LSB | 10 |
+| slow | 0.304 LSB | 9 |
+| fast | 0.137 LSB | 10 |
 
-These bins come from the latches' DC decision offsets. With the running ring strobed in ten
-samples (`signoff sim signoff/yelsa.toml strobebins --corner C --samples 10`) the worst bins
-are 0.201 LSB at fast and 0.308 LSB at slow, where sample 7 finds no lock (Design failures,
-Strobed bins limited by the regeneration pmos pair).
+These bins come from the latches' DC decision offsets (Design failures, Fine-bin row at slow
+with the redrawn latch). With the running ring strobed in ten samples (strobebins, same run)
+the worst bins are 0.201 LSB at fast and 0.308 LSB at slow, where sample 7 finds no lock
+(Design failures, Strobed bins limited by the regeneration pmos pair).
 
 `signoff run signoff/yelsa_core.toml --only drc,lvs,pex` finds zero errors in the kit's
 KLayout deck and an LVS match for all four cells. `signoff extract signoff/yelsa_core.toml CELL`

@@ -51,18 +51,20 @@ mean. The bank offset therefore comes almost entirely from the strobe skew.
 
 ## Results
 
-From the `signoff run` of commit e90104e (CI in a clean clone, 2026-12-25), on the schematic,
-four fixed-seed mismatch samples at each corner (figures as min to max over the samples).
+From `signoff sim signoff/yelsa.toml offsets --corner C --samples 4` of commit 742c511 with the
+static deck's 1 TOhm node shunts (Design failures, Offsets static run stopped at fast with the
+redrawn latch), on the schematic, four fixed-seed mismatch samples at each corner (figures as
+min to max over the samples).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | Path offset (LSB) | -0.018 to 0.014 | -0.013 to 0.011 | -0.024 to 0.020 |
-| Bank offset (LSB) | 0.001 to 0.020 | -0.006 to 0.021 | -0.000 to 0.022 |
-| Strobe skew (ps) | 0.2 to 5.4 | -1.6 to 5.7 | -0.1 to 5.6 |
-| Largest bank edge difference (LSB) | 0.039 to 0.053 | 0.028 to 0.092 | 0.057 to 0.076 |
-| Parity offset (LSB) | -0.014 to 0.025 | -0.001 to 0.020 | -0.020 to 0.030 |
+| Bank offset (LSB) | 0.000 to 0.019 | -0.005 to 0.020 | -0.000 to 0.021 |
+| Strobe skew (ps) | 0.1 to 5.3 | -1.3 to 5.4 | -0.1 to 5.6 |
+| Largest bank edge difference (LSB) | 0.014 to 0.045 | 0.027 to 0.097 | 0.009 to 0.049 |
+| Parity offset (LSB) | -0.014 to 0.024 | 0.000 to 0.021 | -0.020 to 0.030 |
 | Path residue at +full scale (LSB) | 0.002 to 0.005 | 0.004 to 0.006 | 0.003 to 0.006 |
-| CPU time a run (s) | 42 to 51 | 42 to 49 | 39 to 48 |
+| CPU time a run (s) | 50 to 52 | 50 to 56 | 51 to 56 |
 
 The path offset spreads by about 0.015 LSB rms and the banks add at most 0.022 LSB. Before the
 prescaler opened the comparator-input reset a ring period ahead of the connection, the two
@@ -91,8 +93,8 @@ Per-parity offsets remove the difference at the 10% reference only. What is left
 track-and-hold path mismatch. It is 0.002 to 0.006 LSB now. With the overlap it was 0.10 to
 0.30 LSB. That difference appeared at the connection to the comparator, and mismatch on the
 output switches alone gave 0.13 LSB at typical. Since the two latches of a tap share their
-preamp outputs, slow sample 2 gives a figure too, and the CI run of commit e90104e gives 0.002
-to 0.006 LSB at every corner and sample.
+preamp outputs, slow sample 2 gives a figure too, and the runs above give 0.002 to 0.006 LSB
+at every corner and sample.
 
 ## Latch offsets
 
