@@ -50,9 +50,9 @@ PREFIX_NS = 14.0
 FIRST_NS = 8.0
 SETTLED_NS = 5.0
 
-# State 0's flip lies 0.25 ns before its tap crossing at slow and up to 0.15 ns after it at fast:
-# the latch clock comes 0.35 to 0.6 ns after the strobe, and the preamp, gain stage and sense
-# amplifier lag the tap by more than that at fast. Its search spans +-0.6 ns, less than the half
+# State 0's flip lies 0.22 to 0.30 ns before its tap crossing at slow and 0.04 to 0.09 ns after
+# it at fast (ten mismatch samples each): the latch clock comes 0.35 to 0.6 ns after the strobe,
+# and the preamp, gain stage and sense amplifier lag the tap by more than that at fast. Its search spans +-0.6 ns, less than the half
 # period to the same latch's other flip. The other seven are searched +-120 ps around their tap
 # crossing moved by state 0's delay, and again +-300 ps where that misses.
 FIRST_BOUNDS = (-0.6e-9, 0.6e-9, 9)

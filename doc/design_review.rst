@@ -358,3 +358,25 @@ from a review.
      - serious
      - Regeneration pmos pair 3u x 0.2u instead of 2u x 0.13u.
      - ``strobebins`` rows ``fine_dnl_strobed_fast`` and ``fine_dnl_strobed`` (pending at slow).
+
+Full scale before the trim calibration
+--------------------------------------
+
+This finding came from reading the datasheet against the ramp bench at slow, and not from a
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - With the trim fixed at 32, the ramp is 8.4% slow at slow, so pixels near +full
+       scale read 1023.
+     - moderate
+     - The trim calibration; until then the datasheet states it.
+     - ``ramp`` bench slope; pending row ``calibration``.

@@ -622,10 +622,12 @@ No codes: the loop fell back into acquisition
    phase detector idle, as a locked loop has it.
 
 Reference conversions did not finish at slow
-   At mid trim the ramp is 11.5% slow at the slow corner, so the 90% reference strobed
+   At mid trim the ramp was 11.5% slow at the slow corner, so the 90% reference strobed
    after the psr bench had stopped. The bench now runs to 720 ns. The same slope error
-   makes pixels near +full scale read 1023 at slow and +1.05 V read 927 at fast in the
-   range bench; the trim calibration is what removes it.
+   made pixels near +full scale read 1023 at slow and +1.05 V read 927 at fast in the
+   range bench, which now searches the trim as the calibration will. Until the trim
+   calibration is built the trim stays at 32, where the ramp is still 8.4% slow at slow
+   (ramp bench, sign-off run of 742c511), and the datasheet says so beside full scale.
 
 Range bench judged early strobes as failures
    A -1.02 V pixel lies above the ramp's start (-1.0234 V), so it strobes 2.5 ns after
@@ -916,6 +918,13 @@ Extracted ring slower than the schematic
    explain the schematics' own move at slow, from 0.821 V with the cells' estimated wire
    loads to 0.853 V without them (0.853 V again with the bias-line loads); its cause was not
    traced.
+
+Latch: p+ implant notch between the taller regeneration pair
+   Symptom: pSD.b (pSD space or notch at least 0.31 um) at the latch's axis once the
+   regeneration pmos pair was drawn 3u x 0.2u.
+   Cause: each mirrored PCell draws its own p+ implant, and the two left a 0.18 um notch
+   between them.
+   Fix: one p+ implant box spans the pair across the axis.
 
 Latch: neutralization devices moved beside their own input
    Symptom: an attempt to take the input crossing off the taps cut the dp-dn coupling from 0.43

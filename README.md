@@ -54,7 +54,7 @@ real-number model is not built, so the model rows have no figure.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| Five-point INL, transistors (convert) | 3 LSB | 0.4 | 1.0 | 0.7 | met |
+| Five-point INL, transistors, pixels -0.8 to +0.8 V (convert) | 3 LSB | 0.4 | 1.0 | 0.7 | met |
 | Five-point codes rising (convert) | 1 | 1 | 1 | 1 | met |
 | Power, both supplies, typ (convert) | 14 mW | 4.57 | | | met |
 | Phase change between comparisons while converting (convert) | 80 ps | 40 | 20 | 18.3 | met |
@@ -69,8 +69,8 @@ real-number model is not built, so the model rows have no figure.
 | The same with vddh = 3.6 V, at slow (psr) | 0.5 ns min | | 2.29 | | met |
 | Ramp current shift, vddh + 0.1 V (ramp) | 0.06% | 0.012 | 0.016 | 0.012 | met |
 | Ramp trim margin, worst of 4 mismatch samples (ramp) | 1.4% | 12.2 | 3.88 | 2.79 | met |
-| Fine-bin DNL from DC decision offsets, worst of 10 mismatch samples, drawn cells extracted (finebins) | 0.3 LSB | 0.159 | 0.304 | 0.137 | met at typical and fast (row fine_dnl_typ_fast), pending at slow |
-| Fine-bin DNL with the running ring strobed, worst of 10 samples (strobebins) | 0.3 LSB | | 0.308, sample 7 no lock | 0.201 | met at fast (row fine_dnl_strobed_fast), pending at slow |
+| Fine-bin DNL from DC decision offsets, worst of 10 mismatch samples, drawn cells extracted (finebins) | 0.3 LSB | 0.159 | 0.304 | 0.137 | failing at slow (pending; its slow figures not trusted, see the pending reason); met at typical and fast (row fine_dnl_typ_fast) |
+| Fine-bin DNL with the running ring strobed, worst of 10 samples (strobebins) | 0.3 LSB | | 0.308, sample 7 no lock | 0.201 | failing at slow (pending: bank b of sample 8, and sample 7 finds no lock); met at fast (row fine_dnl_strobed_fast) |
 | Fine-bin DNL, drawn core's own row, worst of 4 samples (finebins, yelsa_core) | 0.3 LSB | | 0.147 | | met |
 | Ring start from a supply ramp (ringstart) | 100 ns | 37.3 | 43.9 | 35.2 | met |
 | Join: codes that disagree with their strobe time across tap 0's flips and in back-to-back conversions, 2 samples (join) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
@@ -98,7 +98,11 @@ drawn without its well tie) caught by LVS. The main configuration ended SIGNOFF 
 
 The convert bench starts locked at a frame boundary and judges five pixels ordered
 -0.4, 0.4, 0, 0.8 and -0.8 V, so that a code near the top is followed by one near the
-bottom (no calibration, mid trim, nominal offset). The idle acquisition pump used to leak
+bottom (no calibration, mid trim, nominal offset). It runs the counters as Icarus models,
+which cannot show a counter clock pulse cut short; the join bench covers that on kit-cell
+counters across the fine changes where the counter choice moves (Design failures, Count lost
+when the hold flag cut a counter clock short). No whole-converter run on kit-cell counters
+has been made since the counter gates took the hold flag through latches. The idle acquisition pump used to leak
 into C1 and to dump charge on every locked comparison, which made the phase drift; its
 pulses now reach it only while acq is high (Design failures, The idle acquisition pump
 leaked into C1). The phase figures come from waveforms with steps of up to 20 ps and move in

@@ -14,7 +14,7 @@ schematic with estimated wire loads and junction areas.
 | vdd (ring, latches, logic) | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -20 | 27 | 85 | C |
 | Reference clock | | 3.000 | | MHz |
-| Full scale, differential | | 2.0 | | V |
+| Full scale, differential (at slow with the trim fixed, see below) | | 2.0 | | V |
 | Input common mode (vcm) | | 1.1 | | V |
 | iref, into the bias pin | | 10 | | uA |
 | vrl / vrh at mid trim | | 0.5766 / 1.6234 | | V |
@@ -24,6 +24,11 @@ schematic with estimated wire loads and junction areas.
 vrl and vrh supply each ramp reset with about 4 pF times 1.04 V of charge. Behind more than
 about 50 Ohm the ramp's start levels move inward by more than the 3-period lead-in, and
 pixels near -full scale read 0.
+
+Until the ramp trim calibration is built, the trim is fixed at 32. There the ramp at slow
+runs at 2.92 mV/ns a side against the 3.19 mV/ns that full scale needs, 8.4% slow (ramp
+bench, sign-off run of 742c511), so pixels near +full scale strobe nothing and read 1023 at
+slow. The five-point run at slow still converts +0.8 V.
 
 ## Gate-oxide stress
 
@@ -62,9 +67,9 @@ digital models.
 | Resolution | 10 | | | bit |
 | Conversion rate | 3 | | | MS/s |
 | LSB | 1.953 (306.4 ps) | | | mV |
-| Five-point INL (transistors) | 0.4 | 1.0 | 0.7 | LSB |
-| Fine-bin DNL from DC decision offsets, worst of 10 mismatch samples, drawn cells extracted | 0.159 | 0.304 | 0.137 | LSB |
-| Fine-bin DNL with the running ring strobed, worst of 10 samples | | 0.308 (sample 7 does not lock) | 0.201 | LSB |
+| Five-point INL (transistors; pixels -0.8, -0.4, 0, +0.4 and +0.8 V) | 0.4 | 1.0 | 0.7 | LSB |
+| Fine-bin DNL from DC decision offsets, worst of 10 mismatch samples, drawn cells extracted | 0.159 | 0.304, fails 0.3 | 0.137 | LSB |
+| Fine-bin DNL with the running ring strobed, worst of 10 samples | | 0.308, fails 0.3; sample 7 does not lock | 0.201 | LSB |
 | Race of the counter gate latches from the nearer fine change where their counter is picked, worst of 2 samples | 1.55 | 1.28 | 1.23 | LSB |
 | Power, both supplies, without counters, prescaler and logic | 4.57 | 3.93 | 5.44 | mW |
 | Track-and-hold settling to 1 mV | 66.2 | 71.6 | 60.5 | ns |
@@ -77,6 +82,18 @@ digital models.
 | Ramp start after ramp_rst falls (reset switches' gate at half vddh) | 1.06 | 1.30 | 0.96 | ns |
 | Comparator-input reset open before a path connects | 2.04 | 2.16 | 1.97 | ns |
 | Largest hv gate voltage (level shifter drivers and the switches they drive) | 3.50 | 3.18 | 3.81 | V |
+
+Both fine-bin rows fail their 0.3 LSB limit at slow and are open items of the sign-off. With
+the running ring strobed, bank b of sample 8 reads 0.308 LSB, half of it the ring's own tap
+spacing and most of the rest that bank's tap 2 latch, and sample 7 finds no lock (its ring
+reaches 393 MHz at 1.015 V of control). From DC decision offsets, sample 9 reads 0.304 LSB from one latch at
+30.2 mV, and at slow that bench's search leaves most latches within 15 uV of zero, which a
+one-latch deck does not, so its slow figures are not trusted yet.
+
+The five-point run takes the counters as logic models, so it cannot show a counter clock
+pulse cut short; the join bench sweeps the strobe on kit-cell counters across the fine
+changes where the counter choice moves, and reads no wrong code in two mismatch samples at
+each corner.
 
 The loop filter is 76 kOhm in series with 23 pF, with 0.8 pF across, and the phase pump
 gives 10 uA. The acquisition pump gives about 92 uA at typical. The loop locks from
