@@ -52,9 +52,10 @@ SETTLED_NS = 5.0
 
 # State 0's flip lies 0.22 to 0.30 ns before its tap crossing at slow and 0.04 to 0.09 ns after
 # it at fast (ten mismatch samples each): the latch clock comes 0.35 to 0.6 ns after the strobe,
-# and the preamp, gain stage and sense amplifier lag the tap by more than that at fast. Its search spans +-0.6 ns, less than the half
-# period to the same latch's other flip. The other seven are searched +-120 ps around their tap
-# crossing moved by state 0's delay, and again +-300 ps where that misses.
+# and the preamp, gain stage and sense amplifier lag the tap by more than that at fast. Its
+# search spans +-0.6 ns, less than the half period to the same latch's other flip. The other
+# seven are searched +-120 ps around their tap crossing moved by state 0's delay, and again
+# +-300 ps where that misses.
 FIRST_BOUNDS = (-0.6e-9, 0.6e-9, 9)
 NEAR_BOUNDS = ((-0.12e-9, 0.12e-9, 6), (-0.3e-9, 0.3e-9, 8))
 LEAD = 0.1e-9

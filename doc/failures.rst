@@ -324,10 +324,11 @@ Ring does not reach 408 MHz in one slow sample (open)
    voltage near 0.97 V, with the old and the new latch alike. The tuning gain falls off
    near the top of that sample's range. Not yet traced in the ring. Later, with the ring
    bias at its present offset resistor, every finebins sample locked, but sample 7 of the
-   strobebins bench at slow runs at 354.6 MHz at 0.766 V and 393 MHz at 1.015 V and finds
-   no lock. Its taps swing 0.29 V against 0.20 V in sample 9, which locks at 0.728 V,
-   while the ring's bias, tail and degeneration nodes and the latch bias sit within 12 mV
-   of sample 9's. Not yet traced.
+   strobebins bench at slow finds no lock: with the present latch its ring runs at 356.5 MHz
+   at 0.766 V and 396.6 MHz at 1.062 V, and the lock search leaves the control range at
+   1.114 V (sign-off runs of 742c511 and 84bec24). Its taps swing 0.29 V against 0.20 V
+   in sample 9, which locks at 0.728 V, while the ring's bias, tail and degeneration nodes
+   and the latch bias sit within 12 mV of sample 9's. Not yet traced.
 
 Fine-bin bench control voltage did not move
    The bench drove vctrl through 85 kOhm into 1.8 pF, a 153 ns time constant, so a lock

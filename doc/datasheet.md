@@ -86,9 +86,10 @@ digital models.
 Both fine-bin rows fail their 0.3 LSB limit at slow and are open items of the sign-off. With
 the running ring strobed, bank b of sample 8 reads 0.308 LSB, half of it the ring's own tap
 spacing and most of the rest that bank's tap 2 latch, and sample 7 finds no lock (its ring
-reaches 393 MHz at 1.015 V of control). From DC decision offsets, sample 9 reads 0.304 LSB from one latch at
-30.2 mV, and at slow that bench's search leaves most latches within 15 uV of zero, which a
-one-latch deck does not, so its slow figures are not trusted yet.
+reaches 396.6 MHz at 1.062 V of control, and the lock search then leaves the control
+range). From DC decision offsets, sample 9 reads 0.304 LSB from one latch at 30.2 mV, and
+at slow that bench's search leaves most latches within 15 uV of zero, which a one-latch
+deck does not, so its slow figures are not trusted yet.
 
 The five-point run takes the counters as logic models, so it cannot show a counter clock
 pulse cut short; the join bench sweeps the strobe on kit-cell counters across the fine
