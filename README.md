@@ -102,10 +102,10 @@ bottom (no calibration, mid trim, nominal offset). It runs the counters as Icaru
 which cannot show a counter clock pulse cut short; the join bench covers that on kit-cell
 counters across the fine changes where the counter choice moves (Design failures, Count lost
 when the hold flag cut a counter clock short). No whole-converter run on kit-cell counters
-has been made since the counter gates took the hold flag through latches. The idle acquisition pump used to leak
-into C1 and to dump charge on every locked comparison, which made the phase drift; its
-pulses now reach it only while acq is high (Design failures, The idle acquisition pump
-leaked into C1). The phase figures come from waveforms with steps of up to 20 ps and move in
+has been made since the counter gates took the hold flag through latches. The idle
+acquisition pump used to leak into C1 and to dump charge on every locked comparison, which
+made the phase drift; its pulses now reach it only while acq is high (Design failures, The
+idle acquisition pump leaked into C1). The phase figures come from waveforms with steps of up to 20 ps and move in
 steps of about that size. The power figure leaves out the counters, prescaler and logic,
 which run as digital models. The convert deck holds 777 transistors against a 560 budget.
 

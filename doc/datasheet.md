@@ -91,11 +91,6 @@ range). From DC decision offsets, sample 9 reads 0.304 LSB from one latch at 30.
 at slow that bench's search leaves most latches within 15 uV of zero, which a one-latch
 deck does not, so its slow figures are not trusted yet.
 
-The five-point run takes the counters as logic models, so it cannot show a counter clock
-pulse cut short; the join bench sweeps the strobe on kit-cell counters across the fine
-changes where the counter choice moves, and reads no wrong code in two mismatch samples at
-each corner.
-
 The loop filter is 76 kOhm in series with 23 pF, with 0.8 pF across, and the phase pump
 gives 10 uA. The acquisition pump gives about 92 uA at typical. The loop locks from
 either control rail at typical within 7.5 us on transistors (`make loop`), and its
